@@ -1,0 +1,43 @@
+* Closed-loop fixture around taiga_pump
+
+* defaults, overridden by each deck
+.param vdd=1.2 burst2=0 code=16 iload=200u vrefv=0.9 tper=20n
+.param ratio={(169-code)/425}
+.param bit0={code-2*floor(code/2)}
+.param bit1={floor(code/2)-2*floor(code/4)}
+.param bit2={floor(code/4)-2*floor(code/8)}
+.param bit3={floor(code/8)-2*floor(code/16)}
+.param bit4={floor(code/16)-2*floor(code/32)}
+
+* supply through 1 Ohm and 1 nH
+vsup vdd_source 0 {vdd}
+rsup vdd_source vdd_wire 1
+lsup vdd_wire vdd 1n
+
+* bench clock, 150 ps edges through 50 Ohm
+vclk clk_source 0 pulse(0 {vdd} {0.5*tper} 150p 150p {0.5*tper-150p} {tper})
+rclk clk_source clk 50
+
+* reference through 10 kOhm
+vref vref_source 0 {vrefv}
+rref vref_source vref 10k
+
+* static pins through 1 kOhm
+vburst burst_source 0 {vdd*burst2}
+rburst burst_source burst2 1k
+vt0 trim0_source 0 {vdd*bit0}
+rt0 trim0_source trim0 1k
+vt1 trim1_source 0 {vdd*bit1}
+rt1 trim1_source trim1 1k
+vt2 trim2_source 0 {vdd*bit2}
+rt2 trim2_source trim2 1k
+vt3 trim3_source 0 {vdd*bit3}
+rt3 trim3_source trim3 1k
+vt4 trim4_source 0 {vdd*bit4}
+rt4 trim4_source trim4 1k
+
+* photodiode and load current
+cdiode vout 0 0.3p
+iload vout 0 {iload}
+
+xdut vdd 0 clk rstn vref trim0 trim1 trim2 trim3 trim4 burst2 vout taiga_pump

@@ -1,0 +1,6 @@
+Taiga-pump regulation at 200 uA
+.include ../spice/taiga_pump.spice
+.include closed_loop.inc
+.include steady.inc
+.param iload=200u code=16
+.end

@@ -1,0 +1,42 @@
+Taiga-pump highest pump node, no-load start-up then a 200 uA step
+.include ../spice/taiga_pump.spice
+.include closed_loop.inc
+.param code=16 trelease=100n tstep=4u tstop=5u
+
+* reset released at 100 ns
+vrst rstn_source 0 pwl(0 0 {trelease} 0 {trelease+150p} {vdd})
+rrst rstn_source rstn 1k
+
+* no load until the step, then 200 uA
+.param iload=0
+istep vout 0 pwl(0 0 {tstep} 0 {tstep+10n} 200u)
+
+.ic v(vout)=0 v(xdut.xcore.v1)=0
+
+.tran 2n {tstop}
+
+.control
+save v(xdut.xcore.x1) v(xdut.xcore.y1) v(xdut.xcore.x2) v(xdut.xcore.y2) v(xdut.xcore.v1) v(vout)
+run
+meas tran x1_max max v(xdut.xcore.x1)
+meas tran y1_max max v(xdut.xcore.y1)
+meas tran x2_max max v(xdut.xcore.x2)
+meas tran y2_max max v(xdut.xcore.y2)
+meas tran v1_max max v(xdut.xcore.v1)
+meas tran vout_max max v(vout)
+let vmax_v = x1_max
+if y1_max > vmax_v
+  let vmax_v = y1_max
+end
+if x2_max > vmax_v
+  let vmax_v = x2_max
+end
+if y2_max > vmax_v
+  let vmax_v = y2_max
+end
+if v1_max > vmax_v
+  let vmax_v = v1_max
+end
+echo "vmax_v = $&vmax_v"
+.endc
+.end

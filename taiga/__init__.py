@@ -1,0 +1,1 @@
+# Taiga-pump production and measurement code

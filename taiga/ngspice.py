@@ -1,0 +1,53 @@
+# ngspice runs for command benches
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
+FAILURE = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|no such vector|"
+                     r"unable to open|measure .*failed|could not find", re.I | re.M)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def figures(text, wanted):
+    """The last value printed as 'name = number' for each wanted name, which must all be finite."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match and match[1].lower() in wanted:
+            try:
+                found[match[1].lower()] = float(match[2])
+            except ValueError:
+                found[match[1].lower()] = math.nan
+    missing = [name for name in wanted if name not in found]
+    if missing:
+        raise SimulationError(f"ngspice printed no value for {', '.join(missing)}")
+    broken = [name for name in wanted if not math.isfinite(found[name])]
+    if broken:
+        raise SimulationError(f"ngspice printed no finite value for {', '.join(broken)}")
+    return {name: found[name] for name in wanted}
+
+
+def run(deck, folder, name, wanted, minutes=30):
+    """Write the deck into the folder, run ngspice on one thread, and return the wanted figures."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    print(f"running {path.name}", flush=True)
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                              timeout=60 * minutes, env=os.environ | {"OMP_NUM_THREADS": "1"})
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{path} ran past {minutes} minutes") from None
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0 or FAILURE.search(log):
+        line = next((line for line in log.splitlines() if FAILURE.search(line)), f"exit code {done.returncode}")
+        raise SimulationError(f"{path}: {line.strip()}")
+    return figures(log, wanted)

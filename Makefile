@@ -18,7 +18,7 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	$(XSCHEM) -o build/xschem $<
 	@test -s $@
 
-build/ctrl/taiga_ctrl.spice: rtl/taiga_ctrl.sv rtl/synth.ys taiga/spice_netlist.py
+build/ctrl/taiga_ctrl.spice: rtl/taiga_ctrl.sv rtl/synth.ys rtl/synth.tcl taiga/spice_netlist.py
 	mkdir -p build/ctrl
 	TMPDIR=/tmp yosys -q -s rtl/synth.ys
 	$(PYTHON) -m taiga.spice_netlist build/ctrl/taiga_ctrl.json $@

@@ -153,21 +153,29 @@ let ckb_pulses = mean(a20[1,n-1] lt a20[0,n-2])*(n-1)
 let runts = runts + mean(a20[1,n-1] gt a20[0,n-2])*(n-1) - mean(a80[1,n-1] gt a80[0,n-2])*(n-1)
 let runts = runts + mean(a80[1,n-1] lt a80[0,n-2])*(n-1) - ckb_pulses
 
+* round the sums, which mean() leaves a few ulp off
+let runts = floor(runts + 0.5)
+let pha_pulses = floor(pha_pulses + 0.5)
+let phb_pulses = floor(phb_pulses + 0.5)
+let cka_pulses = floor(cka_pulses + 0.5)
+let ckb_pulses = floor(ckb_pulses + 0.5)
+let failed = floor(failed + 0.5)
+
 * the enable pattern lets exactly 11 PCLK pulses through
 let pulses_missing = abs(pha_pulses - 11) + abs(phb_pulses - 11) + abs(cka_pulses - 11) + abs(ckb_pulses - 11)
 
 * rest state while gated off, inside two idle stretches
-let rest_bad = 0
+let rest_errors = 0
 meas tran rpha find v(pha) at=145n
 meas tran rphb find v(phb) at=145n
 meas tran rcka find v(cka) at=145n
 meas tran rckb find v(ckb) at=145n
-let rest_bad = rest_bad + (rpha gt lo) + (rphb lt hi) + (rcka gt lo) + (rckb lt hi)
+let rest_errors = rest_errors + (rpha gt lo) + (rphb lt hi) + (rcka gt lo) + (rckb lt hi)
 meas tran spha find v(pha) at=395n
 meas tran sphb find v(phb) at=395n
 meas tran scka find v(cka) at=395n
 meas tran sckb find v(ckb) at=395n
-let rest_bad = rest_bad + (spha gt lo) + (sphb lt hi) + (scka gt lo) + (sckb lt hi)
+let rest_errors = rest_errors + (spha gt lo) + (sphb lt hi) + (scka gt lo) + (sckb lt hi)
 
 echo "dead_min_ns = $&dead_min_ns"
 echo "dead_max_ns = $&dead_max_ns"
@@ -186,7 +194,7 @@ echo "iclk_idle_ua = $&iclk_idle_ua"
 echo "runts = $&runts"
 echo "pha_pulses = $&pha_pulses"
 echo "pulses_missing = $&pulses_missing"
-echo "rest_bad = $&rest_bad"
+echo "rest_errors = $&rest_errors"
 echo "meas_failed = $&failed"
 .endc
 

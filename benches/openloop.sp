@@ -5,17 +5,15 @@ vsup vsrc 0 {vdd}
 rsup vsrc vdl 1
 lsup vdl vdd 1n
 
-* clock stand-ins for clkgen, 50 MHz, 0.4 ns dead times, 100 ps edges
-* Phase A is 1 to 11 ns of each period. The outgoing PH falls first, CKA and CKB
-* move 0.4 ns later and the incoming PH rises 0.4 ns after that.
-vpha spha 0 pulse(0 {vdd} 1.8n 100p 100p 9.1n 20n)
-vphb sphb 0 pulse({vdd} 0 1n 100p 100p 10.7n 20n)
-vcka scka 0 pulse(0 {vdd} 1.4n 100p 100p 9.9n 20n)
-vckb sckb 0 pulse({vdd} 0 1.4n 100p 100p 9.9n 20n)
-rpha spha pha 50
-rphb sphb phb 50
-rcka scka cka 50
-rckb sckb ckb 50
+* 50 MHz clock, rising edges at 0.3 ns + k 20 ns, pump enabled throughout
+vclk sclk 0 pulse(0 {vdd} 0.3n 150p 150p 9.85n 20n)
+rclk sclk clk 50
+ren vdd en 1k
+
+xclk vdd 0 clk en pha phb cka ckb ckc clkgen
+
+* salatch clock input
+cckc ckc 0 20f
 
 * precharge off
 vpre spre 0 0
@@ -56,6 +54,7 @@ xrp rpd rpg rps rps sg13_hv_pmos w=40u l=0.4u ng=4
 .save v(xcore.gix1) v(xcore.giy1) v(xcore.gox1) v(xcore.goy1) v(xcore.gix2) v(xcore.giy2)
 .save v(xcore.gox2) v(xcore.goy2) v(xcore.wx1) v(xcore.wy1) v(xcore.wix2) v(xcore.wiy2)
 .save v(xcore.wox2) v(xcore.woy2) v(xcore.oa) v(xcore.ob) v(xcore.ra) v(xcore.rb) v(pla2)
+.save v(pha) v(phb)
 
 .control
 set num_threads=1
@@ -132,37 +131,47 @@ foreach vheld 2.0 2.7
   let fwd = vecmax(fwds)
   echo "forward by switch: out1 $&fw1 $&fw2 $&fw3 $&fw4 in2 $&fw5 $&fw6 $&fw7 $&fw8 out2 $&fw9 $&fw10 $&fw11 $&fw12"
 
-  * end-of-transfer drive, phase A ends at 490.95 ns and phase B at 500.95 ns
-  meas tran va1 find v(xcore.v1) at=490.95n
-  meas tran vb1 find v(xcore.v1) at=500.95n
-  meas tran ga1 find v(xcore.giy1) at=490.95n
-  meas tran sa1 find v(xcore.y1) at=490.95n
-  meas tran gb1 find v(xcore.gix1) at=500.95n
-  meas tran sb1 find v(xcore.x1) at=500.95n
+  * end-of-transfer drive, 50 ps before the last falls of PHA and PHB
+  let half = 0.5*v(vdd)[0]
+  let ta_end = -1
+  let tb_end = -1
+  meas tran ta_end when v(pha)=$&half fall=last
+  meas tran tb_end when v(phb)=$&half fall=last
+  if ta_end < 470n or tb_end < 470n
+    echo "error: no phase end found near the end of the run"
+  end
+  let ta = ta_end - 50p
+  let tb = tb_end - 50p
+  meas tran va1 find v(xcore.v1) at=$&ta
+  meas tran vb1 find v(xcore.v1) at=$&tb
+  meas tran ga1 find v(xcore.giy1) at=$&ta
+  meas tran sa1 find v(xcore.y1) at=$&ta
+  meas tran gb1 find v(xcore.gix1) at=$&tb
+  meas tran sb1 find v(xcore.x1) at=$&tb
   let d1 = ga1 - sa1
   let d2 = gb1 - sb1
   compose drives values $&d1 $&d2
   let in1 = vecmin(drives) - $vtn
-  meas tran ga2 find v(xcore.gox1) at=490.95n
-  meas tran sa2 find v(xcore.x1) at=490.95n
-  meas tran gb2 find v(xcore.goy1) at=500.95n
-  meas tran sb2 find v(xcore.y1) at=500.95n
+  meas tran ga2 find v(xcore.gox1) at=$&ta
+  meas tran sa2 find v(xcore.x1) at=$&ta
+  meas tran gb2 find v(xcore.goy1) at=$&tb
+  meas tran sb2 find v(xcore.y1) at=$&tb
   let d1 = 0.5*(sa2 + va1 + abs(sa2 - va1)) - ga2
   let d2 = 0.5*(sb2 + vb1 + abs(sb2 - vb1)) - gb2
   compose drives values $&d1 $&d2
   let out1 = vecmin(drives) - $vtp
-  meas tran ga3 find v(xcore.gix2) at=490.95n
-  meas tran sa3 find v(xcore.x2) at=490.95n
-  meas tran gb3 find v(xcore.giy2) at=500.95n
-  meas tran sb3 find v(xcore.y2) at=500.95n
+  meas tran ga3 find v(xcore.gix2) at=$&ta
+  meas tran sa3 find v(xcore.x2) at=$&ta
+  meas tran gb3 find v(xcore.giy2) at=$&tb
+  meas tran sb3 find v(xcore.y2) at=$&tb
   let d1 = 0.5*(sa3 + va1 + abs(sa3 - va1)) - ga3
   let d2 = 0.5*(sb3 + vb1 + abs(sb3 - vb1)) - gb3
   compose drives values $&d1 $&d2
   let in2 = vecmin(drives) - $vtp
-  meas tran ga4 find v(xcore.goy2) at=490.95n
-  meas tran sa4 find v(xcore.y2) at=490.95n
-  meas tran gb4 find v(xcore.gox2) at=500.95n
-  meas tran sb4 find v(xcore.x2) at=500.95n
+  meas tran ga4 find v(xcore.goy2) at=$&ta
+  meas tran sa4 find v(xcore.y2) at=$&ta
+  meas tran gb4 find v(xcore.gox2) at=$&tb
+  meas tran sb4 find v(xcore.x2) at=$&tb
   let d1 = 0.5*(sa4 + $vheld + abs(sa4 - $vheld)) - ga4
   let d2 = 0.5*(sb4 + $vheld + abs(sb4 - $vheld)) - gb4
   compose drives values $&d1 $&d2
@@ -180,9 +189,23 @@ foreach vheld 2.0 2.7
 
   * reverse charge from VOUT into the pump in the dead time of each edge
   let irev = 0.5*(abs(i(vhold)) - i(vhold))
-  meas tran qrev_a integ irev from=481n to=482.2n
-  meas tran qrev_b integ irev from=491n to=492.2n
-  meas tran qcyc integ i(vhold) from=481n to=501n
+  let tpb_f = -1
+  let tpa_r = -1
+  let tpa_f = -1
+  let tpb_r = -1
+  meas tran tpb_f when v(phb)=$&half fall=1 td=460n
+  meas tran tpa_r when v(pha)=$&half rise=1 td=$&tpb_f
+  meas tran tpa_f when v(pha)=$&half fall=1 td=$&tpa_r
+  meas tran tpb_r when v(phb)=$&half rise=1 td=$&tpa_f
+  if tpb_f < 0 or tpa_r < 0 or tpa_f < 0 or tpb_r < 0
+    echo "error: phase edges missing in the reverse-charge cycle"
+  end
+  let qa_end = tpa_r + 0.4n
+  let qb_end = tpb_r + 0.4n
+  let cycle_end = tpb_f + 20n
+  meas tran qrev_a integ irev from=$&tpb_f to=$&qa_end
+  meas tran qrev_b integ irev from=$&tpa_f to=$&qb_end
+  meas tran qcyc integ i(vhold) from=$&tpb_f to=$&cycle_end
   let qrev = 50*(qrev_a + qrev_b + abs(qrev_a - qrev_b))/qcyc
 
   if $run = 1

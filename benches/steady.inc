@@ -8,9 +8,7 @@
 vrst rstn_source 0 {vdd}
 rrst rstn_source rstn 1k
 
-* operating point, controller past its precharge count
-.ic v(vout)={vrefv/ratio} v(xdut.xcore.v1)={0.5*(vdd+vrefv/ratio)}
-.ic v(xdut.xctrl.released)={vdd} v(xdut.xctrl.pumping)=0 v(xdut.xctrl.first)=0
+.include operating_point.inc
 
 .tran 2n {tstop}
 

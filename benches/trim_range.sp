@@ -7,9 +7,8 @@ Taiga-pump trim range at 20 uA
 vrst rstn_source 0 {vdd}
 rrst rstn_source rstn 1k
 
-* operating point of the code under test, controller past its precharge count
-.ic v(vout)={vrefv/ratio} v(xdut.xcore.v1)={0.5*(vdd+vrefv/ratio)}
-.ic v(xdut.xctrl.released)={vdd} v(xdut.xctrl.pumping)=0 v(xdut.xctrl.first)=0
+* operating point of the code under test
+.include operating_point.inc
 
 .tran 2n {tstop}
 

@@ -119,6 +119,7 @@ module tb_ctrl_reset;
         burst(1'b1, 8'b0000_1001, 4, 4, "two separate bursts, BURST2 high");
         burst(1'b0, 8'b0000_0111, 3, 3, "three decisions, BURST2 low");
         burst(1'b0, 8'b0000_0101, 3, 2, "two separate decisions, BURST2 low");
+        burst(1'b0, 8'b0000_1001, 4, 2, "two decisions three cycles apart, BURST2 low");
         burst(1'b1, 8'b0001_1111, 5, 5, "five decisions, BURST2 high");
 
         // Reset in the middle of a long burst

@@ -27,10 +27,6 @@ xlatch vdd_sense VSS outp outn ckc dec salatch
 * reference decoupling, 2 pF
 xcref VREF VSS cap_cmim w=36.5u l=36.5u
 
-* supply decoupling, 100 pF
-* The pump draws its charge in sub-nanosecond spikes, which the package inductance must not see.
-xcvdd VDD VSS cap_cmim w=258u l=258u
-
 * estimated top-level wire loads
 cw_pha pha VSS 15f
 cw_phb phb VSS 15f

@@ -153,7 +153,10 @@ def convert(design, library, top_name=None):
             if pin not in pins:
                 raise NetlistError(f"pin {pin} of {kind} ({cell_name}) is not in the cell library")
 
-        instance = f"X{count}"
+        # name each instance after the net it drives, so benches can reach a register's inside by a fixed path
+        driven = [connections[pin][0] for pin in pins
+                  if directions.get(pin) == "output" and len(connections.get(pin) or []) == 1 and isinstance(connections[pin][0], int)]
+        instance = f"X{node(driven[0], f'output of {cell_name}')}" if driven else f"X{count}"
         nodes = []
         for pin in pins:
             if pin in SUPPLY_PINS:

@@ -73,9 +73,9 @@ def test_small_netlist_gives_known_answer(tmp_path, library):
     body = [line for line in target.read_text().splitlines() if not line.startswith("*")]
     assert body == [
         ".subckt top VDD VSS clk a b y",
-        "X1 n6 a b VDD VSS sg13g2_nand2_1",
-        "X2 state clk n6 VDD VDD VSS sg13g2_dfrbpq_1",
-        "X3 y state VDD VSS sg13g2_inv_1",
+        "Xn6 n6 a b VDD VSS sg13g2_nand2_1",
+        "Xstate state clk n6 VDD VDD VSS sg13g2_dfrbpq_1",
+        "Xy y state VDD VSS sg13g2_inv_1",
         ".ends top",
     ]
 
@@ -85,7 +85,7 @@ def test_pin_order_follows_the_library_not_the_netlist(tmp_path):
     swapped.write_text(LIBRARY.replace("sg13g2_nand2_1 Y A B VDD", "sg13g2_nand2_1 Y B A VDD"))
     status, target = run(tmp_path, swapped, json.dumps(design(SMALL)))
     assert status == 0
-    assert "X1 n6 b a VDD VSS sg13g2_nand2_1" in target.read_text()
+    assert "Xn6 n6 b a VDD VSS sg13g2_nand2_1" in target.read_text()
 
 
 def test_pin_missing_from_the_library_fails(tmp_path):

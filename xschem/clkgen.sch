@@ -6,16 +6,17 @@ S {}
 E {}
 T {Clock generator} -400 -520 0 0 0.5 0.5 {}
 T {CLK is gated by a latch that is transparent while CLK is low, so the gated clock PCLK only changes while CLK is high.} -400 -470 0 0 0.25 0.25 {}
-T {Two rppd-cmim delays set the dead times. The gate delays of the PH and CK paths cancel, so the RC sets the dead time at every corner.} -400 -440 0 0 0.25 0.25 {}
-C {iopin.sym} -400 -400 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -400 -380 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -400 -360 0 0 {name=p3 lab=CLK}
-C {ipin.sym} -400 -340 0 0 {name=p4 lab=EN}
-C {opin.sym} -400 -320 0 0 {name=p5 lab=PHA}
-C {opin.sym} -400 -300 0 0 {name=p6 lab=PHB}
-C {opin.sym} -400 -280 0 0 {name=p7 lab=CKA}
-C {opin.sym} -400 -260 0 0 {name=p8 lab=CKB}
-C {opin.sym} -400 -240 0 0 {name=p9 lab=CKC}
+T {Every cmim bottom plate sits on VSS, so its substrate capacitance is shorted. Top-plate and wire loads are estimates (CW1 to CW7).} -400 -410 0 0 0.25 0.25 {}
+T {A three-section rppd-cmim ladder sets both dead times. Each tap is sensed by the same inverter (I21, I11, I14) on a ramp of similar slope, so the slow-ramp sense delay cancels between the outgoing phase, the plate clocks and the incoming phase.} -400 -440 0 0 0.25 0.25 {}
+C {iopin.sym} -400 -340 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -400 -320 0 0 {name=p2 lab=VSS}
+C {ipin.sym} -400 -300 0 0 {name=p3 lab=CLK}
+C {ipin.sym} -400 -280 0 0 {name=p4 lab=EN}
+C {opin.sym} -400 -260 0 0 {name=p5 lab=PHA}
+C {opin.sym} -400 -240 0 0 {name=p6 lab=PHB}
+C {opin.sym} -400 -220 0 0 {name=p7 lab=CKA}
+C {opin.sym} -400 -200 0 0 {name=p8 lab=CKB}
+C {opin.sym} -400 -180 0 0 {name=p9 lab=CKC}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPI1 l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} 20 30 0 0 {name=l2 lab=clkb}
@@ -57,13 +58,13 @@ C {lab_pin.sym} 1820 -30 0 0 {name=l25 lab=VDD}
 C {lab_pin.sym} 1820 30 0 0 {name=l26 lab=CKC}
 C {lab_pin.sym} 1780 0 0 0 {name=l27 lab=ckc_b}
 C {lab_pin.sym} 1820 0 0 0 {name=l28 lab=VDD}
-T {W 2u/4u: 20 fF salatch clock, edge under 100 ps} 1840 40 0 0 0.15 0.15 {}
+T {W 2u/4u: 20 fF salatch clock, edge under 150 ps} 1840 40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 0 0 0 {name=MNI4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 -30 0 0 {name=l29 lab=CKC}
 C {lab_pin.sym} 2120 30 0 0 {name=l30 lab=VSS}
 C {lab_pin.sym} 2080 0 0 0 {name=l31 lab=ckc_b}
 C {lab_pin.sym} 2120 0 0 0 {name=l32 lab=VSS}
-T {W 2u/4u: 20 fF salatch clock, edge under 100 ps} 2140 40 0 0 0.15 0.15 {}
+T {W 2u/4u: 20 fF salatch clock, edge under 150 ps} 2140 40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MPL1a l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l33 lab=VDD}
 C {lab_pin.sym} 20 230 0 0 {name=l34 lab=l1_p}
@@ -196,211 +197,248 @@ C {lab_pin.sym} 1520 630 0 0 {name=l118 lab=VSS}
 C {lab_pin.sym} 1480 600 0 0 {name=l119 lab=pclkb}
 C {lab_pin.sym} 1520 600 0 0 {name=l120 lab=VSS}
 T {W 1u/2u: PCLK fans out to 4 gates} 1540 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 600 0 0 {name=MPI9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 600 0 0 {name=MPI10 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 570 0 0 {name=l121 lab=VDD}
-C {lab_pin.sym} 1820 630 0 0 {name=l122 lab=pclkn}
+C {lab_pin.sym} 1820 630 0 0 {name=l122 lab=d1}
 C {lab_pin.sym} 1780 600 0 0 {name=l123 lab=pclk}
 C {lab_pin.sym} 1820 600 0 0 {name=l124 lab=VDD}
-T {W 0.5u/1u: B-side phase input} 1840 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 600 0 0 {name=MNI9 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 570 0 0 {name=l125 lab=pclkn}
+T {W 1u/3u: low Ron against the ladder, equal edges} 1840 640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 600 0 0 {name=MNI10 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 570 0 0 {name=l125 lab=d1}
 C {lab_pin.sym} 2120 630 0 0 {name=l126 lab=VSS}
 C {lab_pin.sym} 2080 600 0 0 {name=l127 lab=pclk}
 C {lab_pin.sym} 2120 600 0 0 {name=l128 lab=VSS}
-T {W 0.5u/1u: B-side phase input} 2140 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MPI10 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 770 0 0 {name=l129 lab=VDD}
-C {lab_pin.sym} 20 830 0 0 {name=l130 lab=d1}
-C {lab_pin.sym} -20 800 0 0 {name=l131 lab=pclk}
-C {lab_pin.sym} 20 800 0 0 {name=l132 lab=VDD}
-T {W 1u/3u: low Ron against the delay resistor, equal edges} 40 840 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 800 0 0 {name=MNI10 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 770 0 0 {name=l133 lab=d1}
-C {lab_pin.sym} 320 830 0 0 {name=l134 lab=VSS}
-C {lab_pin.sym} 280 800 0 0 {name=l135 lab=pclk}
-C {lab_pin.sym} 320 800 0 0 {name=l136 lab=VSS}
-T {W 1u/3u: low Ron against the delay resistor, equal edges} 340 840 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 600 800 0 0 {name=R1 w=0.5u l=15.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 600 770 0 0 {name=l137 lab=d1}
-C {lab_pin.sym} 600 830 0 0 {name=l138 lab=d1r}
-T {rppd: sets dead time 1 with C1} 640 840 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 900 800 0 0 {name=C1 model=cap_cmim w=3.2u l=3.2u m=1 spiceprefix=X}
-C {lab_pin.sym} 900 770 0 0 {name=l139 lab=d1r}
-C {lab_pin.sym} 900 830 0 0 {name=l140 lab=VSS}
-T {cmim: dead time 1 with R1, bottom plate on VSS} 940 840 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 800 0 0 {name=MPI11 l=0.13u w=2.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {W 1u/3u: low Ron against the ladder, equal edges} 2140 640 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 0 800 0 0 {name=R0 w=0.5u l=30u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 770 0 0 {name=l129 lab=d1}
+C {lab_pin.sym} 0 830 0 0 {name=l130 lab=d0r}
+T {rppd 30u x 0.5u: lead-in, so the outgoing phase also starts from a sensed ramp} 40 840 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 300 800 0 0 {name=C0 model=cap_cmim w=3.2u l=3.2u m=1 spiceprefix=X}
+C {lab_pin.sym} 300 770 0 0 {name=l131 lab=d0r}
+C {lab_pin.sym} 300 830 0 0 {name=l132 lab=VSS}
+T {cmim 3.2u square: first tap, bottom plate on VSS} 340 840 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 800 0 0 {name=MPI21 l=0.13u w=1.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 770 0 0 {name=l133 lab=VDD}
+C {lab_pin.sym} 620 830 0 0 {name=l134 lab=pclkd}
+C {lab_pin.sym} 580 800 0 0 {name=l135 lab=d0r}
+C {lab_pin.sym} 620 800 0 0 {name=l136 lab=VDD}
+T {W 1u/1.3u: same sense stage as I11 and I14, so their delays cancel} 640 840 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 800 0 0 {name=MNI21 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 770 0 0 {name=l137 lab=pclkd}
+C {lab_pin.sym} 920 830 0 0 {name=l138 lab=VSS}
+C {lab_pin.sym} 880 800 0 0 {name=l139 lab=d0r}
+C {lab_pin.sym} 920 800 0 0 {name=l140 lab=VSS}
+T {W 1u/1.3u: same sense stage as I11 and I14, so their delays cancel} 940 840 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 800 0 0 {name=MPI9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 770 0 0 {name=l141 lab=VDD}
-C {lab_pin.sym} 1220 830 0 0 {name=l142 lab=a2}
-C {lab_pin.sym} 1180 800 0 0 {name=l143 lab=d1r}
+C {lab_pin.sym} 1220 830 0 0 {name=l142 lab=pclkn}
+C {lab_pin.sym} 1180 800 0 0 {name=l143 lab=pclkd}
 C {lab_pin.sym} 1220 800 0 0 {name=l144 lab=VDD}
-T {W 1.5u/2.2u: trips near VDD/2 on the RC node, drives CKB stage} 1240 840 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 800 0 0 {name=MNI11 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 770 0 0 {name=l145 lab=a2}
+T {W 0.5u/1u: B-side phase input} 1240 840 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 800 0 0 {name=MNI9 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 770 0 0 {name=l145 lab=pclkn}
 C {lab_pin.sym} 1520 830 0 0 {name=l146 lab=VSS}
-C {lab_pin.sym} 1480 800 0 0 {name=l147 lab=d1r}
+C {lab_pin.sym} 1480 800 0 0 {name=l147 lab=pclkd}
 C {lab_pin.sym} 1520 800 0 0 {name=l148 lab=VSS}
-T {W 1.5u/2.2u: trips near VDD/2 on the RC node, drives CKB stage} 1540 840 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 800 0 0 {name=MPI12 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 770 0 0 {name=l149 lab=VDD}
-C {lab_pin.sym} 1820 830 0 0 {name=l150 lab=b2}
-C {lab_pin.sym} 1780 800 0 0 {name=l151 lab=a2}
-C {lab_pin.sym} 1820 800 0 0 {name=l152 lab=VDD}
-T {W 1u/2u: predriver for CKA} 1840 840 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 800 0 0 {name=MNI12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 770 0 0 {name=l153 lab=b2}
-C {lab_pin.sym} 2120 830 0 0 {name=l154 lab=VSS}
-C {lab_pin.sym} 2080 800 0 0 {name=l155 lab=a2}
-C {lab_pin.sym} 2120 800 0 0 {name=l156 lab=VSS}
-T {W 1u/2u: predriver for CKA} 2140 840 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 0 1000 0 0 {name=R2 w=0.5u l=23u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 970 0 0 {name=l157 lab=d1r}
-C {lab_pin.sym} 0 1030 0 0 {name=l158 lab=d2r}
-T {rppd: sets dead time 2 with C2, fed from the first delay's node} 40 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 300 1000 0 0 {name=C2 model=cap_cmim w=3.2u l=3.2u m=1 spiceprefix=X}
-C {lab_pin.sym} 300 970 0 0 {name=l159 lab=d2r}
-C {lab_pin.sym} 300 1030 0 0 {name=l160 lab=VSS}
-T {cmim: dead time 2 with R2, bottom plate on VSS} 340 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 1000 0 0 {name=MPI14 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {W 0.5u/1u: B-side phase input} 1540 840 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1800 800 0 0 {name=R1 w=0.5u l=13u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1800 770 0 0 {name=l149 lab=d0r}
+C {lab_pin.sym} 1800 830 0 0 {name=l150 lab=d1r}
+T {rppd 13u x 0.5u: dead time 1 with C1} 1840 840 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 2100 800 0 0 {name=C1 model=cap_cmim w=3.2u l=3.2u m=1 spiceprefix=X}
+C {lab_pin.sym} 2100 770 0 0 {name=l151 lab=d1r}
+C {lab_pin.sym} 2100 830 0 0 {name=l152 lab=VSS}
+T {cmim 3.2u square: dead time 1, bottom plate on VSS} 2140 840 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=MPI11 l=0.13u w=1.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 970 0 0 {name=l153 lab=VDD}
+C {lab_pin.sym} 20 1030 0 0 {name=l154 lab=a2}
+C {lab_pin.sym} -20 1000 0 0 {name=l155 lab=d1r}
+C {lab_pin.sym} 20 1000 0 0 {name=l156 lab=VDD}
+T {W 1u/1.3u: trips near VDD/2 on the RC node, same as I21 and I14} 40 1040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1000 0 0 {name=MNI11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 970 0 0 {name=l157 lab=a2}
+C {lab_pin.sym} 320 1030 0 0 {name=l158 lab=VSS}
+C {lab_pin.sym} 280 1000 0 0 {name=l159 lab=d1r}
+C {lab_pin.sym} 320 1000 0 0 {name=l160 lab=VSS}
+T {W 1u/1.3u: trips near VDD/2 on the RC node, same as I21 and I14} 340 1040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1000 0 0 {name=MPI12 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 970 0 0 {name=l161 lab=VDD}
-C {lab_pin.sym} 620 1030 0 0 {name=l162 lab=a3}
-C {lab_pin.sym} 580 1000 0 0 {name=l163 lab=d2r}
+C {lab_pin.sym} 620 1030 0 0 {name=l162 lab=b2}
+C {lab_pin.sym} 580 1000 0 0 {name=l163 lab=a2}
 C {lab_pin.sym} 620 1000 0 0 {name=l164 lab=VDD}
-T {W 1u/1.5u: trips near VDD/2 on the RC node, drives G2 and I16} 640 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1000 0 0 {name=MNI14 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 970 0 0 {name=l165 lab=a3}
+T {W 1.5u/3u: sharpens the sensed edge, predriver for CKA} 640 1040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1000 0 0 {name=MNI12 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 970 0 0 {name=l165 lab=b2}
 C {lab_pin.sym} 920 1030 0 0 {name=l166 lab=VSS}
-C {lab_pin.sym} 880 1000 0 0 {name=l167 lab=d2r}
+C {lab_pin.sym} 880 1000 0 0 {name=l167 lab=a2}
 C {lab_pin.sym} 920 1000 0 0 {name=l168 lab=VSS}
-T {W 1u/1.5u: trips near VDD/2 on the RC node, drives G2 and I16} 940 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1000 0 0 {name=MPI16 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 970 0 0 {name=l169 lab=VDD}
-C {lab_pin.sym} 1220 1030 0 0 {name=l170 lab=b3}
-C {lab_pin.sym} 1180 1000 0 0 {name=l171 lab=a3}
-C {lab_pin.sym} 1220 1000 0 0 {name=l172 lab=VDD}
-T {W 1u/2u: complement of a3, fast so PHB rises with PHA} 1240 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1000 0 0 {name=MNI16 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 970 0 0 {name=l173 lab=b3}
-C {lab_pin.sym} 1520 1030 0 0 {name=l174 lab=VSS}
-C {lab_pin.sym} 1480 1000 0 0 {name=l175 lab=a3}
-C {lab_pin.sym} 1520 1000 0 0 {name=l176 lab=VSS}
-T {W 1u/2u: complement of a3, fast so PHB rises with PHA} 1540 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1000 0 0 {name=MPG2a l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 970 0 0 {name=l177 lab=VDD}
-C {lab_pin.sym} 1820 1030 0 0 {name=l178 lab=pha_b}
-C {lab_pin.sym} 1780 1000 0 0 {name=l179 lab=pclk}
-C {lab_pin.sym} 1820 1000 0 0 {name=l180 lab=VDD}
-T {W 2u: drives the PHA output stage} 1840 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1000 0 0 {name=MPG2b l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2120 970 0 0 {name=l181 lab=VDD}
-C {lab_pin.sym} 2120 1030 0 0 {name=l182 lab=pha_b}
-C {lab_pin.sym} 2080 1000 0 0 {name=l183 lab=a3}
-C {lab_pin.sym} 2120 1000 0 0 {name=l184 lab=VDD}
-T {W 2u: drives the PHA output stage} 2140 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=MNG2a l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1170 0 0 {name=l185 lab=pha_b}
-C {lab_pin.sym} 20 1230 0 0 {name=l186 lab=g2_s0}
-C {lab_pin.sym} -20 1200 0 0 {name=l187 lab=pclk}
-C {lab_pin.sym} 20 1200 0 0 {name=l188 lab=VSS}
-T {W 2u: drives the PHA output stage} 40 1240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 1200 0 0 {name=MNG2b l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 1170 0 0 {name=l189 lab=g2_s0}
-C {lab_pin.sym} 320 1230 0 0 {name=l190 lab=VSS}
-C {lab_pin.sym} 280 1200 0 0 {name=l191 lab=a3}
-C {lab_pin.sym} 320 1200 0 0 {name=l192 lab=VSS}
-T {W 2u: drives the PHA output stage} 340 1240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 1200 0 0 {name=MPI17 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 1170 0 0 {name=l193 lab=VDD}
-C {lab_pin.sym} 620 1230 0 0 {name=l194 lab=PHA}
-C {lab_pin.sym} 580 1200 0 0 {name=l195 lab=pha_b}
-C {lab_pin.sym} 620 1200 0 0 {name=l196 lab=VDD}
-T {W 2u/4u: 50 fF cp_drv input, edge under 100 ps} 640 1240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1200 0 0 {name=MNI17 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 1170 0 0 {name=l197 lab=PHA}
-C {lab_pin.sym} 920 1230 0 0 {name=l198 lab=VSS}
-C {lab_pin.sym} 880 1200 0 0 {name=l199 lab=pha_b}
-C {lab_pin.sym} 920 1200 0 0 {name=l200 lab=VSS}
-T {W 2u/4u: 50 fF cp_drv input, edge under 100 ps} 940 1240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1200 0 0 {name=MPG3a l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 1170 0 0 {name=l201 lab=VDD}
-C {lab_pin.sym} 1220 1230 0 0 {name=l202 lab=phb_b}
-C {lab_pin.sym} 1180 1200 0 0 {name=l203 lab=pclkn}
-C {lab_pin.sym} 1220 1200 0 0 {name=l204 lab=VDD}
-T {W 2u: drives the PHB output stage} 1240 1240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1200 0 0 {name=MPG3b l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 1170 0 0 {name=l205 lab=VDD}
-C {lab_pin.sym} 1520 1230 0 0 {name=l206 lab=phb_b}
-C {lab_pin.sym} 1480 1200 0 0 {name=l207 lab=b3}
-C {lab_pin.sym} 1520 1200 0 0 {name=l208 lab=VDD}
-T {W 2u: drives the PHB output stage} 1540 1240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1200 0 0 {name=MNG3a l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 1170 0 0 {name=l209 lab=phb_b}
-C {lab_pin.sym} 1820 1230 0 0 {name=l210 lab=g3_s0}
-C {lab_pin.sym} 1780 1200 0 0 {name=l211 lab=pclkn}
-C {lab_pin.sym} 1820 1200 0 0 {name=l212 lab=VSS}
-T {W 2u: drives the PHB output stage} 1840 1240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1200 0 0 {name=MNG3b l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 1170 0 0 {name=l213 lab=g3_s0}
-C {lab_pin.sym} 2120 1230 0 0 {name=l214 lab=VSS}
-C {lab_pin.sym} 2080 1200 0 0 {name=l215 lab=b3}
-C {lab_pin.sym} 2120 1200 0 0 {name=l216 lab=VSS}
-T {W 2u: drives the PHB output stage} 2140 1240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=MPI18 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1370 0 0 {name=l217 lab=VDD}
-C {lab_pin.sym} 20 1430 0 0 {name=l218 lab=PHB}
-C {lab_pin.sym} -20 1400 0 0 {name=l219 lab=phb_b}
-C {lab_pin.sym} 20 1400 0 0 {name=l220 lab=VDD}
-T {W 2u/4u: 50 fF cp_drv input, edge under 100 ps} 40 1440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 1400 0 0 {name=MNI18 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 1370 0 0 {name=l221 lab=PHB}
-C {lab_pin.sym} 320 1430 0 0 {name=l222 lab=VSS}
-C {lab_pin.sym} 280 1400 0 0 {name=l223 lab=phb_b}
-C {lab_pin.sym} 320 1400 0 0 {name=l224 lab=VSS}
-T {W 2u/4u: 50 fF cp_drv input, edge under 100 ps} 340 1440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 1400 0 0 {name=MPI19 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 1370 0 0 {name=l225 lab=VDD}
-C {lab_pin.sym} 620 1430 0 0 {name=l226 lab=CKA}
-C {lab_pin.sym} 580 1400 0 0 {name=l227 lab=b2}
-C {lab_pin.sym} 620 1400 0 0 {name=l228 lab=VDD}
-T {W 2u/4u: 50 fF cp_drv input, edge under 100 ps} 640 1440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1400 0 0 {name=MNI19 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 1370 0 0 {name=l229 lab=CKA}
-C {lab_pin.sym} 920 1430 0 0 {name=l230 lab=VSS}
-C {lab_pin.sym} 880 1400 0 0 {name=l231 lab=b2}
-C {lab_pin.sym} 920 1400 0 0 {name=l232 lab=VSS}
-T {W 2u/4u: 50 fF cp_drv input, edge under 100 ps} 940 1440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1400 0 0 {name=MPI20 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 1370 0 0 {name=l233 lab=VDD}
-C {lab_pin.sym} 1220 1430 0 0 {name=l234 lab=CKB}
-C {lab_pin.sym} 1180 1400 0 0 {name=l235 lab=a2}
-C {lab_pin.sym} 1220 1400 0 0 {name=l236 lab=VDD}
-T {W 2u/4u: 50 fF cp_drv input, edge under 100 ps} 1240 1440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1400 0 0 {name=MNI20 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 1370 0 0 {name=l237 lab=CKB}
-C {lab_pin.sym} 1520 1430 0 0 {name=l238 lab=VSS}
-C {lab_pin.sym} 1480 1400 0 0 {name=l239 lab=a2}
-C {lab_pin.sym} 1520 1400 0 0 {name=l240 lab=VSS}
-T {W 2u/4u: 50 fF cp_drv input, edge under 100 ps} 1540 1440 0 0 0.15 0.15 {}
-C {capa.sym} 1800 1400 0 0 {name=CW1 m=1 value=3f footprint=1206 device="estimate"}
-C {lab_pin.sym} 1800 1370 0 0 {name=l241 lab=ck}
-C {lab_pin.sym} 1800 1430 0 0 {name=l242 lab=VSS}
-T {estimate: ck wire, 3 fF} 1840 1440 0 0 0.15 0.15 {}
-C {capa.sym} 2100 1400 0 0 {name=CW2 m=1 value=3f footprint=1206 device="estimate"}
-C {lab_pin.sym} 2100 1370 0 0 {name=l243 lab=pclk}
-C {lab_pin.sym} 2100 1430 0 0 {name=l244 lab=VSS}
-T {estimate: pclk wire, 3 fF} 2140 1440 0 0 0.15 0.15 {}
-C {capa.sym} 0 1600 0 0 {name=CW3 m=1 value=2f footprint=1206 device="estimate"}
-C {lab_pin.sym} 0 1570 0 0 {name=l245 lab=d1r}
-C {lab_pin.sym} 0 1630 0 0 {name=l246 lab=VSS}
-T {estimate: C1 top plate and wire, 2 fF} 40 1640 0 0 0.15 0.15 {}
-C {capa.sym} 300 1600 0 0 {name=CW4 m=1 value=2f footprint=1206 device="estimate"}
-C {lab_pin.sym} 300 1570 0 0 {name=l247 lab=d2r}
-C {lab_pin.sym} 300 1630 0 0 {name=l248 lab=VSS}
-T {estimate: C2 top plate and wire, 2 fF} 340 1640 0 0 0.15 0.15 {}
-C {capa.sym} 600 1600 0 0 {name=CW5 m=1 value=2f footprint=1206 device="estimate"}
-C {lab_pin.sym} 600 1570 0 0 {name=l249 lab=a2}
-C {lab_pin.sym} 600 1630 0 0 {name=l250 lab=VSS}
-T {estimate: a2 wire, 2 fF} 640 1640 0 0 0.15 0.15 {}
-C {capa.sym} 900 1600 0 0 {name=CW6 m=1 value=2f footprint=1206 device="estimate"}
-C {lab_pin.sym} 900 1570 0 0 {name=l251 lab=a3}
-C {lab_pin.sym} 900 1630 0 0 {name=l252 lab=VSS}
-T {estimate: a3 wire, 2 fF} 940 1640 0 0 0.15 0.15 {}
+T {W 1.5u/3u: sharpens the sensed edge, predriver for CKA} 940 1040 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1200 1000 0 0 {name=R2 w=0.5u l=25u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 970 0 0 {name=l169 lab=d1r}
+C {lab_pin.sym} 1200 1030 0 0 {name=l170 lab=d2r}
+T {rppd 25u x 0.5u: dead time 2 with C2} 1240 1040 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1500 1000 0 0 {name=C2 model=cap_cmim w=3.2u l=3.2u m=1 spiceprefix=X}
+C {lab_pin.sym} 1500 970 0 0 {name=l171 lab=d2r}
+C {lab_pin.sym} 1500 1030 0 0 {name=l172 lab=VSS}
+T {cmim 3.2u square: dead time 2, bottom plate on VSS} 1540 1040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1000 0 0 {name=MPI14 l=0.13u w=1.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 970 0 0 {name=l173 lab=VDD}
+C {lab_pin.sym} 1820 1030 0 0 {name=l174 lab=a3}
+C {lab_pin.sym} 1780 1000 0 0 {name=l175 lab=d2r}
+C {lab_pin.sym} 1820 1000 0 0 {name=l176 lab=VDD}
+T {W 1u/1.3u: same sense stage as I21 and I11, drives G2 and I16} 1840 1040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1000 0 0 {name=MNI14 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 970 0 0 {name=l177 lab=a3}
+C {lab_pin.sym} 2120 1030 0 0 {name=l178 lab=VSS}
+C {lab_pin.sym} 2080 1000 0 0 {name=l179 lab=d2r}
+C {lab_pin.sym} 2120 1000 0 0 {name=l180 lab=VSS}
+T {W 1u/1.3u: same sense stage as I21 and I11, drives G2 and I16} 2140 1040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=MPI16 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1170 0 0 {name=l181 lab=VDD}
+C {lab_pin.sym} 20 1230 0 0 {name=l182 lab=b3}
+C {lab_pin.sym} -20 1200 0 0 {name=l183 lab=a3}
+C {lab_pin.sym} 20 1200 0 0 {name=l184 lab=VDD}
+T {W 1u/2u: complement of a3, fast so PHB rises with PHA} 40 1240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1200 0 0 {name=MNI16 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 1170 0 0 {name=l185 lab=b3}
+C {lab_pin.sym} 320 1230 0 0 {name=l186 lab=VSS}
+C {lab_pin.sym} 280 1200 0 0 {name=l187 lab=a3}
+C {lab_pin.sym} 320 1200 0 0 {name=l188 lab=VSS}
+T {W 1u/2u: complement of a3, fast so PHB rises with PHA} 340 1240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1200 0 0 {name=MPG2a l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 1170 0 0 {name=l189 lab=VDD}
+C {lab_pin.sym} 620 1230 0 0 {name=l190 lab=pha_b}
+C {lab_pin.sym} 580 1200 0 0 {name=l191 lab=pclkd}
+C {lab_pin.sym} 620 1200 0 0 {name=l192 lab=VDD}
+T {W 2u: drives the PHA output stage} 640 1240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1200 0 0 {name=MPG2b l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 1170 0 0 {name=l193 lab=VDD}
+C {lab_pin.sym} 920 1230 0 0 {name=l194 lab=pha_b}
+C {lab_pin.sym} 880 1200 0 0 {name=l195 lab=a3}
+C {lab_pin.sym} 920 1200 0 0 {name=l196 lab=VDD}
+T {W 2u: drives the PHA output stage} 940 1240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1200 0 0 {name=MNG2a l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1170 0 0 {name=l197 lab=pha_b}
+C {lab_pin.sym} 1220 1230 0 0 {name=l198 lab=g2_s0}
+C {lab_pin.sym} 1180 1200 0 0 {name=l199 lab=pclkd}
+C {lab_pin.sym} 1220 1200 0 0 {name=l200 lab=VSS}
+T {W 2u: drives the PHA output stage} 1240 1240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1200 0 0 {name=MNG2b l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 1170 0 0 {name=l201 lab=g2_s0}
+C {lab_pin.sym} 1520 1230 0 0 {name=l202 lab=VSS}
+C {lab_pin.sym} 1480 1200 0 0 {name=l203 lab=a3}
+C {lab_pin.sym} 1520 1200 0 0 {name=l204 lab=VSS}
+T {W 2u: drives the PHA output stage} 1540 1240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1200 0 0 {name=MPI17 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 1170 0 0 {name=l205 lab=VDD}
+C {lab_pin.sym} 1820 1230 0 0 {name=l206 lab=PHA}
+C {lab_pin.sym} 1780 1200 0 0 {name=l207 lab=pha_b}
+C {lab_pin.sym} 1820 1200 0 0 {name=l208 lab=VDD}
+T {W 2u/4u: 50 fF cp_drv input, edge under 150 ps} 1840 1240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1200 0 0 {name=MNI17 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 1170 0 0 {name=l209 lab=PHA}
+C {lab_pin.sym} 2120 1230 0 0 {name=l210 lab=VSS}
+C {lab_pin.sym} 2080 1200 0 0 {name=l211 lab=pha_b}
+C {lab_pin.sym} 2120 1200 0 0 {name=l212 lab=VSS}
+T {W 2u/4u: 50 fF cp_drv input, edge under 150 ps} 2140 1240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=MPG3a l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1370 0 0 {name=l213 lab=VDD}
+C {lab_pin.sym} 20 1430 0 0 {name=l214 lab=phb_b}
+C {lab_pin.sym} -20 1400 0 0 {name=l215 lab=pclkn}
+C {lab_pin.sym} 20 1400 0 0 {name=l216 lab=VDD}
+T {W 2u: drives the PHB output stage} 40 1440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 1400 0 0 {name=MPG3b l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 1370 0 0 {name=l217 lab=VDD}
+C {lab_pin.sym} 320 1430 0 0 {name=l218 lab=phb_b}
+C {lab_pin.sym} 280 1400 0 0 {name=l219 lab=b3}
+C {lab_pin.sym} 320 1400 0 0 {name=l220 lab=VDD}
+T {W 2u: drives the PHB output stage} 340 1440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1400 0 0 {name=MNG3a l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 1370 0 0 {name=l221 lab=phb_b}
+C {lab_pin.sym} 620 1430 0 0 {name=l222 lab=g3_s0}
+C {lab_pin.sym} 580 1400 0 0 {name=l223 lab=pclkn}
+C {lab_pin.sym} 620 1400 0 0 {name=l224 lab=VSS}
+T {W 2u: drives the PHB output stage} 640 1440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1400 0 0 {name=MNG3b l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 1370 0 0 {name=l225 lab=g3_s0}
+C {lab_pin.sym} 920 1430 0 0 {name=l226 lab=VSS}
+C {lab_pin.sym} 880 1400 0 0 {name=l227 lab=b3}
+C {lab_pin.sym} 920 1400 0 0 {name=l228 lab=VSS}
+T {W 2u: drives the PHB output stage} 940 1440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1400 0 0 {name=MPI18 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 1370 0 0 {name=l229 lab=VDD}
+C {lab_pin.sym} 1220 1430 0 0 {name=l230 lab=PHB}
+C {lab_pin.sym} 1180 1400 0 0 {name=l231 lab=phb_b}
+C {lab_pin.sym} 1220 1400 0 0 {name=l232 lab=VDD}
+T {W 2u/4u: 50 fF cp_drv input, edge under 150 ps} 1240 1440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1400 0 0 {name=MNI18 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 1370 0 0 {name=l233 lab=PHB}
+C {lab_pin.sym} 1520 1430 0 0 {name=l234 lab=VSS}
+C {lab_pin.sym} 1480 1400 0 0 {name=l235 lab=phb_b}
+C {lab_pin.sym} 1520 1400 0 0 {name=l236 lab=VSS}
+T {W 2u/4u: 50 fF cp_drv input, edge under 150 ps} 1540 1440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1400 0 0 {name=MPI19 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 1370 0 0 {name=l237 lab=VDD}
+C {lab_pin.sym} 1820 1430 0 0 {name=l238 lab=CKA}
+C {lab_pin.sym} 1780 1400 0 0 {name=l239 lab=b2}
+C {lab_pin.sym} 1820 1400 0 0 {name=l240 lab=VDD}
+T {W 2u/4u: 50 fF cp_drv input, edge under 150 ps} 1840 1440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1400 0 0 {name=MNI19 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 1370 0 0 {name=l241 lab=CKA}
+C {lab_pin.sym} 2120 1430 0 0 {name=l242 lab=VSS}
+C {lab_pin.sym} 2080 1400 0 0 {name=l243 lab=b2}
+C {lab_pin.sym} 2120 1400 0 0 {name=l244 lab=VSS}
+T {W 2u/4u: 50 fF cp_drv input, edge under 150 ps} 2140 1440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1600 0 0 {name=MPI23 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1570 0 0 {name=l245 lab=VDD}
+C {lab_pin.sym} 20 1630 0 0 {name=l246 lab=b2n}
+C {lab_pin.sym} -20 1600 0 0 {name=l247 lab=b2}
+C {lab_pin.sym} 20 1600 0 0 {name=l248 lab=VDD}
+T {W 1u/2u: sharp predriver for CKB} 40 1640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1600 0 0 {name=MNI23 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 1570 0 0 {name=l249 lab=b2n}
+C {lab_pin.sym} 320 1630 0 0 {name=l250 lab=VSS}
+C {lab_pin.sym} 280 1600 0 0 {name=l251 lab=b2}
+C {lab_pin.sym} 320 1600 0 0 {name=l252 lab=VSS}
+T {W 1u/2u: sharp predriver for CKB} 340 1640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1600 0 0 {name=MPI20 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 1570 0 0 {name=l253 lab=VDD}
+C {lab_pin.sym} 620 1630 0 0 {name=l254 lab=CKB}
+C {lab_pin.sym} 580 1600 0 0 {name=l255 lab=b2n}
+C {lab_pin.sym} 620 1600 0 0 {name=l256 lab=VDD}
+T {W 2u/4u: 50 fF cp_drv input, edge under 150 ps} 640 1640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1600 0 0 {name=MNI20 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 1570 0 0 {name=l257 lab=CKB}
+C {lab_pin.sym} 920 1630 0 0 {name=l258 lab=VSS}
+C {lab_pin.sym} 880 1600 0 0 {name=l259 lab=b2n}
+C {lab_pin.sym} 920 1600 0 0 {name=l260 lab=VSS}
+T {W 2u/4u: 50 fF cp_drv input, edge under 150 ps} 940 1640 0 0 0.15 0.15 {}
+C {capa.sym} 1200 1600 0 0 {name=CW1 m=1 value=3f}
+C {lab_pin.sym} 1200 1570 0 0 {name=l261 lab=ck}
+C {lab_pin.sym} 1200 1630 0 0 {name=l262 lab=VSS}
+T {estimate: ck wire, 3 fF} 1240 1640 0 0 0.15 0.15 {}
+C {capa.sym} 1500 1600 0 0 {name=CW2 m=1 value=3f}
+C {lab_pin.sym} 1500 1570 0 0 {name=l263 lab=pclk}
+C {lab_pin.sym} 1500 1630 0 0 {name=l264 lab=VSS}
+T {estimate: pclk wire, 3 fF} 1540 1640 0 0 0.15 0.15 {}
+C {capa.sym} 1800 1600 0 0 {name=CW7 m=1 value=2f}
+C {lab_pin.sym} 1800 1570 0 0 {name=l265 lab=d0r}
+C {lab_pin.sym} 1800 1630 0 0 {name=l266 lab=VSS}
+T {estimate: C0 top plate and wire, 2 fF} 1840 1640 0 0 0.15 0.15 {}
+C {capa.sym} 2100 1600 0 0 {name=CW3 m=1 value=2f}
+C {lab_pin.sym} 2100 1570 0 0 {name=l267 lab=d1r}
+C {lab_pin.sym} 2100 1630 0 0 {name=l268 lab=VSS}
+T {estimate: C1 top plate and wire, 2 fF} 2140 1640 0 0 0.15 0.15 {}
+C {capa.sym} 0 1800 0 0 {name=CW4 m=1 value=2f}
+C {lab_pin.sym} 0 1770 0 0 {name=l269 lab=d2r}
+C {lab_pin.sym} 0 1830 0 0 {name=l270 lab=VSS}
+T {estimate: C2 top plate and wire, 2 fF} 40 1840 0 0 0.15 0.15 {}
+C {capa.sym} 300 1800 0 0 {name=CW5 m=1 value=2f}
+C {lab_pin.sym} 300 1770 0 0 {name=l271 lab=a2}
+C {lab_pin.sym} 300 1830 0 0 {name=l272 lab=VSS}
+T {estimate: a2 wire, 2 fF} 340 1840 0 0 0.15 0.15 {}
+C {capa.sym} 600 1800 0 0 {name=CW6 m=1 value=2f}
+C {lab_pin.sym} 600 1770 0 0 {name=l273 lab=a3}
+C {lab_pin.sym} 600 1830 0 0 {name=l274 lab=VSS}
+T {estimate: a3 wire, 2 fF} 640 1840 0 0 0.15 0.15 {}
+T {Drawn by xschem/draw/clock.py. Change the circuit there and rerun it.} -400 -600 0 0 0.25 0.25 {}

@@ -9,19 +9,20 @@ T {Two stages, two branches in antiphase. X1 and Y2 plates follow CKA, Y1 and X2
 T {Every PMOS switch gate is pulled to VSS while it conducts and to its own rail or node while off, so the drive does not depend on the load.} -400 -440 0 0 0.25 0.25 {}
 T {The pull-ups are gated by small coupled pairs timed from PHA and PHB, so every switch is off before the plates move.} -400 -410 0 0 0.25 0.25 {}
 T {Flying capacitors are 4 pF cap_cmim units, bottom plate on the plate drive. Plain capacitors are parasitic estimates.} -400 -380 0 0 0.25 0.25 {}
-C {iopin.sym} -400 -340 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -400 -320 0 0 {name=p2 lab=VSS}
-C {iopin.sym} -400 -300 0 0 {name=p3 lab=VOUT}
-C {ipin.sym} -400 -280 0 0 {name=p4 lab=PRE}
-C {ipin.sym} -400 -260 0 0 {name=p5 lab=PLA1}
-C {ipin.sym} -400 -240 0 0 {name=p6 lab=PLB1}
-C {ipin.sym} -400 -220 0 0 {name=p7 lab=PLA2}
-C {ipin.sym} -400 -200 0 0 {name=p8 lab=PLB2}
-C {ipin.sym} -400 -180 0 0 {name=p9 lab=GA}
-C {ipin.sym} -400 -160 0 0 {name=p10 lab=GAN}
-C {ipin.sym} -400 -140 0 0 {name=p11 lab=GB}
-C {ipin.sym} -400 -120 0 0 {name=p12 lab=GBN}
-C {ipin.sym} -400 -100 0 0 {name=p13 lab=PREB}
+T {While PRE is high, MPO charges VOUT from VDD and MPV charges V1 from VDD. PV is shifted to V1, so MPV stays off when V1 runs ahead of VOUT at start-up.} -400 -350 0 0 0.25 0.25 {}
+C {iopin.sym} -400 -310 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -400 -290 0 0 {name=p2 lab=VSS}
+C {iopin.sym} -400 -270 0 0 {name=p3 lab=VOUT}
+C {ipin.sym} -400 -250 0 0 {name=p4 lab=PRE}
+C {ipin.sym} -400 -230 0 0 {name=p5 lab=PLA1}
+C {ipin.sym} -400 -210 0 0 {name=p6 lab=PLB1}
+C {ipin.sym} -400 -190 0 0 {name=p7 lab=PLA2}
+C {ipin.sym} -400 -170 0 0 {name=p8 lab=PLB2}
+C {ipin.sym} -400 -150 0 0 {name=p9 lab=GA}
+C {ipin.sym} -400 -130 0 0 {name=p10 lab=GAN}
+C {ipin.sym} -400 -110 0 0 {name=p11 lab=GB}
+C {ipin.sym} -400 -90 0 0 {name=p12 lab=GBN}
+C {ipin.sym} -400 -70 0 0 {name=p13 lab=PREB}
 T {Branch A switches} -100 -80 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MN1A l=0.45u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l14 lab=VDD}
@@ -389,10 +390,10 @@ C {lab_pin.sym} 20 2200 0 0 {name=l233 lab=WPO}
 T {W 200u: charges 500 pF to VDD - 0.15 V in 640 ns against 200 uA at tt} 40 2240 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 2200 0 0 {name=MPV l=0.4u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 2230 0 0 {name=l234 lab=V1}
-C {lab_pin.sym} 280 2200 0 0 {name=l235 lab=PG}
-C {lab_pin.sym} 320 2170 0 0 {name=l236 lab=VOUT}
+C {lab_pin.sym} 280 2200 0 0 {name=l235 lab=PV}
+C {lab_pin.sym} 320 2170 0 0 {name=l236 lab=VDD}
 C {lab_pin.sym} 320 2200 0 0 {name=l237 lab=WPV}
-T {W 20u: V1 follows VOUT, no DC load on V1} 340 2240 0 0 0.15 0.15 {}
+T {W 20u: V1 to VDD - 0.1 V in 300 ns at ss_cold, fed from VDD, not VOUT} 340 2240 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 2200 0 0 {name=MSPO1 l=0.4u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 2230 0 0 {name=l238 lab=WPO}
 C {lab_pin.sym} 580 2200 0 0 {name=l239 lab=VOUT}
@@ -408,12 +409,12 @@ T {W 6u: well follows the higher terminal} 940 2240 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 2200 0 0 {name=MSPV1 l=0.4u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 2230 0 0 {name=l246 lab=WPV}
 C {lab_pin.sym} 1180 2200 0 0 {name=l247 lab=V1}
-C {lab_pin.sym} 1220 2170 0 0 {name=l248 lab=VOUT}
+C {lab_pin.sym} 1220 2170 0 0 {name=l248 lab=VDD}
 C {lab_pin.sym} 1220 2200 0 0 {name=l249 lab=WPV}
 T {W 6u: well follows the higher terminal} 1240 2240 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 2200 0 0 {name=MSPV2 l=0.4u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 2230 0 0 {name=l250 lab=WPV}
-C {lab_pin.sym} 1480 2200 0 0 {name=l251 lab=VOUT}
+C {lab_pin.sym} 1480 2200 0 0 {name=l251 lab=VDD}
 C {lab_pin.sym} 1520 2170 0 0 {name=l252 lab=V1}
 C {lab_pin.sym} 1520 2200 0 0 {name=l253 lab=WPV}
 T {W 6u: well follows the higher terminal} 1540 2240 0 0 0.15 0.15 {}
@@ -441,56 +442,81 @@ C {lab_pin.sym} 280 2400 0 0 {name=l267 lab=PG}
 C {lab_pin.sym} 320 2370 0 0 {name=l268 lab=VOUT}
 C {lab_pin.sym} 320 2400 0 0 {name=l269 lab=VOUT}
 T {W 1u: weaker than the pull-down} 340 2440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 2400 0 0 {name=MLN3 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 2370 0 0 {name=l270 lab=PV}
+C {lab_pin.sym} 580 2400 0 0 {name=l271 lab=PRE}
+C {lab_pin.sym} 620 2430 0 0 {name=l272 lab=VSS}
+C {lab_pin.sym} 620 2400 0 0 {name=l273 lab=VSS}
+T {W 4u: level shifter to V1, wins against 1u} 640 2440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 2400 0 0 {name=MLN4 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 2370 0 0 {name=l274 lab=PVN}
+C {lab_pin.sym} 880 2400 0 0 {name=l275 lab=PREB}
+C {lab_pin.sym} 920 2430 0 0 {name=l276 lab=VSS}
+C {lab_pin.sym} 920 2400 0 0 {name=l277 lab=VSS}
+T {W 4u: level shifter to V1, wins against 1u} 940 2440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 2400 0 0 {name=MLP3 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 2430 0 0 {name=l278 lab=PV}
+C {lab_pin.sym} 1180 2400 0 0 {name=l279 lab=PVN}
+C {lab_pin.sym} 1220 2370 0 0 {name=l280 lab=V1}
+C {lab_pin.sym} 1220 2400 0 0 {name=l281 lab=V1}
+T {W 1u: holds PV at V1, so MPV stays off while V1 runs ahead of VOUT} 1240 2440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 2400 0 0 {name=MLP4 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 2430 0 0 {name=l282 lab=PVN}
+C {lab_pin.sym} 1480 2400 0 0 {name=l283 lab=PV}
+C {lab_pin.sym} 1520 2370 0 0 {name=l284 lab=V1}
+C {lab_pin.sym} 1520 2400 0 0 {name=l285 lab=V1}
+T {W 1u: weaker than the pull-down} 1540 2440 0 0 0.15 0.15 {}
 T {Parasitic estimates, to VSS} -100 2520 0 0 0.3 0.3 {}
 C {capa.sym} 0 2600 0 0 {name=CEPA1 value=0.6p m=1}
-C {lab_pin.sym} 0 2570 0 0 {name=l270 lab=PLA1}
-C {lab_pin.sym} 0 2630 0 0 {name=l271 lab=VSS}
+C {lab_pin.sym} 0 2570 0 0 {name=l286 lab=PLA1}
+C {lab_pin.sym} 0 2630 0 0 {name=l287 lab=VSS}
 T {estimate: bottom plate, 5% of 12 pF} 40 2640 0 0 0.15 0.15 {}
 C {capa.sym} 300 2600 0 0 {name=CEPB1 value=0.6p m=1}
-C {lab_pin.sym} 300 2570 0 0 {name=l272 lab=PLB1}
-C {lab_pin.sym} 300 2630 0 0 {name=l273 lab=VSS}
+C {lab_pin.sym} 300 2570 0 0 {name=l288 lab=PLB1}
+C {lab_pin.sym} 300 2630 0 0 {name=l289 lab=VSS}
 T {estimate: bottom plate, 5% of 12 pF} 340 2640 0 0 0.15 0.15 {}
 C {capa.sym} 600 2600 0 0 {name=CEPA2 value=0.8p m=1}
-C {lab_pin.sym} 600 2570 0 0 {name=l274 lab=PLA2}
-C {lab_pin.sym} 600 2630 0 0 {name=l275 lab=VSS}
+C {lab_pin.sym} 600 2570 0 0 {name=l290 lab=PLA2}
+C {lab_pin.sym} 600 2630 0 0 {name=l291 lab=VSS}
 T {estimate: bottom plate, 5% of 16 pF} 640 2640 0 0 0.15 0.15 {}
 C {capa.sym} 900 2600 0 0 {name=CEPB2 value=0.8p m=1}
-C {lab_pin.sym} 900 2570 0 0 {name=l276 lab=PLB2}
-C {lab_pin.sym} 900 2630 0 0 {name=l277 lab=VSS}
+C {lab_pin.sym} 900 2570 0 0 {name=l292 lab=PLB2}
+C {lab_pin.sym} 900 2630 0 0 {name=l293 lab=VSS}
 T {estimate: bottom plate, 5% of 16 pF} 940 2640 0 0 0.15 0.15 {}
 C {capa.sym} 1200 2600 0 0 {name=CEX1 value=0.15p m=1}
-C {lab_pin.sym} 1200 2570 0 0 {name=l278 lab=X1}
-C {lab_pin.sym} 1200 2630 0 0 {name=l279 lab=VSS}
+C {lab_pin.sym} 1200 2570 0 0 {name=l294 lab=X1}
+C {lab_pin.sym} 1200 2630 0 0 {name=l295 lab=VSS}
 T {estimate: top plate 1% of 12 pF and wire} 1240 2640 0 0 0.15 0.15 {}
 C {capa.sym} 1500 2600 0 0 {name=CEY1 value=0.15p m=1}
-C {lab_pin.sym} 1500 2570 0 0 {name=l280 lab=Y1}
-C {lab_pin.sym} 1500 2630 0 0 {name=l281 lab=VSS}
+C {lab_pin.sym} 1500 2570 0 0 {name=l296 lab=Y1}
+C {lab_pin.sym} 1500 2630 0 0 {name=l297 lab=VSS}
 T {estimate: top plate 1% of 12 pF and wire} 1540 2640 0 0 0.15 0.15 {}
 C {capa.sym} 1800 2600 0 0 {name=CEX2 value=0.19p m=1}
-C {lab_pin.sym} 1800 2570 0 0 {name=l282 lab=X2}
-C {lab_pin.sym} 1800 2630 0 0 {name=l283 lab=VSS}
+C {lab_pin.sym} 1800 2570 0 0 {name=l298 lab=X2}
+C {lab_pin.sym} 1800 2630 0 0 {name=l299 lab=VSS}
 T {estimate: top plate 1% of 16 pF and wire} 1840 2640 0 0 0.15 0.15 {}
 C {capa.sym} 2100 2600 0 0 {name=CEY2 value=0.19p m=1}
-C {lab_pin.sym} 2100 2570 0 0 {name=l284 lab=Y2}
-C {lab_pin.sym} 2100 2630 0 0 {name=l285 lab=VSS}
+C {lab_pin.sym} 2100 2570 0 0 {name=l300 lab=Y2}
+C {lab_pin.sym} 2100 2630 0 0 {name=l301 lab=VSS}
 T {estimate: top plate 1% of 16 pF and wire} 2140 2640 0 0 0.15 0.15 {}
 C {capa.sym} 0 2800 0 0 {name=CEV1 value=50f m=1}
-C {lab_pin.sym} 0 2770 0 0 {name=l286 lab=V1}
-C {lab_pin.sym} 0 2830 0 0 {name=l287 lab=VSS}
+C {lab_pin.sym} 0 2770 0 0 {name=l302 lab=V1}
+C {lab_pin.sym} 0 2830 0 0 {name=l303 lab=VSS}
 T {estimate: V1 wiring} 40 2840 0 0 0.15 0.15 {}
 C {capa.sym} 300 2800 0 0 {name=CEGA value=0.15p m=1}
-C {lab_pin.sym} 300 2770 0 0 {name=l288 lab=GA}
-C {lab_pin.sym} 300 2830 0 0 {name=l289 lab=VSS}
+C {lab_pin.sym} 300 2770 0 0 {name=l304 lab=GA}
+C {lab_pin.sym} 300 2830 0 0 {name=l305 lab=VSS}
 T {estimate: bottom plates of three pair caps and wire} 340 2840 0 0 0.15 0.15 {}
 C {capa.sym} 600 2800 0 0 {name=CEGB value=0.15p m=1}
-C {lab_pin.sym} 600 2770 0 0 {name=l290 lab=GB}
-C {lab_pin.sym} 600 2830 0 0 {name=l291 lab=VSS}
+C {lab_pin.sym} 600 2770 0 0 {name=l306 lab=GB}
+C {lab_pin.sym} 600 2830 0 0 {name=l307 lab=VSS}
 T {estimate: bottom plates of three pair caps and wire} 640 2840 0 0 0.15 0.15 {}
 C {capa.sym} 900 2800 0 0 {name=CEGAN value=0.08p m=1}
-C {lab_pin.sym} 900 2770 0 0 {name=l292 lab=GAN}
-C {lab_pin.sym} 900 2830 0 0 {name=l293 lab=VSS}
+C {lab_pin.sym} 900 2770 0 0 {name=l308 lab=GAN}
+C {lab_pin.sym} 900 2830 0 0 {name=l309 lab=VSS}
 T {estimate: bottom plates of two pair caps and wire} 940 2840 0 0 0.15 0.15 {}
 C {capa.sym} 1200 2800 0 0 {name=CEGBN value=0.08p m=1}
-C {lab_pin.sym} 1200 2770 0 0 {name=l294 lab=GBN}
-C {lab_pin.sym} 1200 2830 0 0 {name=l295 lab=VSS}
+C {lab_pin.sym} 1200 2770 0 0 {name=l310 lab=GBN}
+C {lab_pin.sym} 1200 2830 0 0 {name=l311 lab=VSS}
 T {estimate: bottom plates of two pair caps and wire} 1240 2840 0 0 0.15 0.15 {}
+T {Drawn by xschem/draw/pump.py. Change the circuit there and rerun it.} -400 -600 0 0 0.25 0.25 {}

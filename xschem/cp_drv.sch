@@ -587,3 +587,4 @@ C {lab_pin.sym} 2080 3200 0 0 {name=l376 lab=gb_2}
 C {lab_pin.sym} 2120 3230 0 0 {name=l377 lab=VSS}
 C {lab_pin.sym} 2120 3200 0 0 {name=l378 lab=VSS}
 T {W 6u/15u: same load as the true clock} 2140 3240 0 0 0.15 0.15 {}
+T {Drawn by xschem/draw/pump.py. Change the circuit there and rerun it.} -400 -600 0 0 0.25 0.25 {}

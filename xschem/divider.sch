@@ -226,3 +226,4 @@ C {capa.sym} 2000 450 0 0 {name=CWT m=1 value=5f footprint=1206 device="ceramic 
 C {lab_pin.sym} 2000 420 0 0 {name=l158 lab=TAP}
 C {lab_pin.sym} 2000 480 0 0 {name=l159 lab=VSS}
 T {estimate: route to the preamp} 2040 440 0 0 0.2 0.2 {}
+T {Drawn by xschem/draw/sense.py. Change the circuit there and rerun it.} -600 -600 0 0 0.2 0.2 {}

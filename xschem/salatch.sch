@@ -18,13 +18,13 @@ C {lab_pin.sym} 120 330 0 0 {name=l8 lab=VSS}
 C {lab_pin.sym} 80 300 0 0 {name=l9 lab=CKC}
 C {lab_pin.sym} 120 300 0 0 {name=l10 lab=VSS}
 T {tail, 2u: fast first discharge} 160 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 180 0 0 {name=M1 l=0.2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 180 0 0 {name=M1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 150 0 0 {name=l11 lab=DN}
 C {lab_pin.sym} 20 210 0 0 {name=l12 lab=TS}
 C {lab_pin.sym} -20 180 0 0 {name=l13 lab=INP}
 C {lab_pin.sym} 20 180 0 0 {name=l14 lab=VSS}
-T {M1, M2: 2u/0.2u, offset about 1 mV referred to the preamp input} 60 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 180 0 0 {name=M2 l=0.2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M1, M2: 1u/0.13u, small gate charge for little kick; the preamp gain covers their offset} 60 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 180 0 0 {name=M2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 150 0 0 {name=l15 lab=DP}
 C {lab_pin.sym} 320 210 0 0 {name=l16 lab=TS}
 C {lab_pin.sym} 280 180 0 0 {name=l17 lab=INN}
@@ -164,3 +164,4 @@ C {lab_pin.sym} 1800 330 0 0 {name=l114 lab=VSS}
 C {capa.sym} 1950 300 0 0 {name=CWRST m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1950 270 0 0 {name=l115 lab=RST}
 C {lab_pin.sym} 1950 330 0 0 {name=l116 lab=VSS}
+T {Drawn by xschem/draw/sense.py. Change the circuit there and rerun it.} -600 -600 0 0 0.2 0.2 {}

@@ -10,8 +10,10 @@
 .param bit4={floor(code/16)-2*floor(code/32)}
 
 * supply through 1 Ohm and 1 nH
+* The 1 pF of pad capacitance between them keeps ngspice from cutting the step on a node with no capacitance.
 vsup vdd_source 0 {vdd}
 rsup vdd_source vdd_wire 1
+cpad vdd_wire 0 1p
 lsup vdd_wire vdd 1n
 
 * bench clock, 150 ps edges through 50 Ohm

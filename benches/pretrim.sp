@@ -2,6 +2,7 @@ Taiga-pump error before trim at 20 uA
 .include ../spice/taiga_pump.spice
 .include closed_loop.inc
 .include steady.inc
+.include window.inc
 .param iload=20u code=16 tstop=3u
 
 .control

@@ -2,5 +2,6 @@ Taiga-pump regulation at 200 uA
 .include ../spice/taiga_pump.spice
 .include closed_loop.inc
 .include steady.inc
+.include window.inc
 .param iload=200u code=16 tstop=1.5u tsettle=0.3u
 .end

@@ -6,19 +6,27 @@ from pathlib import Path
 from . import ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
-FIGURES = ["vout_v", "ripple_mv", "efficiency_pct", "pin_uw"]
+WINDOW = ["vout_v", "ripple_mv", "efficiency_pct", "pin_uw"]
+FIRST_VALLEY = ["vout_v", "first_burst_ns"]
 
 
 @dataclasses.dataclass(frozen=True)
 class Point:
+    """One closed-loop run. start_v is VOUT at t = 0; None starts at the code's nominal output."""
+
     code: int = 16
     vdd: float = 1.2
     temp: float = 27
     iload: float = 200e-6
+    start_v: float = None
+    first_valley: bool = False
+    tstop: float = 1e-6
+    tsettle: float = 0.2e-6
 
     @property
     def name(self):
-        return f"code{self.code}_{self.vdd:g}V_{self.temp:g}C_{self.iload * 1e6:g}uA".replace("-", "m")
+        start = "" if self.start_v is None else f"_from{self.start_v:.3f}V"
+        return f"code{self.code}_{self.vdd:g}V_{self.temp:g}C_{self.iload * 1e6:g}uA{start}".replace("-", "m")
 
 
 def environment():
@@ -30,14 +38,21 @@ def environment():
 
 
 def deck(point, header, netlist):
+    benches = ROOT / "benches"
+    measurement = "first_valley.inc" if point.first_valley else "window.inc"
+    settings = [f"code={point.code}", f"vdd={point.vdd}", f"iload={point.iload}",
+                f"tstop={point.tstop}", f"tsettle={point.tsettle}"]
+    if point.start_v is not None:
+        settings.append(f"vout0={point.start_v}")
     lines = [
         f"taiga_pump closed loop at {point.name}",
         f".include {header}",
         f".include {netlist}",
         f".include {ROOT / 'spice/taiga_pump.spice'}",
-        f".include {ROOT / 'benches/closed_loop.inc'}",
-        f".include {ROOT / 'benches/steady.inc'}",
-        f".param code={point.code} vdd={point.vdd} iload={point.iload}",
+        f".include {benches / 'closed_loop.inc'}",
+        f".include {benches / 'steady.inc'}",
+        f".include {benches / measurement}",
+        ".param " + " ".join(settings),
         f".temp {point.temp}",
         ".end",
     ]
@@ -46,4 +61,24 @@ def deck(point, header, netlist):
 
 def measure(point):
     header, netlist, folder = environment()
-    return ngspice.run(deck(point, header, netlist), folder, point.name, FIGURES)
+    wanted = FIRST_VALLEY if point.first_valley else WINDOW
+    return ngspice.run(deck(point, header, netlist), folder, point.name, wanted)
+
+
+def no_load_valley(point, step_v=0.04, tries=4):
+    """The first valley at no load, starting just above it; the start moves until the first burst comes after a decay."""
+    start = point.start_v
+    for _ in range(tries):
+        here = dataclasses.replace(point, start_v=start, first_valley=True)
+        try:
+            figures = measure(here)
+        except ngspice.SimulationError as error:
+            # No burst within the run: the start was too far above the threshold.
+            print(f"no burst from {start:.3f} V ({error}), starting lower", flush=True)
+            start -= step_v / 2
+            continue
+        if figures["first_burst_ns"] > 50:
+            return figures["vout_v"]
+        print(f"burst at once from {start:.3f} V, starting higher", flush=True)
+        start += step_v
+    raise ngspice.SimulationError(f"no valley found at {point.name} in {tries} tries")

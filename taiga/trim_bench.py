@@ -1,5 +1,6 @@
 # Trim benches: trim_tt and trim_mc
 import argparse
+import dataclasses
 import sys
 
 from . import closed_loop, ngspice, trim
@@ -37,7 +38,13 @@ def main(argv=None):
             return 0
         errors = []
         for conditions in EXTREMES:
-            volts = closed_loop.measure(closed_loop.Point(code=result.code, **conditions))["vout_v"]
+            point = closed_loop.Point(code=result.code, **conditions)
+            if point.iload:
+                volts = closed_loop.measure(point)["vout_v"]
+            else:
+                # Start 15 mV above the predicted valley, so the first burst comes after a short decay.
+                start = dataclasses.replace(point, start_v=result.predicted_v + 0.015, tstop=3e-6)
+                volts = closed_loop.no_load_valley(start)
             errors.append(error_pct(volts))
             print(f"at {conditions}: vout {volts:.5f} V, error {errors[-1]:+.3f} %", flush=True)
         print(f"err_high_pct = {max(errors):.4f}")

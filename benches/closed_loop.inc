@@ -10,11 +10,12 @@
 .param bit4={floor(code/16)-2*floor(code/32)}
 
 * supply through 1 Ohm and 1 nH
-* The 1 pF of pad capacitance between them keeps ngspice from cutting the step on a node with no capacitance.
+* 30 Ohm across the 1 nH damps it above 5 GHz, as the wire's own losses would. A lossless wire rang
+* against the pad node and stopped ngspice with a time step too small.
 vsup vdd_source 0 {vdd}
 rsup vdd_source vdd_wire 1
-cpad vdd_wire 0 1p
 lsup vdd_wire vdd 1n
+rwire vdd_wire vdd 30
 
 * bench clock, 150 ps edges through 50 Ohm
 vclk clk_source 0 pulse(0 {vdd} {0.5*tper} 150p 150p {0.5*tper-150p} {tper})

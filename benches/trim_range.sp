@@ -1,7 +1,7 @@
 Taiga-pump trim range at 20 uA
 .include ../spice/taiga_pump.spice
 .include closed_loop.inc
-.param iload=20u code=16 tstop=3u
+.param iload=20u code=16 tstop=1.5u
 
 * reset released before the run
 vrst rstn_source 0 {vdd}
@@ -18,7 +18,7 @@ foreach code 16 0 31
   alterparam code=$code
   reset
   run
-  meas tran first_burst when v(xdut.en)=0.6 rise=1 td=0.6u
+  meas tran first_burst when v(xdut.en)=0.6 rise=1 td=0.3u
   meas tran last_burst when v(xdut.en)=0.6 rise=last
   meas tran valley min v(vout) from=$&first_burst to=$&last_burst
   set valley_$code = "$&valley"

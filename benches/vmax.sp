@@ -1,7 +1,7 @@
 Taiga-pump highest pump node, no-load start-up then a 200 uA step
 .include ../spice/taiga_pump.spice
 .include closed_loop.inc
-.param code=16 trelease=100n tstep=4u tstop=5u
+.param code=16 trelease=100n tstep=3u tstop=3.6u
 
 * reset released at 100 ns
 vrst rstn_source 0 pwl(0 0 {trelease} 0 {trelease+150p} {vdd})

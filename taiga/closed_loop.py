@@ -20,8 +20,8 @@ class Point:
     iload: float = 200e-6
     start_v: float = None
     first_valley: bool = False
-    tstop: float = 1e-6
-    tsettle: float = 0.2e-6
+    tstop: float = 0.5e-6
+    tsettle: float = 0.1e-6
 
     @property
     def name(self):

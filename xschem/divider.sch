@@ -39,22 +39,22 @@ C {sg13g2_pr/cap_cmim.sym} 500 -160 0 0 {name=CCS model=cap_cmim w=11.2u l=11.2u
 C {lab_pin.sym} 500 -190 0 0 {name=l18 lab=s[153]}
 C {lab_pin.sym} 500 -130 0 0 {name=l19 lab=VOUT}
 T {cancels the string capacitance on a VOUT ramp; bottom plate on VOUT} 540 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 -160 0 0 {name=CCT model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 -160 0 0 {name=CCT model=cap_cmim w=2u l=2u m=1 spiceprefix=X}
 C {lab_pin.sym} 800 -190 0 0 {name=l20 lab=TAP}
 C {lab_pin.sym} 800 -130 0 0 {name=l21 lab=VOUT}
-T {cancels the preamp and tree load on TAP} 840 -170 0 0 0.2 0.2 {}
+T {cancels the preamp and tree load on TAP, 6 fF: balances the lead at ff_hot against the lag at ss_cold} 840 -170 0 0 0.2 0.2 {}
 C {capa.sym} 500 0 0 0 {name=CBS m=1 value=9.41f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 500 -30 0 0 {name=l22 lab=VOUT}
 C {lab_pin.sym} 500 30 0 0 {name=l23 lab=VSS}
 T {estimate: bottom plates, 5%} 540 -10 0 0 0.2 0.2 {}
-C {capa.sym} 800 0 0 0 {name=CBT m=1 value=1.88f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 800 0 0 0 {name=CBT m=1 value=0.30f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 800 -30 0 0 {name=l24 lab=VOUT}
 C {lab_pin.sym} 800 30 0 0 {name=l25 lab=VSS}
 C {capa.sym} 500 160 0 0 {name=CTS m=1 value=3.76f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 500 130 0 0 {name=l26 lab=s[153]}
 C {lab_pin.sym} 500 190 0 0 {name=l27 lab=VSS}
 T {estimate: top plates, 2%} 540 150 0 0 0.2 0.2 {}
-C {capa.sym} 800 160 0 0 {name=CTT m=1 value=0.75f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 800 160 0 0 {name=CTT m=1 value=0.12f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 800 130 0 0 {name=l28 lab=TAP}
 C {lab_pin.sym} 800 190 0 0 {name=l29 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -400 0 0 {name=MPI0 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

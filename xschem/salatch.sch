@@ -10,7 +10,7 @@ C {ipin.sym} -600 -260 0 0 {name=p3 lab=INP}
 C {ipin.sym} -600 -240 0 0 {name=p4 lab=INN}
 C {ipin.sym} -600 -220 0 0 {name=p5 lab=CKC}
 C {opin.sym} -600 -200 0 0 {name=p6 lab=DEC}
-T {StrongARM latch with NAND SR latch} -600 -460 0 0 0.4 0.4 {}
+T {StrongARM latch with NOR SR latch} -600 -460 0 0 0.4 0.4 {}
 T {Evaluates while CKC is high. ON falls when INP is above INN, which sets DEC. DEC holds while CKC is low.} -600 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 300 0 0 {name=M0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 270 0 0 {name=l7 lab=TS}

@@ -64,7 +64,7 @@ class Sch:
 TGN, TGP = "0.15u", "0.5u"
 
 
-def divider(cc_w="11.2u", cc_l="11.2u", ct_w="5u", ct_l="5u"):
+def divider(cc_w="11.2u", cc_l="11.2u", ct_w="2u", ct_l="2u"):
     sch = Sch()
     for i, (kind, net) in enumerate([("iopin", "VDD"), ("iopin", "VSS"), ("ipin", "VOUT"), ("ipin", "TRIM0"),
                                      ("ipin", "TRIM1"), ("ipin", "TRIM2"), ("ipin", "TRIM3"), ("ipin", "TRIM4"),
@@ -90,7 +90,7 @@ def divider(cc_w="11.2u", cc_l="11.2u", ct_w="5u", ct_l="5u"):
     sch.text(400, -280, "flows through the selection tree, whose on-resistance would otherwise add lag.")
     sch.mim(500, -160, "CCS", "s[153]", "VOUT", cc_w, cc_l,
             note="cancels the string capacitance on a VOUT ramp; bottom plate on VOUT")
-    sch.mim(800, -160, "CCT", "TAP", "VOUT", ct_w, ct_l, note="cancels the preamp and tree load on TAP")
+    sch.mim(800, -160, "CCT", "TAP", "VOUT", ct_w, ct_l, note="cancels the preamp and tree load on TAP, 6 fF: balances the lead at ff_hot against the lag at ss_cold")
     sch.cap(500, 0, "CBS", "VOUT", "VSS", "%.2ff" % (0.05 * a1), note="estimate: bottom plates, 5%")
     sch.cap(800, 0, "CBT", "VOUT", "VSS", "%.2ff" % (0.05 * a2))
     sch.cap(500, 160, "CTS", "s[153]", "VSS", "%.2ff" % (0.02 * a1), note="estimate: top plates, 2%")
@@ -179,7 +179,7 @@ def salatch():
     for i, (kind, net) in enumerate([("iopin", "VDD"), ("iopin", "VSS"), ("ipin", "INP"), ("ipin", "INN"),
                                      ("ipin", "CKC"), ("opin", "DEC")]):
         sch.port(kind, -600, -300 + 20 * i, net)
-    sch.text(-600, -460, "StrongARM latch with NAND SR latch", 0.4)
+    sch.text(-600, -460, "StrongARM latch with NOR SR latch", 0.4)
     sch.text(-600, -420, "Evaluates while CKC is high. ON falls when INP is above INN, which sets DEC. DEC holds while CKC is low.")
 
     # StrongARM core

@@ -2,6 +2,8 @@
 
 The salatch is a StrongARM latch that evaluates while CKC is high and resets while CKC is low. ON falls when INP is above INN. Two inverters drive a NOR SR latch, so DEC goes high on that decision and holds through the reset phase. DEC high means VOUT is below its target.
 
+The schematic is drawn by xschem/draw/sense.py. Change the circuit there and rerun `python3 xschem/draw/sense.py` from the checkout root.
+
 | Port | Direction | Function |
 |---|---|---|
 | VDD | supply | core rail |
@@ -10,16 +12,36 @@ The salatch is a StrongARM latch that evaluates while CKC is high and resets whi
 | CKC | input | comparator clock, high while CLK is low |
 | DEC | output | decision to the controller |
 
-The input pair is 2 um by 0.2 um, so its offset is about 1 mV referred through the preamp. The inverters between the latch and the SR latch give ON and OP the same load in either held state. A NAND SR latch driven straight from ON and OP loaded the two sides differently, depending on the held state, which made the latch repeat its last decision.
+The input pair is 1 um by 0.13 um. Its gate charge is what kicks the preamp outputs, so it is kept small, and the preamp gain of about 8 divides its offset. The inverters between the latch and the SR latch give ON and OP the same load in either held state. A NAND SR latch driven straight from ON and OP loaded the two sides differently, depending on the held state, which made the latch repeat its last decision.
 
 ## Results
 
-Figures are from the comparator testbench on the schematic, with 1 mV at the comparator input and TAP driven through 100 kOhm. Each copy starts from the opposite held decision, so the first sample must overturn it. The resolve time runs from CKC rising to DEC at 90% or 10% of VDD.
+Figures are from the comparator testbench on the schematic, with TAP driven through 100 kOhm and 50 fF. TAP first ramps from VREF - 12 mV to VREF + 12 mV at 10 mV/us (0.2 mV per clock cycle). The offset is TAP - VREF at the preamp input just before the sample that turned DEC low, less half a ramp step, so the ramp adds at most 0.1 mV and the lag of the preamp about 0.03 mV. Then the same instance is run 1 mV either side of that trip point, starting from the opposite decision. The resolve time runs from CKC rising to DEC at 90% or 10% of VDD. The kick is the peak deviation of TAP over four cycles.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| resolve_ns | 0.49 | 0.91 | 0.34 |
-| dec_pos | 1 | 1 | 1 |
-| dec_neg | 0 | 0 | 0 |
-| kick_mv on TAP, peak | 4.56 | 3.68 | 5.55 |
-| icmp_ua, preamp and latch | 13.17 | 10.17 | 16.60 |
+| offset_mv, nominal | -0.30 | -0.25 | -0.36 |
+| resolve_ns | 0.53 | 1.06 | 0.36 |
+| dec_pos, dec_neg | 1, 0 | 1, 0 | 1, 0 |
+| kick_mv on TAP, peak | 4.10 | 3.18 | 5.02 |
+| icmp_ua, preamp and latch | 13.71 | 10.63 | 17.03 |
+
+## Offset under mismatch
+
+Ten fixed-seed mismatch samples at tt (`signoff sim signoff/taiga_pump.toml comparator --corner tt --samples 10 -j 2`) give these offsets in mV: 1.30, -0.90, 2.70, 3.70, 1.11, -3.70, 2.70, 3.90, 0.10 and -0.10. Note that they fall on the 0.2 mV grid of the ramp.
+
+| Corner | Mean, mV | Sigma, mV | Mean plus three sigma, mV |
+|---|---|---|---|
+| tt | 1.08 | 2.34 | 8.10 |
+| ss_cold | 0.83 | 2.18 | 7.37 |
+| ff_hot | 1.38 | 2.60 | 9.19 |
+
+The budget is 10 mV. The margin at ff_hot is small, and ten samples give sigma only to about 25%, so these are estimates. The preamp input pair (6 um2 of gate) is expected to set most of it, but the contributions have not been separated. A larger pair reduces the offset but brings back the kick on TAP that the smaller pair removed.
+
+## Design failures met
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Eight of ten mismatch runs failed with fixed 1 mV inputs | An offset above 1 mV turns the decision of one copy, so its resolve-time measure found nothing and voided the run. | The fixed-input runs are centred on the same instance's own trip point. |
+| Eight of ten mismatch runs stopped with 'timestep too small' at node vsl near the end of the ramp | The 1 nH supply inductor had only device capacitance on its node. | The testbench carries 1 pF of estimated rail capacitance of the other blocks on VDD. |
+| Negative resolve time at ss_cold and ff_hot | The SR latch settles at power-up, and that first DEC crossing was taken as the target. | The target is counted from 20 ns. |

@@ -2,6 +2,7 @@
 
 * defaults, overridden by each deck
 .param vdd=1.2 burst2=0 code=16 iload=200u vrefv=0.9 tper=20n
+.param vdd_start={vdd} tramp=100n
 .param ratio={(169-code)/425}
 .param bit0={code-2*floor(code/2)}
 .param bit1={floor(code/2)-2*floor(code/4)}
@@ -12,7 +13,7 @@
 * supply through 1 Ohm and 1 nH
 * 30 Ohm across the 1 nH damps it above 5 GHz, as the wire's own losses would. A lossless wire rang
 * against the pad node and stopped ngspice with a time step too small.
-vsup vdd_source 0 {vdd}
+vsup vdd_source 0 pwl(0 {vdd_start} {tramp} {vdd})
 rsup vdd_source vdd_wire 1
 lsup vdd_wire vdd 1n
 rwire vdd_wire vdd 30

@@ -1,18 +1,17 @@
 Taiga-pump start-up from 0 V at 200 uA
 .include ../spice/taiga_pump.spice
 .include closed_loop.inc
-.param iload=200u code=16 trelease=100n tstop=4.5u
+.param iload=200u code=16 trelease=200n vdd_start=0 tstop=4.5u
 .csparam trelease={trelease}
 .csparam tstop={tstop}
 
-* reset released at 100 ns
+* supply ramped from 0 V over 100 ns, reset released at 200 ns
 vrst rstn_source 0 pwl(0 0 {trelease} 0 {trelease+150p} {vdd})
 rrst rstn_source rstn 1k
 
-* everything starts discharged
-.ic v(vout)=0 v(xdut.xcore.v1)=0
+* every node starts discharged
 
-.tran 2n {tstop}
+.tran 2n {tstop} uic
 
 .control
 save v(vout) v(xdut.xcore.x1) v(xdut.xcore.y1) v(xdut.xcore.x2) v(xdut.xcore.y2)

@@ -1,9 +1,9 @@
 Taiga-pump highest pump node, no-load start-up then a 200 uA step
 .include ../spice/taiga_pump.spice
 .include closed_loop.inc
-.param code=16 trelease=100n tstep=3u tstop=3.6u
+.param code=16 trelease=200n vdd_start=0 tstep=3u tstop=3.6u
 
-* reset released at 100 ns
+* supply ramped from 0 V over 100 ns, reset released at 200 ns
 vrst rstn_source 0 pwl(0 0 {trelease} 0 {trelease+150p} {vdd})
 rrst rstn_source rstn 1k
 
@@ -11,9 +11,8 @@ rrst rstn_source rstn 1k
 .param iload=0
 istep vout 0 pwl(0 0 {tstep} 0 {tstep+10n} 200u)
 
-.ic v(vout)=0 v(xdut.xcore.v1)=0
 
-.tran 2n {tstop}
+.tran 2n {tstop} uic
 
 .control
 save v(xdut.xcore.x1) v(xdut.xcore.y1) v(xdut.xcore.x2) v(xdut.xcore.y2) v(xdut.xcore.v1) v(vout)

@@ -12,7 +12,8 @@ The valley, ripple and efficiency are taken between the first burst after a sett
 
 | Failure | Cause | Fix |
 |---|---|---|
-| The operating point of the whole macro gave NaN. | The flying nodes, boosted gates and wells have no DC path. | A 10 GOhm shunt on every node (`rshunt`, 0.3 nA at 3 V) and initial conditions on every pump node. |
+| The operating point of the whole macro gave NaN. | The flying nodes, boosted gates and wells have no DC path. | Initial conditions on every pump node, and a 1 TOhm shunt on every node (`rshunt`, 3 pA at 3 V). |
+| The divider ratio read 0.3572 at code 16, not 0.3600, and VOUT sat 0.8% high. | A 10 GOhm shunt on every node drew about 150 nA out of the inner nodes of the 425 string units, against 6 uA in the string. | The shunt was raised to 1 TOhm, which leaves the ratio at 0.35997. |
 | The controller left its released state at the first clock edge. | An initial condition on a flop's output does not set its slave latch, which drives the output back. | The initial condition is set on the slave latch's own nodes. The netlist writer names each cell after the net it drives, so the path (`xctrl.xreleased.net5`) stays fixed. |
 | The first closed loop took 650 s of CPU per simulated microsecond. | ngspice limits the time step to the print step, which was 20 ps. | A 2 ns print step and reltol 1e-3. The tt valley moved by under 0.5 mV. |
-| "Timestep too small" at the supply wire, at a different time in each run. | The 1 nH wire with no loss rang against the macro's supply decoupling, and trapezoidal integration, or gear with trtol 20, let the ringing grow. 1 pF on the wire node did not help. | 30 Ohm across the 1 nH, which damps it above 5 GHz, and gear integration with the default trtol. Runs that had failed at 0.07 to 2.2 us then finished. |
+| "Timestep too small", reported at the supply wire, a few nanoseconds after a CLK falling edge. | The failures came as the StrongARM latch started to evaluate. They went away when the lossless 1 nH wire, the trapezoidal method, trtol 20 or the 10 GOhm shunt was taken out, and came back with any of them. 1 pF on the wire node did not help. | 30 Ohm across the 1 nH, which damps it above 5 GHz, gear integration with the default trtol, and the 1 TOhm shunt. Runs that had failed at 0.07 to 2.2 us then finished. |

@@ -3,12 +3,12 @@ Taiga-pump supply power with no load
 .include closed_loop.inc
 .include steady.inc
 .include window.inc
-.param iload=0 code=16 tstop=8u tsettle=0.2u
+.param iload=0 code=16 tstop=6u tsettle=0.2u
 
 * print the output's drift, so a run without a second burst shows why
 .control
 meas tran vout_1us find v(vout) at=1u
 meas tran vout_6us find v(vout) at=6u
-meas tran vout_12us find v(vout) at=7.9u
+meas tran vout_12us find v(vout) at=5.9u
 .endc
 .end

@@ -1,6 +1,6 @@
 * Steady-state regulation window
 
-.param tstop=2u tsettle=0.6u
+.param tstop=2u tsettle=0.6u tprint=2n
 .csparam tsettle={tsettle}
 .csparam iload={iload}
 
@@ -10,4 +10,4 @@ rrst rstn_source rstn 1k
 
 .include operating_point.inc
 
-.tran 2n {tstop}
+.tran {tprint} {tstop}

@@ -42,9 +42,9 @@ def main(argv=None):
             if point.iload:
                 volts = closed_loop.measure(point)["vout_v"]
             else:
-                # Start 14 mV above the predicted 200 uA valley, which is about the latency droop plus a margin,
+                # Start 10 mV above the predicted 200 uA valley, which is about the latency droop plus a margin,
                 # so the first burst comes after a short decay.
-                start = dataclasses.replace(point, start_v=result.predicted_v + 0.014, tstop=2e-6)
+                start = dataclasses.replace(point, start_v=result.predicted_v + 0.010, tstop=1.5e-6)
                 volts = closed_loop.no_load_valley(start)
             errors.append(error_pct(volts))
             print(f"at {conditions}: vout {volts:.5f} V, error {errors[-1]:+.3f} %", flush=True)

@@ -16,4 +16,4 @@ The valley, ripple and efficiency are taken between the first burst after a sett
 | The divider ratio read 0.3572 at code 16, not 0.3600, and VOUT sat 0.8% high. | A 10 GOhm shunt on every node drew about 150 nA out of the inner nodes of the 425 string units, against 6 uA in the string. | The shunt was raised to 1 TOhm, which leaves the ratio at 0.35997. |
 | The controller left its released state at the first clock edge. | An initial condition on a flop's output does not set its slave latch, which drives the output back. | The initial condition is set on the slave latch's own nodes. The netlist writer names each cell after the net it drives, so the path (`xctrl.xreleased.net5`) stays fixed. |
 | The first closed loop took 650 s of CPU per simulated microsecond. | ngspice limits the time step to the print step, which was 20 ps. | A 2 ns print step and reltol 1e-3. The tt valley moved by under 0.5 mV. |
-| "Timestep too small", reported at the supply wire, a few nanoseconds after a CLK falling edge. | The failures came as the StrongARM latch started to evaluate. They went away when the lossless 1 nH wire, the trapezoidal method, trtol 20 or the 10 GOhm shunt was taken out, and came back with any of them. 1 pF on the wire node did not help. | 30 Ohm across the 1 nH, which damps it above 5 GHz, gear integration with the default trtol, and the 1 TOhm shunt. Runs that had failed at 0.07 to 2.2 us then finished. |
+| "Timestep too small", reported at the supply wire, a few nanoseconds after a CLK falling edge. | The failures came as the StrongARM latch started to evaluate. Which runs failed changed with the integration method, trtol, the node shunt and the step limit, but every run passed with the 1 nH replaced by a short. 1 pF on the wire node, 30 Ohm across the wire and larger latch node estimates each cleared some failing runs and not others. | 10 Ohm across the 1 nH, which damps it above 1.6 GHz, gear integration with the default trtol and a 1 TOhm shunt. Five runs that had failed at 0.08 to 0.44 us then finished. The trim benches also retry a run that stops on a time step too small at two other step limits. |

@@ -25,13 +25,13 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
    * - 3
      - A sample taken at the edge that starts a burst cycle sees none of that cycle's charge, and a retriggered minimum count makes a two-cycle burst three cycles long.
      - breaks ripple with BURST2 high
-     - The comparator samples at the CLK falling edge, half a cycle before the first transfer that it starts. The controller's minimum count starts only from idle.
+     - The comparator samples at the CLK falling edge, half a cycle before the first transfer that it starts. The controller's minimum count starts only from idle. Note that at 200 uA the sample in the first cycle of a burst sees only that cycle's first transfer, so ``reg200`` at tt shows two-cycle bursts with BURST2 low as well (ripple 40 mV).
      - ``ctrl_reset`` checks exact one- and two-cycle bursts and no retrigger; ``reg200`` prints the burst lengths (``burst_longest``, ``burst_shortest``); row ripple at both BURST2 settings.
    * - 4
      - The controls draw 8 to 10% of the input at ff_hot, not 5%, which leaves about 47% efficiency before any other loss.
      - degrades efficiency margin
      - Controls are budgeted at 80 uW at ff_hot and the preamp current may rise by at most 30% from tt to ff_hot.
-     - ``reg200`` prints the supply current of each block; ``comparator`` prints the preamp current; row efficiency.
+     - ``comparator`` prints the preamp and comparator currents (``ipre_ua``, ``icmp_ua``), ``clkgen_timing`` the clock generator's (``iclk_run_ua``), ``noload`` the whole macro's idle power; row efficiency. The closed loop does not yet split its supply current by block.
    * - 5
      - The divider string's distributed capacitance delays the tap by 9 to 35 ns, so the 200 uA valley sits 4 to 16 mV low.
      - degrades trimmed error

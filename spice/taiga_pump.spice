@@ -2,27 +2,19 @@
 
 .subckt taiga_pump VDD VSS CLK RSTN VREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 BURST2 VOUT
 
-* rail ammeters
-* Each block's rail passes a zero-volt source, which is a wire, so that a bench can read the block's own supply current.
-vi_ctrl VDD vdd_ctrl 0
-vi_clock VDD vdd_clock 0
-vi_drive VDD vdd_drive 0
-vi_core VDD vdd_core 0
-vi_sense VDD vdd_sense 0
-
 * controller
-xctrl vdd_ctrl VSS CLK RSTN dec BURST2 en pre taiga_ctrl
+xctrl VDD VSS CLK RSTN dec BURST2 en pre taiga_ctrl
 
 * pump
-xclock vdd_clock VSS CLK en pha phb cka ckb ckc clkgen
-xdrive vdd_drive VSS pha phb cka ckb pre pla1 plb1 pla2 plb2 ga gan gb gbn preb cp_drv
-xcore vdd_core VSS VOUT pre pla1 plb1 pla2 plb2 ga gan gb gbn preb cp_core
+xclock VDD VSS CLK en pha phb cka ckb ckc clkgen
+xdrive VDD VSS pha phb cka ckb pre pla1 plb1 pla2 plb2 ga gan gb gbn preb cp_drv
+xcore VDD VSS VOUT pre pla1 plb1 pla2 plb2 ga gan gb gbn preb cp_core
 xdecap VOUT VSS decap
 
 * feedback and comparator
-xdivider vdd_sense VSS VOUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 tap divider
-xpreamp vdd_sense VSS VREF tap outp outn preamp
-xlatch vdd_sense VSS outp outn ckc dec salatch
+xdivider VDD VSS VOUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 tap divider
+xpreamp VDD VSS VREF tap outp outn preamp
+xlatch VDD VSS outp outn ckc dec salatch
 
 * reference decoupling, 2 pF
 xcref VREF VSS cap_cmim w=36.5u l=36.5u

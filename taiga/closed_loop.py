@@ -20,8 +20,8 @@ class Point:
     iload: float = 200e-6
     start_v: float = None
     first_valley: bool = False
-    tstop: float = 0.3e-6
-    tsettle: float = 0.08e-6
+    tstop: float = 0.5e-6
+    tsettle: float = 0.1e-6
 
     @property
     def name(self):
@@ -59,18 +59,19 @@ def deck(point, header, netlist):
     return "\n".join(lines) + "\n"
 
 
-def measure(point, steps=("2n", "1.7n", "2.3n")):
-    """Run the point. ngspice can stop with a time step too small at one step limit and pass at another, so two more are tried."""
+def measure(point, attempts=(("gear", "2n"), ("gear", "1.7n"), ("trap", "2n"), ("trap", "1.7n"))):
+    """Run the point. ngspice can stop with a time step too small under one method and step limit and pass under another."""
     header, netlist, folder = environment()
     wanted = FIRST_VALLEY if point.first_valley else WINDOW
-    for count, step in enumerate(steps):
-        text = deck(point, header, netlist).replace(".end\n", f".param tprint={step}\n.end\n")
+    for count, (method, step) in enumerate(attempts):
+        settings = f".option method={method}\n.param tprint={step}\n.end\n"
+        text = deck(point, header, netlist).replace(".end\n", settings)
         try:
-            return ngspice.run(text, folder, f"{point.name}_step{step}" if count else point.name, wanted)
+            return ngspice.run(text, folder, f"{point.name}_{method}{step}" if count else point.name, wanted)
         except ngspice.SimulationError as error:
-            if "timestep too small" not in str(error).lower() or count == len(steps) - 1:
+            if "timestep too small" not in str(error).lower() or count == len(attempts) - 1:
                 raise
-            print(f"{point.name}: time step too small at a {step} step limit, trying {steps[count + 1]}", flush=True)
+            print(f"{point.name}: time step too small with {method} at a {step} step limit, trying again", flush=True)
 
 
 def no_load_valley(point, step_v=0.04, tries=4):

@@ -15,7 +15,7 @@ def signoff_environment(tmp_path, monkeypatch):
 def test_deck_sets_the_point_after_the_fixture():
     text = closed_loop.deck(closed_loop.Point(code=24, vdd=1.08, temp=-40, iload=0.0, start_v=2.51), "h.spice", "n.spice")
     lines = text.splitlines()
-    assert lines.index(".param code=24 vdd=1.08 iload=0.0 tstop=3e-07 tsettle=8e-08 vout0=2.51") > max(
+    assert lines.index(".param code=24 vdd=1.08 iload=0.0 tstop=5e-07 tsettle=1e-07 vout0=2.51") > max(
         index for index, line in enumerate(lines) if line.endswith("window.inc"))
     assert ".temp -40" in lines and lines[-1] == ".end"
 
@@ -31,7 +31,7 @@ def test_time_step_failure_is_retried_at_another_step(signoff_environment, monke
 
     monkeypatch.setattr(ngspice, "run", run)
     assert closed_loop.measure(closed_loop.Point())["vout_v"] == 2.5
-    assert ".param tprint=2n" in decks[0] and ".param tprint=1.7n" in decks[1]
+    assert ".option method=gear\n.param tprint=2n" in decks[0] and ".option method=gear\n.param tprint=1.7n" in decks[1]
 
 
 def test_other_failures_are_not_retried(signoff_environment, monkeypatch):

@@ -2,11 +2,10 @@ Comparator: preamp and StrongARM latch, offset, gain, recovery and resolve time
 
 * supply, with a sense source for each block
 vsup vsrc 0 {vdd}
-rsup vsrc vsl 1
-lsup vsl vdd 1n
+rsup vsrc vdd 1
 
-* Estimated rail capacitance of the other blocks, with 10 ohm in series to damp the 1 nH feed.
-* Without it some mismatch runs stop with 'timestep too small' at vsl, and 1 pF alone rings.
+* Estimated rail capacitance of the other blocks. The 1 nH feed is left out, because with it some mismatch runs
+* stopped with a time step too small as the latch fired.
 cdd vdd dd 10p
 rdd dd 0 10
 vmpre vdd vddpre 0

@@ -16,7 +16,23 @@ Taiga-pump is a regulated charge-pump macro for the IHP SG13G2 optical-link rece
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic netlists (no block is drawn yet), simulated by `signoff run signoff/taiga_pump.toml` on a clean clone of commit 32a54e3, unless the row names a `signoff sim` run of that commit. The full table of that run is build/signoff/taiga_pump/spec/table.md after `make signoff`. Rows still open are listed in signoff/pending.
+
+| Specification row | Limit | Result | Where |
+|---|---|---|---|
+| Regulated VOUT at 200 uA, nominal code | 2.35 to 2.65 V | 2.483 to 2.488 V | tt, ss_cold, ff_hot |
+| VOUT at 200 uA after trim | 2.475 to 2.525 V | 2.5055 V (code 17) | tt |
+| Ripple at 200 uA, BURST2 low and high | at most 100 mV | 26.8 to 51.0 mV | ff_hot worst |
+| Regulated efficiency at 200 uA | at least 45% | 49.2 to 52.6% | ff_hot worst |
+| Output resistance, open loop | at most 3 kOhm | 2.01 kOhm | ss_cold |
+| Start-up from 0 V at 200 uA | at most 6 us | 1.69 us (`signoff sim ... startup --corner tt`) | tt |
+| No-load supply power | at most 150 uW | 57.9 uW (`signoff sim ... noload --corner tt`) | tt |
+| Trim range at 20 uA | at least +8% and -8% | +10.9% and -9.5% (`signoff sim ... trim_range --corner tt`) | tt |
+| Highest pump node | at most 3.3 V | 2.96 V in regulation (`signoff sim ... vmax --corner tt`), 3.21 V with VOUT held at 2.7 V | tt, ff_hot |
+| Error after trim, 3 sigma | within 2% | not measured: see signoff/pending | |
+| Efficiency, stretch | at least 55% at tt | 52.6%, missed | tt |
+
+The pump's own figures from `openloop` at ss_cold are 0.51 V of end-of-transfer overdrive on the weakest switch, 0.27% reverse charge at worst (ff_hot), and 0.31 V of forward well bias, which misses the project's own 0.3 V bound. The comparator resolves 1 mV in 1.09 ns at ss_cold, and the preamplifier gain is 7.2 to 9.2.
 
 ## Ports
 
@@ -47,7 +63,7 @@ Run the tests (trim procedure, ngspice output reading and the controller netlist
 
 ## Simulation cost
 
-COST_TABLE
+Closed-loop runs cost 100 to 200 s of CPU for each simulated microsecond, measured on this machine with eight runs side by side (the whole macro as transistors, 2 ns step limit, gear integration, reltol 1e-3). A steady-state run starts at its operating point and lasts 0.5 to 1 us, a start-up run 4 us. The trim benches take the largest share, because each mismatch sample is trimmed from two closed-loop runs and then run at four conditions. The whole CI run of commit 32a54e3 took about 80 minutes on 8 cores, which is over the 60 minutes aimed at; see signoff/pending.
 
 ## Where things are
 

@@ -16,21 +16,22 @@ Taiga-pump is a regulated charge-pump macro for the IHP SG13G2 optical-link rece
 
 ## Results
 
-Every figure below comes from the schematic netlists (no block is drawn yet), simulated by `signoff run signoff/taiga_pump.toml` on a clean clone of commit 32a54e3, unless the row names a `signoff sim` run of that commit. The full table of that run is build/signoff/taiga_pump/spec/table.md after `make signoff`. Rows still open are listed in signoff/pending.
+Every figure below comes from the schematic netlists, because no block is drawn yet. The rows marked CI come from a `signoff run signoff/taiga_pump.toml` of commit 32a54e3 on a clean clone, which fed VDD through 1 Ohm and 1 nH with 10 Ohm across the 1 nH and was stopped after its reg200 and trim_tt runs. The other rows name the `signoff sim` run that made them, run on commits 77059dc to 32a54e3 with the same circuits. Rows still open are listed in signoff/pending, and `make signoff` writes the full table of a run to build/signoff/taiga_pump/spec/table.md.
 
-| Specification row | Limit | Result | Where |
-|---|---|---|---|
-| Regulated VOUT at 200 uA, nominal code | 2.35 to 2.65 V | 2.483 to 2.488 V | tt, ss_cold, ff_hot |
-| VOUT at 200 uA after trim | 2.475 to 2.525 V | 2.5055 V (code 17) | tt |
-| Ripple at 200 uA, BURST2 low and high | at most 100 mV | 26.8 to 51.0 mV | ff_hot worst |
-| Regulated efficiency at 200 uA | at least 45% | 49.2 to 52.6% | ff_hot worst |
-| Output resistance, open loop | at most 3 kOhm | 2.01 kOhm | ss_cold |
-| Start-up from 0 V at 200 uA | at most 6 us | 1.69 us (`signoff sim ... startup --corner tt`) | tt |
-| No-load supply power | at most 150 uW | 57.9 uW (`signoff sim ... noload --corner tt`) | tt |
-| Trim range at 20 uA | at least +8% and -8% | +10.9% and -9.5% (`signoff sim ... trim_range --corner tt`) | tt |
-| Highest pump node | at most 3.3 V | 2.96 V in regulation (`signoff sim ... vmax --corner tt`), 3.21 V with VOUT held at 2.7 V | tt, ff_hot |
-| Error after trim, 3 sigma | within 2% | not measured: see signoff/pending | |
-| Efficiency, stretch | at least 55% at tt | 52.6%, missed | tt |
+| Specification row | Limit | Result | Where | Run |
+|---|---|---|---|---|
+| Regulated VOUT at 200 uA, nominal code | 2.35 to 2.65 V | 2.483 to 2.488 V | tt, ss_cold, ff_hot | CI |
+| VOUT at 200 uA after trim | 2.475 to 2.525 V | 2.5055 V (code 17) | tt | CI |
+| Ripple at 200 uA, BURST2 low and high | at most 100 mV | 26.8 to 51.0 mV | ff_hot worst | CI |
+| Regulated efficiency at 200 uA | at least 45% | 49.2 to 52.6% | ff_hot worst | CI |
+| Output resistance, open loop | at most 3 kOhm | 2.01 kOhm | ss_cold | `signoff sim ... openloop` |
+| Start-up from 0 V at 200 uA | at most 6 us | 1.69 us | tt | `signoff sim ... startup --corner tt` |
+| No-load supply power | at most 150 uW | 57.9 uW | tt | `signoff sim ... noload --corner tt` |
+| Trim range at 20 uA | at least +8% and -8% | +10.9% and -9.5% | tt | `signoff sim ... trim_range --corner tt` |
+| Highest pump node | at most 3.3 V | 2.96 V in regulation, 3.21 V with VOUT held at 2.7 V | tt, ff_hot | `signoff sim ... vmax --corner tt`, `openloop` |
+| Error before trim, 3 sigma | within 6% | -0.09% and -0.07% in two samples | tt | `signoff sim ... pretrim --corner tt --samples 2` |
+| Error after trim, 3 sigma | within 2% | not measured, see signoff/pending | | |
+| Efficiency, stretch | at least 55% at tt | 52.6%, missed | tt | CI |
 
 The pump's own figures from `openloop` at ss_cold are 0.51 V of end-of-transfer overdrive on the weakest switch, 0.27% reverse charge at worst (ff_hot), and 0.31 V of forward well bias, which misses the project's own 0.3 V bound. The comparator resolves 1 mV in 1.09 ns at ss_cold, and the preamplifier gain is 7.2 to 9.2.
 
@@ -63,7 +64,7 @@ Run the tests (trim procedure, ngspice output reading and the controller netlist
 
 ## Simulation cost
 
-Closed-loop runs cost 100 to 200 s of CPU for each simulated microsecond, measured on this machine with eight runs side by side (the whole macro as transistors, 2 ns step limit, gear integration, reltol 1e-3). A steady-state run starts at its operating point and lasts 0.5 to 1 us, a start-up run 4 us. The trim benches take the largest share, because each mismatch sample is trimmed from two closed-loop runs and then run at four conditions. The whole CI run of commit 32a54e3 took about 80 minutes on 8 cores, which is over the 60 minutes aimed at; see signoff/pending.
+Closed-loop runs cost 100 to 200 s of CPU for each simulated microsecond, measured with eight runs side by side on this machine (the whole macro as transistors, 2 ns step limit, gear integration, reltol 1e-3). The 0.5 us trim points took 80 to 125 s each and a 1 us reg200 run about 3 minutes. A steady-state run starts at its operating point and lasts 0.5 to 1 us, and a start-up run 4 us. The trim benches take the largest share, because each mismatch sample is trimmed from two closed-loop runs and then run at four conditions, and at no load a valley may take several starts. No whole CI run has finished yet, and from the parts that ran it is estimated at 90 to 110 minutes on 8 cores, over the 60 minutes aimed at.
 
 ## Where things are
 

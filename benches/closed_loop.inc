@@ -10,11 +10,13 @@
 .param bit3={floor(code/8)-2*floor(code/16)}
 .param bit4={floor(code/16)-2*floor(code/32)}
 
-* supply through 1 Ohm
-* The 1 nH package feed is left out: with it, ngspice stopped with a time step too small as the comparator latch
-* fired, in one run in five or so, whatever the damping, method or step limit.
+* supply through 1 Ohm and 1 nH
+* 10 Ohm across the 1 nH damps it above 1.6 GHz, as the wire's own losses would. A wire with less
+* damping stopped ngspice with a time step too small as the comparator latch fired.
 vsup vdd_source 0 pwl(0 {vdd_start} {tramp} {vdd})
-rsup vdd_source vdd 1
+rsup vdd_source vdd_wire 1
+lsup vdd_wire vdd 1n
+rwire vdd_wire vdd 10
 
 * bench clock, 150 ps edges through 50 Ohm
 vclk clk_source 0 pulse(0 {vdd} {0.5*tper} 150p 150p {0.5*tper-150p} {tper})

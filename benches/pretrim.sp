@@ -3,7 +3,7 @@ Taiga-pump error before trim at 20 uA
 .include closed_loop.inc
 .include steady.inc
 .include window.inc
-.param iload=20u code=16 tstop=1u tsettle=0.2u
+.param iload=20u code=16 tstop=1.5u tsettle=0.2u
 
 .control
 let err_pct = 100*(vout_v - 2.5)/2.5

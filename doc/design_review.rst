@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reviewers who had only the specification and the plan. A second review of the plan added three cases on the pump core. Each finding below has the fix that was taken and the bench or test that covers it. Figures name the run that made them, and all of them come from the schematic.
+The plan was reviewed before any circuit existed, by reviewers who had only the specification and the plan. A second review of the plan added three cases on the pump core. Each finding below has the fix that was taken and the bench or test that covers it. The figures come from ``signoff sim`` runs of the schematic (openloop, divider_lag, comparator and clkgen_timing at tt, ss_cold and ff_hot, the closed-loop benches at tt) and from the reg200 runs of an unfinished ``signoff run`` of commit 32a54e3.
 
 .. list-table::
    :header-rows: 1
@@ -16,12 +16,12 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
      - Plain cross-coupled gates get only their own stage's step. At ss_cold in regulation the stage-1 switches end each transfer with 0.66 V of drive against a threshold near 1 V, so R_CP passes 3 kOhm and start-up slows.
      - breaks output_resistance, startup
      - Every switch has a gate drive that does not depend on the load. See case 3 of the second review for the stage-1 input. The PMOS switches have their gates pulled to VSS while they conduct and pulled up to their rail by boosted pull-ups while off.
-     - ``openloop`` prints the end-of-transfer overdrive of each switch kind (``vov_in1``, ``vov_out1``, ``vov_in2``, ``vov_out2``); rows output_resistance and startup.
+     - ``openloop`` prints the end-of-transfer overdrive of each switch kind (``vov_in1``, ``vov_out1``, ``vov_in2``, ``vov_out2``); rows output_resistance and startup. At ss_cold the weakest end-of-transfer overdrive is 0.51 V (stage-1 input) and R_CP is 2.01 kOhm.
    * - 2
      - In the dead time both flying nodes of a stage sit low while the output switches stay on, so charge flows back from VOUT and V1 (4 to 14% of input at ff_hot).
      - breaks efficiency at ff_hot
      - Plates move only at the edges of CKA and CKB, inside the non-overlap of PHA and PHB. Each incoming gate clock also waits for a plate of its own phase to rise.
-     - ``openloop`` prints the reverse charge per edge (``qrev_2v0_pct``, ``qrev_2v7_pct``); row efficiency.
+     - ``openloop`` prints the reverse charge per edge (``qrev_2v0_pct``, ``qrev_2v7_pct``); row efficiency. The worst reverse charge is 0.27% (ff_hot, VOUT 2.7 V), and the closed-loop efficiency is 49.2 to 52.6%.
    * - 3
      - A sample taken at the edge that starts a burst cycle sees none of that cycle's charge, and a retriggered minimum count makes a two-cycle burst three cycles long.
      - breaks ripple with BURST2 high
@@ -36,39 +36,39 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
      - The divider string's distributed capacitance delays the tap by 9 to 35 ns, so the 200 uA valley sits 4 to 16 mV low.
      - degrades trimmed error
      - A cap_cmim across the upper string and a second one from VOUT to TAP cancel the ramp current of the string and of the tap's load.
-     - ``divider_lag`` prints the tap lag (``tap_lag_ns``); rows trimmed_error_high and trimmed_error_low.
+     - ``divider_lag`` prints the tap lag (``tap_lag_ns``); rows trimmed_error_high and trimmed_error_low. The lag is 3.6 ns at ss_cold. The trimmed-error rows are still open.
    * - 6
      - Trimming at 20 uA leaves the 200 uA valley 15 to 20 mV low. Equal steps from 0.327 to 0.400 never give 0.360 at code 16.
      - breaks vout_trimmed
      - Trim measurements are taken at 200 uA. The string has 425 units with taps 138 to 169, and code k takes tap 169 - k.
-     - tests/test_trim.py (known answers); ``divider_lag`` prints ``ratio16``, ``ratio0``, ``ratio31``; rows vout_trimmed, trim_range_up and trim_range_down.
+     - tests/test_trim.py (known answers); ``divider_lag`` prints ``ratio16``, ``ratio0``, ``ratio31``; rows vout_trimmed, trim_range_up and trim_range_down. Code 16 gives 0.35996; trimmed VOUT is 2.5055 V at tt and the range +10.9% and -9.5%.
    * - 7
      - Ten samples at three corners, each trimmed and run over load, supply and temperature from a cold start, need 55 to 164 minutes of CI.
      - breaks the CI time
      - Steady-state runs start from initial conditions at their operating point. Time steps are limited to 2 ns. The cost per simulated microsecond was measured first.
-     - the cost table in the README and the CI wall time that ``.ci/run`` prints.
+     - the cost section of the README and the CI wall time that ``.ci/run`` prints. Still open: no whole CI run has finished, and the parts that ran point to 90 to 110 minutes.
    * - 8
      - With VOUT held at 3.0 V at ff_hot the stage-2 node peaks at 3.41 V, and no row watched it.
      - breaks the 3.3 V rule
      - Open-loop points stay at or below 2.7 V, and the highest node is printed.
-     - ``openloop`` prints ``vnode_max_v``; ``vmax`` prints ``vmax_v``; row node_maximum.
+     - ``openloop`` prints ``vnode_max_v``; ``vmax`` prints ``vmax_v``; row node_maximum. The highest node is 3.21 V with VOUT held at 2.7 V at ff_hot, and 2.96 V in regulation at tt.
    * - 9
      - Starting from VOUT = 0, flying nodes swing to -0.8 to -1.1 V, which forward-biases junctions into the substrate.
      - latch-up risk, slower start-up
      - PRE precharges VOUT and V1 from VDD for 32 cycles after reset release, and the PMOS wells come from bulk selectors.
-     - ``startup`` prints the lowest flying-node voltage (``flying_min_v``); row startup.
+     - ``startup`` prints the lowest flying-node voltage (``flying_min_v``); row startup. The lowest flying node is -0.17 V at tt.
    * - R2.1
      - The output-switch wells are forward-biased every cycle when tied to VOUT or V1, and the four-terminal model returns the vertical PNP's current as useful charge.
      - latch-up risk, false efficiency
      - Each PMOS switch has its own well, held at the higher of its two terminals by a bulk selector.
-     - ``openloop`` prints the largest forward source-well voltage (``vfwd_max_v``).
+     - ``openloop`` prints the largest forward source-well voltage (``vfwd_max_v``). Still open: it is 0.24 to 0.31 V, over the project's own 0.3 V bound at ss_cold.
    * - R2.2
      - Both input switches are still on when the plates move, because their gates move only with the plates.
      - degrades efficiency
      - The pull-ups of every switch gate are timed from PHA and PHB through boosted pairs, so each switch is off before CKA or CKB moves.
-     - ``openloop`` prints the reverse charge per edge.
+     - ``openloop`` prints the reverse charge per edge, at most 0.27%.
    * - R2.3
      - The stage-1 input NMOS cannot turn on at ss_cold with VOUT at 2.0 V when its gate is X2.
      - breaks output_resistance at 2.0 V
      - Its gate comes from a small unloaded pair on V1 that swings from V1 to V1 + VDD.
-     - ``openloop`` prints ``vov_in1`` at ss_cold.
+     - ``openloop`` prints ``vov_in1``, 0.51 V at ss_cold with VOUT held at 2.0 V.

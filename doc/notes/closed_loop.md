@@ -1,6 +1,6 @@
 # Closed-loop benches
 
-Every closed-loop bench runs the whole macro as transistors: the leaf schematics, the synthesised controller as sg13g2 standard cells, and the top in spice/taiga_pump.spice. The fixture in benches/closed_loop.inc feeds VDD through 1 Ohm, CLK through 50 Ohm with 150 ps edges, VREF through 10 kOhm, and the static pins through 1 kOhm. VOUT carries the 0.3 pF photodiode and the load current.
+Every closed-loop bench runs the whole macro as transistors: the leaf schematics, the synthesised controller as sg13g2 standard cells, and the top in spice/taiga_pump.spice. The fixture in benches/closed_loop.inc feeds VDD through 1 Ohm and 1 nH, with 10 Ohm across the 1 nH, CLK through 50 Ohm with 150 ps edges, VREF through 10 kOhm, and the static pins through 1 kOhm. VOUT carries the 0.3 pF photodiode and the load current.
 
 ## Starting at the operating point
 
@@ -16,4 +16,4 @@ The valley, ripple and efficiency are taken between the first burst after a sett
 | The divider ratio read 0.3572 at code 16, not 0.3600, and VOUT sat 0.8% high. | A 10 GOhm shunt on every node drew about 150 nA out of the inner nodes of the 425 string units, against 6 uA in the string. | The shunt was raised to 1 TOhm, which leaves the ratio at 0.35997. |
 | The controller left its released state at the first clock edge. | An initial condition on a flop's output does not set its slave latch, which drives the output back. | The initial condition is set on the slave latch's own nodes. The netlist writer names each cell after the net it drives, so the path (`xctrl.xreleased.net5`) stays fixed. |
 | The first closed loop took 650 s of CPU per simulated microsecond. | ngspice limits the time step to the print step, which was 20 ps. | A 2 ns print step and reltol 1e-3. The tt valley moved by under 0.5 mV. |
-| "Timestep too small", reported at the supply wire, a few nanoseconds after a CLK falling edge, in about one run in five. | The failures came as the StrongARM latch started to evaluate, with the 1 nH feed in the supply. Which runs failed changed with the integration method, trtol, the node shunt, the step limit and the damping across the 1 nH (30 or 10 Ohm), and every failing closed-loop run that was tried passed with the 1 nH left out. A comparator mismatch run still failed the same way with the 1 nH left out, so the latch firing near balance is the likely trigger. | The 1 nH is left out of the closed-loop and comparator benches, which feed VDD through 1 Ohm, with gear integration, the default trtol and a 1 TOhm shunt. The trim benches also retry a run that stops on a time step too small, with another step limit and method. The 1 nH feed stays an open item. |
+| "Timestep too small", reported at the supply node, a few nanoseconds after a CLK falling edge, in some runs. | The failures come as the StrongARM latch starts to evaluate, likely when it fires near balance. Which runs fail changes with the integration method, trtol, the node shunt, the step limit and the damping across the 1 nH. With the 1 nH left out, the failing closed-loop runs that were tried passed, but others failed, and a comparator mismatch run failed too. | Not mended. The benches use 10 Ohm across the 1 nH, gear integration, the default trtol and a 1 TOhm shunt, which ran every reg200 and trim_tt point of a sign-off run. The trim benches retry a run that stops this way with another step limit and method. The item stays open. |

@@ -82,8 +82,8 @@ def no_load_valley(point, step_v=0.04, tries=4):
         try:
             figures = measure(here)
         except ngspice.SimulationError as error:
-            # No burst within the run: the start was too far above the threshold.
-            print(f"no burst from {start:.3f} V ({error}), starting lower", flush=True)
+            # Most often no burst came within the run, because the start was too far above the threshold.
+            print(f"no valley from {start:.3f} V ({error}), starting lower", flush=True)
             start -= step_v / 2
             continue
         if figures["first_burst_ns"] > 50:

@@ -25,7 +25,7 @@ Every figure below comes from the schematic netlists, because no block is drawn 
 | Ripple at 200 uA, BURST2 low and high | at most 100 mV | 26.8 to 51.0 mV | ff_hot worst | CI |
 | Regulated efficiency at 200 uA | at least 45% | 49.2 to 52.6% | ff_hot worst | CI |
 | Output resistance, open loop | at most 3 kOhm | 2.01 kOhm | ss_cold | `signoff sim ... openloop` |
-| Start-up from 0 V at 200 uA | at most 6 us | 1.69 us | tt | `signoff sim ... startup --corner tt` |
+| Start-up from 0 V at 200 uA | at most 6 us | 1.69 us, but later runs stop with a time step too small, see signoff/pending | tt | `signoff sim ... startup --corner tt` |
 | No-load supply power | at most 150 uW | 57.9 uW | tt | `signoff sim ... noload --corner tt` |
 | Trim range at 20 uA | at least +8% and -8% | +10.9% and -9.5% | tt | `signoff sim ... trim_range --corner tt` |
 | Highest pump node | at most 3.3 V | 2.96 V in regulation, 3.21 V with VOUT held at 2.7 V | tt, ff_hot | `signoff sim ... vmax --corner tt`, `openloop` |

@@ -11,3 +11,7 @@
 
 * controller past its precharge count
 .ic v(xdut.xctrl.xreleased.net5)={vdd} v(xdut.xctrl.xreleased.net2)=0
+
+* SR latch of the comparator holding "VOUT high", so that no burst is on before the first decision at 10 ns;
+* its DC solution may lie either way, or between
+.ic v(xdut.dec)=0 v(xdut.xlatch.decb)={vdd}

@@ -1,7 +1,7 @@
 Taiga-pump start-up from 0 V at 200 uA
 .include ../spice/taiga_pump.spice
 .include closed_loop.inc
-.param iload=200u code=16 trelease=200n vdd_start=0 tstop=4u
+.param iload=200u code=16 trelease=200n vdd_start=0 tstop=3u
 .csparam trelease={trelease}
 .csparam tstop={tstop}
 

@@ -1,7 +1,7 @@
 Taiga-pump highest pump node, no-load start-up then a 200 uA step
 .include ../spice/taiga_pump.spice
 .include closed_loop.inc
-.param code=16 trelease=200n vdd_start=0 tstep=3u tstop=3.6u
+.param code=16 trelease=200n vdd_start=0 tstep=2.4u tstop=3u
 
 * supply ramped from 0 V over 100 ns, reset released at 200 ns
 vrst rstn_source 0 pwl(0 0 {trelease} 0 {trelease+150p} {vdd})

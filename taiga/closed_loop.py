@@ -7,7 +7,8 @@ from . import ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 WINDOW = ["vout_v", "ripple_mv", "efficiency_pct", "pin_uw"]
-FIRST_VALLEY = ["vout_v", "first_burst_ns"]
+FIRST_VALLEY = ["vout_end_v"]
+AT_ONCE_NS = 50
 
 
 @dataclasses.dataclass(frozen=True)
@@ -20,7 +21,7 @@ class Point:
     iload: float = 200e-6
     start_v: float = None
     first_valley: bool = False
-    tstop: float = 0.5e-6
+    tstop: float = 0.4e-6
     tsettle: float = 0.1e-6
 
     @property
@@ -59,35 +60,49 @@ def deck(point, header, netlist):
     return "\n".join(lines) + "\n"
 
 
-def measure(point, attempts=(("gear", "2n"), ("gear", "1.7n"), ("trap", "2n"), ("trap", "1.7n"))):
+def measure(point, attempts=(("gear", "2n"), ("trap", "2n"), ("gear", "1.7n"), ("trap", "1.7n"), ("gear", "1.4n"),
+                              ("trap", "1.4n"))):
     """Run the point. ngspice can stop with a time step too small under one method and step limit and pass under another."""
     header, netlist, folder = environment()
     wanted = FIRST_VALLEY if point.first_valley else WINDOW
     for count, (method, step) in enumerate(attempts):
         settings = f".option method={method}\n.param tprint={step}\n.end\n"
         text = deck(point, header, netlist).replace(".end\n", settings)
+        name = f"{point.name}_{method}{step}" if count else point.name
         try:
-            return ngspice.run(text, folder, f"{point.name}_{method}{step}" if count else point.name, wanted)
+            log = ngspice.run_log(text, folder, name)
         except ngspice.SimulationError as error:
             if "timestep too small" not in str(error).lower() or count == len(attempts) - 1:
                 raise
             print(f"{point.name}: time step too small with {method} at a {step} step limit, trying again", flush=True)
-
-
-def no_load_valley(point, step_v=0.04, tries=4):
-    """The first valley at no load, starting just above it; the start moves until the first burst comes after a decay."""
-    start = point.start_v
-    for _ in range(tries):
-        here = dataclasses.replace(point, start_v=start, first_valley=True)
-        try:
-            figures = measure(here)
-        except ngspice.SimulationError as error:
-            # Most often no burst came within the run, because the start was too far above the threshold.
-            print(f"no valley from {start:.3f} V ({error}), starting lower", flush=True)
-            start -= step_v / 2
             continue
-        if figures["first_burst_ns"] > 50:
+        figures = ngspice.figures(log, wanted)
+        if point.first_valley and "no_burst = 1" not in log:
+            figures |= ngspice.figures(log, ["vout_v", "first_burst_ns"])
+        return figures
+
+
+def first_valley(point, start_v, up_v=0.015, down_v=0.004, tries=8):
+    """VOUT at the first burst after a decay from above the threshold, which the start must lie above.
+
+    A start whose burst comes at once lies below the threshold; a run that sees no burst ends above it,
+    at VOUT of its last point. The next start bisects between the two once both are known."""
+    below = above = None
+    start = start_v
+    for _ in range(tries):
+        figures = measure(dataclasses.replace(point, start_v=start, first_valley=True))
+        if "first_burst_ns" not in figures:
+            above = figures["vout_end_v"] if above is None else min(above, figures["vout_end_v"])
+            print(f"no burst from {start:.4f} V, VOUT ended at {figures['vout_end_v']:.4f} V", flush=True)
+        elif figures["first_burst_ns"] > AT_ONCE_NS:
             return figures["vout_v"]
-        print(f"burst at once from {start:.3f} V, starting higher", flush=True)
-        start += step_v
-    raise ngspice.SimulationError(f"no valley found at {point.name} in {tries} tries")
+        else:
+            below = start if below is None else max(below, start)
+            print(f"burst at once from {start:.4f} V", flush=True)
+        if below is not None and above is not None:
+            start = 0.5 * (below + above)
+        elif below is not None:
+            start = below + up_v
+        else:
+            start = above - down_v
+    raise ngspice.SimulationError(f"no valley found at {point.name} in {tries} starts")

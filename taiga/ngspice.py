@@ -33,8 +33,8 @@ def figures(text, wanted):
     return {name: found[name] for name in wanted}
 
 
-def run(deck, folder, name, wanted, minutes=30):
-    """Write the deck into the folder, run ngspice on one thread, and return the wanted figures."""
+def run_log(deck, folder, name, minutes=30):
+    """Write the deck into the folder, run ngspice on one thread, and return its log."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
@@ -50,4 +50,9 @@ def run(deck, folder, name, wanted, minutes=30):
     if done.returncode != 0 or FAILURE.search(log):
         line = next((line for line in log.splitlines() if FAILURE.search(line)), f"exit code {done.returncode}")
         raise SimulationError(f"{path}: {line.strip()}")
-    return figures(log, wanted)
+    return log
+
+
+def run(deck, folder, name, wanted, minutes=30):
+    """Run the deck as run_log does, and return the wanted figures."""
+    return figures(run_log(deck, folder, name, minutes), wanted)

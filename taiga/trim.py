@@ -7,6 +7,7 @@ TOP_TAP = 169
 CODES = range(32)
 FORCED_CODES = (8, 24)
 TARGET_V = 2.5
+VREF_V = 0.9
 
 
 def ratio(code):

@@ -1,6 +1,7 @@
 # Trim benches: trim_tt and trim_mc
 import argparse
 import dataclasses
+import os
 import sys
 
 from . import closed_loop, ngspice, trim
@@ -22,15 +23,41 @@ def trim_here():
     return result
 
 
+def light_load_valley(code, vdd, temp):
+    """VOUT at 20 uA, the first valley after a decay from 10 mV above the code's nominal output."""
+    point = closed_loop.Point(code=code, vdd=vdd, temp=temp, iload=20e-6, tstop=1.0e-6)
+    return closed_loop.first_valley(point, trim.VREF_V / trim.ratio(code) + 0.010)
+
+
+def bench_conditions():
+    try:
+        return float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError) as error:
+        raise ngspice.SimulationError(f"SIGNOFF_VDD or SIGNOFF_TEMP is missing or unreadable ({error})") from None
+
+
 def error_pct(volts):
     return 100 * (volts - trim.TARGET_V) / trim.TARGET_V
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m taiga.trim_bench")
-    parser.add_argument("bench", choices=["trim_tt", "trim_mc"])
+    parser.add_argument("bench", choices=["trim_tt", "trim_mc", "pretrim", "trim_range"])
     args = parser.parse_args(argv)
     try:
+        if args.bench == "pretrim":
+            volts = light_load_valley(16, *bench_conditions())
+            print(f"vout_v = {volts:.6f}")
+            print(f"err_pct = {error_pct(volts):.4f}")
+            return 0
+        if args.bench == "trim_range":
+            vdd, temp = bench_conditions()
+            valleys = {code: light_load_valley(code, vdd, temp) for code in (16, 0, 31)}
+            for code, volts in valleys.items():
+                print(f"vout_code{code} = {volts:.6f}")
+            print(f"up_pct = {100 * (valleys[31] - valleys[16]) / valleys[16]:.4f}")
+            print(f"down_pct = {100 * (valleys[16] - valleys[0]) / valleys[16]:.4f}")
+            return 0
         result = trim_here()
         if args.bench == "trim_tt":
             volts = closed_loop.measure(closed_loop.Point(code=result.code, **TRIM_POINT))["vout_v"]
@@ -42,10 +69,8 @@ def main(argv=None):
             if point.iload:
                 volts = closed_loop.measure(point)["vout_v"]
             else:
-                # Start 10 mV above the predicted 200 uA valley, which is about the latency droop plus a margin,
-                # so the first burst comes after a short decay.
-                start = dataclasses.replace(point, start_v=result.predicted_v + 0.010, tstop=1.5e-6)
-                volts = closed_loop.no_load_valley(start)
+                # The first start is 10 mV above the predicted 200 uA valley, about the latency droop at 200 uA.
+                volts = closed_loop.first_valley(dataclasses.replace(point, tstop=1.5e-6), result.predicted_v + 0.010)
             errors.append(error_pct(volts))
             print(f"at {conditions}: vout {volts:.5f} V, error {errors[-1]:+.3f} %", flush=True)
         print(f"err_high_pct = {max(errors):.4f}")

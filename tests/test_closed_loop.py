@@ -15,7 +15,7 @@ def signoff_environment(tmp_path, monkeypatch):
 def test_deck_sets_the_point_after_the_fixture():
     text = closed_loop.deck(closed_loop.Point(code=24, vdd=1.08, temp=-40, iload=0.0, start_v=2.51), "h.spice", "n.spice")
     lines = text.splitlines()
-    assert lines.index(".param code=24 vdd=1.08 iload=0.0 tstop=5e-07 tsettle=1e-07 vout0=2.51") > max(
+    assert lines.index(".param code=24 vdd=1.08 iload=0.0 tstop=4e-07 tsettle=1e-07 vout0=2.51") > max(
         index for index, line in enumerate(lines) if line.endswith("window.inc"))
     assert ".temp -40" in lines and lines[-1] == ".end"
 
@@ -23,25 +23,25 @@ def test_deck_sets_the_point_after_the_fixture():
 def test_time_step_failure_is_retried_at_another_step(signoff_environment, monkeypatch):
     decks = []
 
-    def run(deck, folder, name, wanted):
+    def run_log(deck, folder, name):
         decks.append(deck)
         if len(decks) == 1:
             raise ngspice.SimulationError("doAnalyses: TRAN:  Timestep too small; time = 8e-08")
-        return {"vout_v": 2.5, "ripple_mv": 40.0, "efficiency_pct": 52.0, "pin_uw": 960.0}
+        return "vout_v = 2.5\nripple_mv = 40.0\nefficiency_pct = 52.0\npin_uw = 960.0\n"
 
-    monkeypatch.setattr(ngspice, "run", run)
+    monkeypatch.setattr(ngspice, "run_log", run_log)
     assert closed_loop.measure(closed_loop.Point())["vout_v"] == 2.5
-    assert ".option method=gear\n.param tprint=2n" in decks[0] and ".option method=gear\n.param tprint=1.7n" in decks[1]
+    assert ".option method=gear\n.param tprint=2n" in decks[0] and ".option method=trap\n.param tprint=2n" in decks[1]
 
 
 def test_other_failures_are_not_retried(signoff_environment, monkeypatch):
     calls = []
 
-    def run(deck, folder, name, wanted):
+    def run_log(deck, folder, name):
         calls.append(name)
-        raise ngspice.SimulationError("ngspice printed no value for vout_v")
+        return "ripple_mv = 40.0\n"
 
-    monkeypatch.setattr(ngspice, "run", run)
+    monkeypatch.setattr(ngspice, "run_log", run_log)
     with pytest.raises(ngspice.SimulationError, match="no value"):
         closed_loop.measure(closed_loop.Point())
     assert len(calls) == 1
@@ -51,3 +51,45 @@ def test_missing_signoff_environment_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(ngspice.SimulationError, match="SIGNOFF_HEADER"):
         closed_loop.measure(closed_loop.Point())
+
+
+def fake_loop(threshold_v, decay_v_per_ns=0.000012, tstop_ns=1500):
+    """A loop whose first burst comes when VOUT, decaying from the start, reaches the threshold."""
+    starts = []
+
+    def measure(point):
+        starts.append(point.start_v)
+        wait_ns = (point.start_v - threshold_v) / decay_v_per_ns
+        if wait_ns > tstop_ns:
+            return {"vout_end_v": point.start_v - tstop_ns * decay_v_per_ns}
+        burst_ns = max(wait_ns, 0) + 20
+        return {"vout_end_v": threshold_v, "first_burst_ns": burst_ns, "vout_v": min(point.start_v, threshold_v)}
+
+    return measure, starts
+
+
+def test_first_valley_from_above_the_threshold_takes_one_run(monkeypatch):
+    measure, starts = fake_loop(2.52)
+    monkeypatch.setattr(closed_loop, "measure", measure)
+    assert closed_loop.first_valley(closed_loop.Point(iload=0.0), 2.525) == 2.52
+    assert starts == [2.525]
+
+
+def test_first_valley_moves_up_from_a_start_below_the_threshold(monkeypatch):
+    measure, starts = fake_loop(2.53)
+    monkeypatch.setattr(closed_loop, "measure", measure)
+    assert closed_loop.first_valley(closed_loop.Point(iload=0.0), 2.51) == 2.53
+    assert starts == pytest.approx([2.51, 2.525, 2.54])
+
+
+def test_first_valley_bisects_after_a_start_far_above(monkeypatch):
+    measure, starts = fake_loop(2.47)
+    monkeypatch.setattr(closed_loop, "measure", measure)
+    assert closed_loop.first_valley(closed_loop.Point(iload=0.0), 2.51) == 2.47
+    assert len(starts) <= 8
+
+
+def test_first_valley_gives_up_after_its_count(monkeypatch):
+    monkeypatch.setattr(closed_loop, "measure", lambda point: {"vout_end_v": 2.6})
+    with pytest.raises(ngspice.SimulationError, match="no valley"):
+        closed_loop.first_valley(closed_loop.Point(iload=0.0), 2.51)

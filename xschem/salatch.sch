@@ -164,4 +164,11 @@ C {lab_pin.sym} 1800 330 0 0 {name=l114 lab=VSS}
 C {capa.sym} 1950 300 0 0 {name=CWRST m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1950 270 0 0 {name=l115 lab=RST}
 C {lab_pin.sym} 1950 330 0 0 {name=l116 lab=VSS}
+C {capa.sym} 2100 300 0 0 {name=CWNS1 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2100 270 0 0 {name=l117 lab=NS1}
+C {lab_pin.sym} 2100 330 0 0 {name=l118 lab=VSS}
+T {estimate: contacts and metal between the stacked PMOS} 2140 290 0 0 0.2 0.2 {}
+C {capa.sym} 2250 300 0 0 {name=CWNS2 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2250 270 0 0 {name=l119 lab=NS2}
+C {lab_pin.sym} 2250 330 0 0 {name=l120 lab=VSS}
 T {Drawn by xschem/draw/sense.py. Change the circuit there and rerun it.} -600 -600 0 0 0.2 0.2 {}

@@ -225,6 +225,8 @@ def salatch():
     sch.cap(x1 + 150, 300, "CWDECB", "DECB", "VSS", "1f")
     sch.cap(x1 + 300, 300, "CWSET", "SET", "VSS", "0.5f")
     sch.cap(x1 + 450, 300, "CWRST", "RST", "VSS", "0.5f")
+    sch.cap(x1 + 600, 300, "CWNS1", "NS1", "VSS", "0.5f", note="estimate: contacts and metal between the stacked PMOS")
+    sch.cap(x1 + 750, 300, "CWNS2", "NS2", "VSS", "0.5f")
     return sch
 
 

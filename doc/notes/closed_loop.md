@@ -6,7 +6,7 @@ Every closed-loop bench runs the whole macro as transistors: the leaf schematics
 
 Steady-state runs (reg200, noload, pretrim, trim_range and the trim benches) start with RSTN high and every pump node at its regulated value, set by benches/operating_point.inc. VOUT starts at VREF divided by the ratio of the code under test, and V1 halfway between VDD and VOUT. The controller starts past its precharge count, so the precharge switches stay off.
 
-The valley, ripple and efficiency are taken between the first burst after a settling time and the last burst of the run (benches/window.inc). Both ends of that window are burst starts, so the energy in the decap is nearly the same at each end and does not bias the efficiency. At no load a burst comes only every few microseconds, so the trim benches take the valley at the first burst after a start 15 mV above it (benches/first_valley.inc). The start is moved and the run repeated when the first burst comes at once or not at all.
+The valley, ripple and efficiency are taken between the first burst after a settling time and the last burst of the run (benches/window.inc). Both ends of that window are burst starts, so the energy in the decap is nearly the same at each end and does not bias the efficiency. At no load and at 20 uA a burst comes only every one to several microseconds, so the trim benches (trim_mc at no load, pretrim and trim_range at 20 uA) take the valley at the first burst after a start just above the threshold (benches/first_valley.inc). The run stops 60 ns after that burst starts. A start whose burst comes within 50 ns lies below the threshold; a run with no burst ends above it; the next start moves up 15 mV, down 4 mV from the end of the last run, or bisects between the two. In steady state every burst at these loads follows such a decay, so the first valley stands for the regulated valley. pretrim and trim_range are therefore commands of taiga.trim_bench, not plain decks: a steady-state window at 20 uA needs 1.5 us and more for each run, the first valley about 0.3 us.
 
 ## Design failures met
 
@@ -16,4 +16,6 @@ The valley, ripple and efficiency are taken between the first burst after a sett
 | The divider ratio read 0.3572 at code 16, not 0.3600, and VOUT sat 0.8% high. | A 10 GOhm shunt on every node drew about 150 nA out of the inner nodes of the 425 string units, against 6 uA in the string. | The shunt was raised to 1 TOhm, which leaves the ratio at 0.35997. |
 | The controller left its released state at the first clock edge. | An initial condition on a flop's output does not set its slave latch, which drives the output back. | The initial condition is set on the slave latch's own nodes. The netlist writer names each cell after the net it drives, so the path (`xctrl.xreleased.net5`) stays fixed. |
 | The first closed loop took 650 s of CPU per simulated microsecond. | ngspice limits the time step to the print step, which was 20 ps. | A 2 ns print step and reltol 1e-3. The tt valley moved by under 0.5 mV. |
-| "Timestep too small", reported at the supply node, a few nanoseconds after a CLK falling edge, in some runs. | The failures come as the StrongARM latch starts to evaluate, likely when it fires near balance. Which runs fail changes with the integration method, trtol, the node shunt, the step limit and the damping across the 1 nH. With the 1 nH left out, the failing closed-loop runs that were tried passed, but others failed, and a comparator mismatch run failed too. | Not mended. The benches use 10 Ohm across the 1 nH, gear integration, the default trtol and a 1 TOhm shunt, which ran every reg200 and trim_tt point of a sign-off run. The trim benches retry a run that stops this way with another step limit and method. The item stays open. |
+| "Timestep too small", reported at the supply node, a few nanoseconds after a CLK or CKC edge, in some runs. | Traced in one comparator mismatch run (tt, sample 10) that stops 0.07 ns into a rising CKC edge, while only the clock moves. No step limit, iteration limit (itl4 up to 1000), linear solver (KLU or Sparse), pivot setting, node shunt, gmin or bypass setting let ngspice past that point; trapezoidal integration, reltol 1e-4 or backward Euler did, on other time points. With the same time points up to the stop, leaving out any one of five idle transistors of the output SR latch, or adding 0.5 fF on the inner node of one of its stacked NOR gates, let the run through. A 0.1 fF capacitance on every node (`cshunt`) cleared that run, but 6 of 90 other mismatch runs still stopped, as many as without it. The cause lies in the evaluation of the transistor model, most likely a charge that is not smooth where a transistor's drain-source voltage passes zero on a node that only device charges load; it was not traced further. | Every closed-loop and comparator bench runs through `taiga.deck` or the trim benches, which run a stopped run again, first with trapezoidal integration, then with reltol 5e-4, then with both; each is at least as accurate as the first run. The retry is written in the bench's log. In 30 comparator mismatch samples at tt, the one run that stopped passed with trapezoidal integration. |
+| In mismatch runs of the first-valley search, the burst was on from t = 0 at every start, up to 100 mV above the threshold. | CLK is low at t = 0, so the comparator latch evaluates at once, from the DC solution of its own regenerative nodes, which is arbitrary; in some samples it solved to "VOUT low" and set the SR latch. | benches/operating_point.inc precharges the latch's four inner nodes and sets the SR latch to "VOUT high" at t = 0, so the first decision is made from TAP. |
+| trim_mc found no no-load valley in several samples. | The start 10 mV above the predicted valley lay below the threshold at -40 C and 1.32 V, and the restart 40 mV higher saw no burst within 1.5 us. | `closed_loop.first_valley` keeps the highest start known to lie below the threshold and the lowest VOUT known to lie above it, bisects between them once both are known, and gives up after eight starts. Each run stops 60 ns after its first burst. |

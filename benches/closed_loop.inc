@@ -18,9 +18,9 @@ rsup vdd_source vdd_wire 1
 lsup vdd_wire vdd 1n
 rwire vdd_wire vdd 10
 
-* bench clock, 150 ps edges through 50 Ohm; high for the first half period, so that the comparator latch
-* starts precharged and first decides at 10 ns
-vclk clk_source 0 pulse({vdd} 0 {0.5*tper} 150p 150p {0.5*tper-150p} {tper})
+* bench clock, 150 ps edges through 50 Ohm; low for the first half period, so that the clock generator
+* starts in phase B, the rest phase that benches/operating_point.inc sets
+vclk clk_source 0 pulse(0 {vdd} {0.5*tper} 150p 150p {0.5*tper-150p} {tper})
 rclk clk_source clk 50
 
 * reference through 10 kOhm

@@ -12,6 +12,6 @@
 * controller past its precharge count
 .ic v(xdut.xctrl.xreleased.net5)={vdd} v(xdut.xctrl.xreleased.net2)=0
 
-* SR latch of the comparator holding "VOUT high", so that no burst is on before the first decision at 10 ns;
-* its DC solution may lie either way, or between
-.ic v(xdut.dec)=0 v(xdut.xlatch.decb)={vdd}
+* Comparator resolved to "VOUT high" (OP low, ON high, DEC low). CLK is low at t = 0, so the latch is evaluating,
+* and its DC solution is otherwise arbitrary; a burst could then start before the first real decision.
+.ic v(xdut.xlatch.op)=0 v(xdut.xlatch.on)={vdd} v(xdut.dec)=0 v(xdut.xlatch.decb)={vdd}

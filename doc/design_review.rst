@@ -56,12 +56,12 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
      - Starting from VOUT = 0, flying nodes swing to -0.8 to -1.1 V, which forward-biases junctions into the substrate.
      - latch-up risk, slower start-up
      - PRE precharges VOUT and V1 from VDD for 32 cycles after reset release, and the PMOS wells come from bulk selectors.
-     - ``startup`` prints the lowest flying-node voltage (``flying_min_v``); row startup. The lowest flying node is -0.17 V at tt.
+     - ``startup`` prints the lowest flying-node voltage (``flying_min_v``); rows startup and flying_node_minimum. The lowest flying node is -0.004 V at tt (``signoff sim ... startup --corner tt``).
    * - R2.1
      - The output-switch wells are forward-biased every cycle when tied to VOUT or V1, and the four-terminal model returns the vertical PNP's current as useful charge.
      - latch-up risk, false efficiency
-     - Each PMOS switch has its own well, held at the higher of its two terminals by a bulk selector.
-     - ``openloop`` prints the largest forward source-well voltage (``vfwd_max_v``). Still open: it is 0.24 to 0.31 V, over the project's own 0.3 V bound at ss_cold.
+     - Each PMOS switch has its own well, held at the higher of its two terminals by a bulk selector of two 12u sg13_hv_pmos. With 6u selectors, V1 led the stage-1 output well by 0.31 V at ss_cold.
+     - ``openloop`` prints the largest forward source-well voltage (``vfwd_max_v``), row well_forward_bias: 0.20 V at tt, 0.28 V at ss_cold and 0.23 V at ff_hot (schematic, ``signoff sim ... openloop`` one corner at a time).
    * - R2.2
      - Both input switches are still on when the plates move, because their gates move only with the plates.
      - degrades efficiency

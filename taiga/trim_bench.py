@@ -69,8 +69,11 @@ def main(argv=None):
             if point.iload:
                 volts = closed_loop.measure(point)["vout_v"]
             else:
-                # The first start is 10 mV above the predicted 200 uA valley, about the latency droop at 200 uA.
-                volts = closed_loop.first_valley(dataclasses.replace(point, tstop=1.5e-6), result.predicted_v + 0.010)
+                # The no-load valley lay 9 to 21 mV above the predicted 200 uA valley in four mismatch samples
+                # at tt and ss_cold, so the first start is 14 mV above it, and a start found below moves up by 5 mV:
+                # a start far above the threshold costs a long decay, one below it a run of about 60 ns.
+                volts = closed_loop.first_valley(dataclasses.replace(point, tstop=1.5e-6), result.predicted_v + 0.014,
+                                                 up_v=0.005)
             errors.append(error_pct(volts))
             print(f"at {conditions}: vout {volts:.5f} V, error {errors[-1]:+.3f} %", flush=True)
         print(f"err_high_pct = {max(errors):.4f}")

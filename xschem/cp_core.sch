@@ -86,42 +86,42 @@ C {lab_pin.sym} 1520 170 0 0 {name=l52 lab=VOUT}
 C {lab_pin.sym} 1520 200 0 0 {name=l53 lab=VOUT}
 T {W 16u: lifts the gate to VOUT inside the dead time} 1540 240 0 0 0.15 0.15 {}
 T {Branch A well selectors} -100 320 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 400 0 0 {name=MS1A1 l=0.4u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 400 0 0 {name=MS1A1 l=0.4u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 430 0 0 {name=l54 lab=WX1}
 C {lab_pin.sym} -20 400 0 0 {name=l55 lab=V1}
 C {lab_pin.sym} 20 370 0 0 {name=l56 lab=X1}
 C {lab_pin.sym} 20 400 0 0 {name=l57 lab=WX1}
-T {W 6u: well follows the higher terminal} 40 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 400 0 0 {name=MS1A2 l=0.4u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {W 12u: well follows the higher terminal within 0.3 V at ss_cold; 6u let it lag 0.31 V} 40 440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 400 0 0 {name=MS1A2 l=0.4u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 430 0 0 {name=l58 lab=WX1}
 C {lab_pin.sym} 280 400 0 0 {name=l59 lab=X1}
 C {lab_pin.sym} 320 370 0 0 {name=l60 lab=V1}
 C {lab_pin.sym} 320 400 0 0 {name=l61 lab=WX1}
-T {W 6u: well follows the higher terminal} 340 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 400 0 0 {name=MS2A1 l=0.4u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {W 12u: well follows the higher terminal} 340 440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 400 0 0 {name=MS2A1 l=0.4u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 430 0 0 {name=l62 lab=WIX2}
 C {lab_pin.sym} 580 400 0 0 {name=l63 lab=X2}
 C {lab_pin.sym} 620 370 0 0 {name=l64 lab=V1}
 C {lab_pin.sym} 620 400 0 0 {name=l65 lab=WIX2}
-T {W 6u: well follows the higher terminal} 640 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 400 0 0 {name=MS2A2 l=0.4u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {W 12u: well follows the higher terminal within 0.3 V at ss_cold; 6u let it lag 0.31 V} 640 440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 400 0 0 {name=MS2A2 l=0.4u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 430 0 0 {name=l66 lab=WIX2}
 C {lab_pin.sym} 880 400 0 0 {name=l67 lab=V1}
 C {lab_pin.sym} 920 370 0 0 {name=l68 lab=X2}
 C {lab_pin.sym} 920 400 0 0 {name=l69 lab=WIX2}
-T {W 6u: well follows the higher terminal} 940 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 400 0 0 {name=MS3A1 l=0.4u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {W 12u: well follows the higher terminal} 940 440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 400 0 0 {name=MS3A1 l=0.4u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 430 0 0 {name=l70 lab=WOX2}
 C {lab_pin.sym} 1180 400 0 0 {name=l71 lab=VOUT}
 C {lab_pin.sym} 1220 370 0 0 {name=l72 lab=X2}
 C {lab_pin.sym} 1220 400 0 0 {name=l73 lab=WOX2}
-T {W 6u: well follows the higher terminal} 1240 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 400 0 0 {name=MS3A2 l=0.4u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {W 12u: well follows the higher terminal within 0.3 V at ss_cold; 6u let it lag 0.31 V} 1240 440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 400 0 0 {name=MS3A2 l=0.4u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 430 0 0 {name=l74 lab=WOX2}
 C {lab_pin.sym} 1480 400 0 0 {name=l75 lab=X2}
 C {lab_pin.sym} 1520 370 0 0 {name=l76 lab=VOUT}
 C {lab_pin.sym} 1520 400 0 0 {name=l77 lab=WOX2}
-T {W 6u: well follows the higher terminal} 1540 440 0 0 0.15 0.15 {}
+T {W 12u: well follows the higher terminal} 1540 440 0 0 0.15 0.15 {}
 T {Branch A flying capacitors, 4 pF units} -100 520 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=C1A1 model=cap_cmim w=51.64u l=51.64u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 570 0 0 {name=l78 lab=X1}
@@ -214,42 +214,42 @@ C {lab_pin.sym} 1520 970 0 0 {name=l130 lab=VOUT}
 C {lab_pin.sym} 1520 1000 0 0 {name=l131 lab=VOUT}
 T {W 16u: lifts the gate to VOUT inside the dead time} 1540 1040 0 0 0.15 0.15 {}
 T {Branch B well selectors} -100 1120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1200 0 0 {name=MS1B1 l=0.4u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1200 0 0 {name=MS1B1 l=0.4u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1230 0 0 {name=l132 lab=WY1}
 C {lab_pin.sym} -20 1200 0 0 {name=l133 lab=V1}
 C {lab_pin.sym} 20 1170 0 0 {name=l134 lab=Y1}
 C {lab_pin.sym} 20 1200 0 0 {name=l135 lab=WY1}
-T {W 6u: well follows the higher terminal} 40 1240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 1200 0 0 {name=MS1B2 l=0.4u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {W 12u: well follows the higher terminal within 0.3 V at ss_cold; 6u let it lag 0.31 V} 40 1240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 1200 0 0 {name=MS1B2 l=0.4u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 1230 0 0 {name=l136 lab=WY1}
 C {lab_pin.sym} 280 1200 0 0 {name=l137 lab=Y1}
 C {lab_pin.sym} 320 1170 0 0 {name=l138 lab=V1}
 C {lab_pin.sym} 320 1200 0 0 {name=l139 lab=WY1}
-T {W 6u: well follows the higher terminal} 340 1240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 1200 0 0 {name=MS2B1 l=0.4u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {W 12u: well follows the higher terminal} 340 1240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 1200 0 0 {name=MS2B1 l=0.4u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 1230 0 0 {name=l140 lab=WIY2}
 C {lab_pin.sym} 580 1200 0 0 {name=l141 lab=Y2}
 C {lab_pin.sym} 620 1170 0 0 {name=l142 lab=V1}
 C {lab_pin.sym} 620 1200 0 0 {name=l143 lab=WIY2}
-T {W 6u: well follows the higher terminal} 640 1240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 1200 0 0 {name=MS2B2 l=0.4u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {W 12u: well follows the higher terminal within 0.3 V at ss_cold; 6u let it lag 0.31 V} 640 1240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 1200 0 0 {name=MS2B2 l=0.4u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 1230 0 0 {name=l144 lab=WIY2}
 C {lab_pin.sym} 880 1200 0 0 {name=l145 lab=V1}
 C {lab_pin.sym} 920 1170 0 0 {name=l146 lab=Y2}
 C {lab_pin.sym} 920 1200 0 0 {name=l147 lab=WIY2}
-T {W 6u: well follows the higher terminal} 940 1240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1200 0 0 {name=MS3B1 l=0.4u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {W 12u: well follows the higher terminal} 940 1240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1200 0 0 {name=MS3B1 l=0.4u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 1230 0 0 {name=l148 lab=WOY2}
 C {lab_pin.sym} 1180 1200 0 0 {name=l149 lab=VOUT}
 C {lab_pin.sym} 1220 1170 0 0 {name=l150 lab=Y2}
 C {lab_pin.sym} 1220 1200 0 0 {name=l151 lab=WOY2}
-T {W 6u: well follows the higher terminal} 1240 1240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1200 0 0 {name=MS3B2 l=0.4u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {W 12u: well follows the higher terminal within 0.3 V at ss_cold; 6u let it lag 0.31 V} 1240 1240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1200 0 0 {name=MS3B2 l=0.4u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 1230 0 0 {name=l152 lab=WOY2}
 C {lab_pin.sym} 1480 1200 0 0 {name=l153 lab=Y2}
 C {lab_pin.sym} 1520 1170 0 0 {name=l154 lab=VOUT}
 C {lab_pin.sym} 1520 1200 0 0 {name=l155 lab=WOY2}
-T {W 6u: well follows the higher terminal} 1540 1240 0 0 0.15 0.15 {}
+T {W 12u: well follows the higher terminal} 1540 1240 0 0 0.15 0.15 {}
 T {Branch B flying capacitors, 4 pF units} -100 1320 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1400 0 0 {name=C1B1 model=cap_cmim w=51.64u l=51.64u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1370 0 0 {name=l156 lab=Y1}
@@ -394,30 +394,30 @@ C {lab_pin.sym} 280 2200 0 0 {name=l235 lab=PV}
 C {lab_pin.sym} 320 2170 0 0 {name=l236 lab=VDD}
 C {lab_pin.sym} 320 2200 0 0 {name=l237 lab=WPV}
 T {W 20u: V1 to VDD - 0.1 V in 300 ns at ss_cold, fed from VDD, not VOUT} 340 2240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 2200 0 0 {name=MSPO1 l=0.4u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 2200 0 0 {name=MSPO1 l=0.4u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 2230 0 0 {name=l238 lab=WPO}
 C {lab_pin.sym} 580 2200 0 0 {name=l239 lab=VOUT}
 C {lab_pin.sym} 620 2170 0 0 {name=l240 lab=VDD}
 C {lab_pin.sym} 620 2200 0 0 {name=l241 lab=WPO}
-T {W 6u: well follows the higher terminal} 640 2240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 2200 0 0 {name=MSPO2 l=0.4u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {W 12u: well follows the higher terminal} 640 2240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 2200 0 0 {name=MSPO2 l=0.4u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 2230 0 0 {name=l242 lab=WPO}
 C {lab_pin.sym} 880 2200 0 0 {name=l243 lab=VDD}
 C {lab_pin.sym} 920 2170 0 0 {name=l244 lab=VOUT}
 C {lab_pin.sym} 920 2200 0 0 {name=l245 lab=WPO}
-T {W 6u: well follows the higher terminal} 940 2240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 2200 0 0 {name=MSPV1 l=0.4u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {W 12u: well follows the higher terminal} 940 2240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 2200 0 0 {name=MSPV1 l=0.4u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 2230 0 0 {name=l246 lab=WPV}
 C {lab_pin.sym} 1180 2200 0 0 {name=l247 lab=V1}
 C {lab_pin.sym} 1220 2170 0 0 {name=l248 lab=VDD}
 C {lab_pin.sym} 1220 2200 0 0 {name=l249 lab=WPV}
-T {W 6u: well follows the higher terminal} 1240 2240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 2200 0 0 {name=MSPV2 l=0.4u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {W 12u: well follows the higher terminal} 1240 2240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 2200 0 0 {name=MSPV2 l=0.4u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 2230 0 0 {name=l250 lab=WPV}
 C {lab_pin.sym} 1480 2200 0 0 {name=l251 lab=VDD}
 C {lab_pin.sym} 1520 2170 0 0 {name=l252 lab=V1}
 C {lab_pin.sym} 1520 2200 0 0 {name=l253 lab=WPV}
-T {W 6u: well follows the higher terminal} 1540 2240 0 0 0.15 0.15 {}
+T {W 12u: well follows the higher terminal} 1540 2240 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 2200 0 0 {name=MLN1 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 2170 0 0 {name=l254 lab=PG}
 C {lab_pin.sym} 1780 2200 0 0 {name=l255 lab=PRE}

@@ -83,7 +83,7 @@ CORE = dict(
     p2_w="40u", p2_ng=4,
     p3_w="30u", p3_ng=3,
     pd_w="4u", pu_w="10u", pu3_w="16u",
-    sel_w="6u",
+    sel_w="12u",
     pair="18.26u", npair="23.1u",
     unit="51.64u",
     pre_w="200u", pre_ng=20, prev_w="20u", prev_ng=2,
@@ -147,7 +147,7 @@ def core(S):
         s.heading("Branch %s well selectors" % b)
         for tag, well, a, c in (("1", "W" + n1, n1, "V1"), ("2", "WI" + n2, "V1", n2), ("3", "WO" + n2, n2, "VOUT")):
             mos(s, "hvp", "MS%s%s1" % (tag, b), well, c, a, well, S["sel_w"], "0.4u", 1,
-                "W %s: well follows the higher terminal" % S["sel_w"])
+                "W %s: well follows the higher terminal within 0.3 V at ss_cold; 6u let it lag 0.31 V" % S["sel_w"])
             mos(s, "hvp", "MS%s%s2" % (tag, b), well, a, c, well, S["sel_w"], "0.4u", 1,
                 "W %s: well follows the higher terminal" % S["sel_w"])
 

@@ -16,6 +16,7 @@ The valley, ripple and efficiency are taken between the first burst after a sett
 | The divider ratio read 0.3572 at code 16, not 0.3600, and VOUT sat 0.8% high. | A 10 GOhm shunt on every node drew about 150 nA out of the inner nodes of the 425 string units, against 6 uA in the string. | The shunt was raised to 1 TOhm, which leaves the ratio at 0.35997. |
 | The controller left its released state at the first clock edge. | An initial condition on a flop's output does not set its slave latch, which drives the output back. | The initial condition is set on the slave latch's own nodes. The netlist writer names each cell after the net it drives, so the path (`xctrl.xreleased.net5`) stays fixed. |
 | The first closed loop took 650 s of CPU per simulated microsecond. | ngspice limits the time step to the print step, which was 20 ps. | A 2 ns print step and reltol 1e-3. The tt valley moved by under 0.5 mV. |
-| "Timestep too small", reported at the supply node, a few nanoseconds after a CLK or CKC edge, in some runs. | Traced in one comparator mismatch run (tt, sample 10) that stops 0.07 ns into a rising CKC edge, while only the clock moves. No step limit, iteration limit (itl4 up to 1000), linear solver (KLU or Sparse), pivot setting, node shunt, gmin or bypass setting let ngspice past that point; trapezoidal integration, reltol 1e-4 or backward Euler did, on other time points. With the same time points up to the stop, leaving out any one of five idle transistors of the output SR latch, or adding 0.5 fF on the inner node of one of its stacked NOR gates, let the run through. A 0.1 fF capacitance on every node (`cshunt`) cleared that run, but 6 of 90 other mismatch runs still stopped, as many as without it. The cause lies in the evaluation of the transistor model, most likely a charge that is not smooth where a transistor's drain-source voltage passes zero on a node that only device charges load; it was not traced further. | Every closed-loop and comparator bench runs through `taiga.deck` or the trim benches, which run a stopped run again, first with trapezoidal integration, then with reltol 5e-4, then with both; each is at least as accurate as the first run. The retry is written in the bench's log. In 30 comparator mismatch samples at tt, the one run that stopped passed with trapezoidal integration. |
-| In mismatch runs of the first-valley search, the burst was on from t = 0 at every start, up to 100 mV above the threshold. | CLK is low at t = 0, so the comparator latch evaluates at once, from the DC solution of its own regenerative nodes, which is arbitrary; in some samples it solved to "VOUT low" and set the SR latch. | benches/operating_point.inc precharges the latch's four inner nodes and sets the SR latch to "VOUT high" at t = 0, so the first decision is made from TAP. |
+| "Timestep too small", reported at the supply node, a few nanoseconds after a CLK or CKC edge, in some runs. | Traced in one comparator mismatch run (tt, sample 10) that stops 0.07 ns into a rising CKC edge, while only the clock moves. No step limit, iteration limit (itl4 up to 1000), linear solver (KLU or Sparse), pivot setting, node shunt, gmin or bypass setting let ngspice past that point; trapezoidal integration, reltol 1e-4 or backward Euler did, on other time points. With the same time points up to the stop, leaving out any one of five idle transistors of the output SR latch, or adding 0.5 fF on the inner node of one of its stacked NOR gates, let the run through. A 0.1 fF capacitance on every node (`cshunt`) cleared that run, but 6 of 90 other mismatch runs still stopped, as many as without it. A comparator clock built from tanh(sin), which has no corners and so no breakpoints, left 8 of 93 runs stopping, and the same clock in a closed-loop run stopped it at 50 ns. The cause lies in the evaluation of the transistors at that state, not in the linear solution. A charge that is not smooth where a drain-source voltage passes zero was suspected, but an AC check of a 1u PMOS gave a drain capacitance smooth to 0.01% from -0.2 mV to +0.2 mV; the cause was not traced further. | Every closed-loop and comparator bench runs through `taiga.deck` or the trim benches, which run a stopped run again, first with trapezoidal integration, then with reltol 5e-4, then with both; each is at least as accurate as the first run. The retry is written in the bench's log. In 30 comparator mismatch samples at tt, the one run that stopped passed with trapezoidal integration. |
+| In mismatch runs of the first-valley search, the burst was on from t = 0 at every start, up to 100 mV above the threshold. | CLK is low at t = 0, so the comparator latch evaluates at once, from the DC solution of its own regenerative nodes, which is arbitrary; in some samples it solved to "VOUT low" and set the SR latch. | benches/operating_point.inc sets the latch resolved to "VOUT high" at t = 0 (OP low, ON high, DEC low), the state that a start above the threshold would give. |
+| With the bench clock started high instead, VOUT rose by 17 mV in the first 30 ns of a no-load run and then drifted up, so no start above the threshold ever saw a burst. | The clock generator's DC state follows CLK, so it started in phase A while the initial conditions set phase B; the first CLK edge moved every plate once. | The bench clock starts low again, so the clock generator starts in phase B, the rest phase that the initial conditions set. |
 | trim_mc found no no-load valley in several samples. | The start 10 mV above the predicted valley lay below the threshold at -40 C and 1.32 V, and the restart 40 mV higher saw no burst within 1.5 us. | `closed_loop.first_valley` keeps the highest start known to lie below the threshold and the lowest VOUT known to lie above it, bisects between them once both are known, and gives up after eight starts. Each run stops 60 ns after its first burst. |

@@ -29,7 +29,7 @@ Every switch is driven by a gate that does not depend on the load.
 | stage-2 input (V1 to X2) | sg13_hv_pmos 40u/0.4u | pulled to VSS | X2 |
 | stage-2 output (X2 to VOUT) | sg13_hv_pmos 30u/0.4u | pulled to VSS | VOUT |
 
-Each PMOS gate has an sg13_hv_nmos pull-down gated by GA or GB and an sg13_hv_pmos pull-up to V1, X2 or VOUT. The pull-ups are gated by small capacitively coupled pairs on V1 and VOUT, which swing from the rail minus VDD to the rail and are timed from GA and GB. When a phase ends, the pull-downs release and the pull-ups turn on in the same edge, so every switch of the outgoing phase is off before the plates move. Every PMOS switch has its own well, held at the higher of its two terminals by a two-transistor bulk selector.
+Each PMOS gate has an sg13_hv_nmos pull-down gated by GA or GB and an sg13_hv_pmos pull-up to V1, X2 or VOUT. The pull-ups are gated by small capacitively coupled pairs on V1 and VOUT, which swing from the rail minus VDD to the rail and are timed from GA and GB. When a phase ends, the pull-downs release and the pull-ups turn on in the same edge, so every switch of the outgoing phase is off before the plates move. Every PMOS switch has its own well, held at the higher of its two terminals by a two-transistor bulk selector (12u sg13_hv_pmos each). With 6u selectors the stage-1 output well lagged V1 by 0.31 V at ss_cold and VOUT 2.7 V, over the project's 0.3 V bound; 12u brings the largest forward well bias to 0.20 V at tt, 0.28 V at ss_cold and 0.23 V at ff_hot, with R_CP 2.03 kOhm at ss_cold against 2.01 (`signoff sim signoff/taiga_pump.toml openloop`, one corner at a time).
 
 cp_drv delays CKA and CKB by about 0.5 ns (four inverters loaded with 40 fF) before the plate buffers. The gate clocks of the incoming phase are gated by a plate of that phase (GA waits for PLB2 to rise, GB for PLA2), so no switch turns on before the plates have moved. The dead time that the switches see is therefore longer than clkgen's 0.3 to 0.5 ns, and the reverse charge stays under 0.3% of the forward charge. A 100 pF cap_cmim on VDD inside cp_drv holds the rail while the switches stop drawing in the dead time. Without it, the 1 nH supply lead lifted VDD by about 0.27 V at ff_hot and the stage-2 nodes reached 3.46 V.
 
@@ -43,7 +43,7 @@ The testbench `openloop` runs clkgen, cp_drv and cp_core free at 50 MHz with VOU
 |---|---|---|---|
 | iout at 2.0 V (uA) | 855 | 569 | 1152 |
 | iout at 2.7 V (uA) | 504 | 221 | 800 |
-| R_CP (kOhm) | 1.99 | 2.01 | 1.99 |
+| R_CP (kOhm) | 2.03 | 2.03 | 1.99 |
 | supply current at 2.0 V (uA) | 3027 | 2134 | 4001 |
 | efficiency at 2.7 V (%) | 56.5 | 48.1 | 54.9 |
 | overdrive, stage-1 input (V) | 0.72 | 0.51 | 0.86 |
@@ -52,11 +52,11 @@ The testbench `openloop` runs clkgen, cp_drv and cp_core free at 50 MHz with VOU
 | overdrive, stage-2 output (V) | 1.44 | 1.31 | 1.59 |
 | highest node (V) | 3.13 | 3.08 | 3.23 |
 | lowest flying node (V) | 0.41 | 0.49 | 0.37 |
-| largest forward well bias (V) | 0.28 | 0.31 | 0.25 |
+| largest forward well bias (V) | 0.20 | 0.28 | 0.23 |
 | reverse charge at VOUT, worst edge (%) | 0.24 | 0 | 0.33 |
 | plate edge, 16 pF branch (ns) | 0.20 | 0.22 | 0.17 |
 
-The highest node at VOUT 2.7 V is a stage-2 node. Against the pulse sources that stood in for clkgen before, the efficiency at 2.7 V is 0.7 to 1.8 points lower, mostly the clkgen supply (36 uA at tt, 52 uA at ff_hot) and the slower plate-clock inputs. With VOUT held at 2.5 V (the deck with pulse sources, run once outside signoff) the highest node was 3.12 V at ff_hot, on the stage-1 input gate pair.
+The R_CP and forward well bias rows are from the 12u bulk selectors; the other rows are from the 6u selectors, and the overdrives moved by less than 0.02 V with 12u. The highest node at VOUT 2.7 V is a stage-2 node. Against the pulse sources that stood in for clkgen before, the efficiency at 2.7 V is 0.7 to 1.8 points lower, mostly the clkgen supply (36 uA at tt, 52 uA at ff_hot) and the slower plate-clock inputs. With VOUT held at 2.5 V (the deck with pulse sources, run once outside signoff) the highest node was 3.12 V at ff_hot, on the stage-1 input gate pair.
 
 ## Precharge and start-up
 
@@ -76,7 +76,6 @@ MPV was first fed from VOUT. V1 then reached only 0.86 V at 640 ns at ss_cold (V
 ## Known limits
 
 - The openloop deck needs `.option rshunt=1e10`, because the flying, pair and well nodes have no DC path at -40 C and the operating point fails without it. Every closed-loop deck will need the same.
-- The forward well bias reaches 0.31 V at ss_cold during the fast stage-2 edges, at the limit of the 0.3 V target.
 - cp_drv draws about 470 uW at tt and 50 MHz into estimated loads (schematic, outside signoff). About 250 uW of that charges the estimated bottom plates and 65 uW the gate clock loads. Its own loss, about 150 uW, is 5.4% of the input power at VOUT 2.5 V (2.79 mW), just above the 5% budget, and with the plates the total is about 17%.
 - Own loss of cp_drv is not yet reduced. By estimate (eight 40 fF delay stages at 1.2 V and 50 MHz, about 30 uW), its share would come down to about 4.3% if the plate delay lines were removed, which clkgen's dead times of 0.35 to 0.46 ns may allow because the gate clocks already wait for the plates. That has not been tried, and it needs a reverse-charge check at ff_hot.
 - The precharge figures come from a scratch deck, not from a signoff bench. The startup bench covers the same sequence in closed loop and has not been rerun with this schematic.

@@ -45,3 +45,4 @@ The budget is 10 mV. The margin at ff_hot is small, and ten samples give sigma o
 | Eight of ten mismatch runs failed with fixed 1 mV inputs | An offset above 1 mV turns the decision of one copy, so its resolve-time measure found nothing and voided the run. | The fixed-input runs are centred on the same instance's own trip point. |
 | Eight of ten mismatch runs stopped with 'timestep too small' at node vsl near the end of the ramp | The 1 nH supply inductor had only device capacitance on its node. | The testbench carries 1 pF of estimated rail capacitance of the other blocks on VDD. |
 | Negative resolve time at ss_cold and ff_hot | The SR latch settles at power-up, and that first DEC crossing was taken as the target. | The target is counted from 20 ns. |
+| One comparator mismatch run (tt, sample 10) stopped with 'timestep too small' 0.07 ns into a rising CKC edge, while only the clock moved | Not found. With the same time points up to the stop, 0.5 fF on the inner node NS2 of a stacked NOR gate let that run through; with those caps and a clock without corners, 8 of 93 mismatch runs at three corners still stopped (design note "Closed-loop benches", section "Design failures met"). | NS1 and NS2 carry 0.5 fF each as an estimate of contacts and metal between the stacked PMOS. The benches run a stopped run again under another integration setting. |

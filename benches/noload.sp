@@ -8,7 +8,6 @@ Taiga-pump supply power with no load
 * print the output's drift, so a run without a second burst shows why
 .control
 meas tran vout_1us find v(vout) at=1u
-meas tran vout_6us find v(vout) at=6u
-meas tran vout_12us find v(vout) at=5.9u
+meas tran vout_5p9us find v(vout) at=5.9u
 .endc
 .end

@@ -21,11 +21,11 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
      - In the dead time both flying nodes of a stage sit low while the output switches stay on, so charge flows back from VOUT and V1 (4 to 14% of input at ff_hot).
      - breaks efficiency at ff_hot
      - Plates move only at the edges of CKA and CKB, inside the non-overlap of PHA and PHB. Each incoming gate clock also waits for a plate of its own phase to rise.
-     - ``openloop`` prints the reverse charge per edge (``qrev_2v0_pct``, ``qrev_2v7_pct``); row efficiency. The worst reverse charge is 0.27% (ff_hot, VOUT 2.7 V), and the closed-loop efficiency is 49.2 to 52.6%.
+     - ``openloop`` prints the reverse charge per edge (``qrev_2v0_pct``, ``qrev_2v7_pct``); row efficiency. The worst reverse charge is 0.27% (ff_hot, VOUT 2.7 V), and the closed-loop efficiency is 48.5 to 55.3% (CI run of 48e2fbd).
    * - 3
      - A sample taken at the edge that starts a burst cycle sees none of that cycle's charge, and a retriggered minimum count makes a two-cycle burst three cycles long.
      - breaks ripple with BURST2 high
-     - The comparator samples at the CLK falling edge, half a cycle before the first transfer that it starts. The controller's minimum count starts only from idle. Note that at 200 uA the sample in the first cycle of a burst sees only that cycle's first transfer, so ``reg200`` at tt shows two-cycle bursts with BURST2 low as well (ripple 40 mV).
+     - The comparator samples at the CLK falling edge, half a cycle before the first transfer that it starts. The controller's minimum count starts only from idle. Note that at 200 uA the sample in the first cycle of a burst sees only that cycle's first transfer, so ``reg200`` at tt shows two-cycle bursts with BURST2 low as well (ripple 34 mV in the CI run of 48e2fbd).
      - ``ctrl_reset`` checks exact one- and two-cycle bursts and no retrigger; ``reg200`` prints the burst lengths (``burst_longest``, ``burst_shortest``); row ripple at both BURST2 settings.
    * - 4
      - The controls draw 8 to 10% of the input at ff_hot, not 5%, which leaves about 47% efficiency before any other loss.
@@ -41,7 +41,7 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
      - Trimming at 20 uA leaves the 200 uA valley 15 to 20 mV low. Equal steps from 0.327 to 0.400 never give 0.360 at code 16.
      - breaks vout_trimmed
      - Trim measurements are taken at 200 uA. The string has 425 units with taps 138 to 169, and code k takes tap 169 - k.
-     - tests/test_trim.py (known answers); ``divider_lag`` prints ``ratio16``, ``ratio0``, ``ratio31``; rows vout_trimmed, trim_range_up and trim_range_down. Code 16 gives 0.35996; trimmed VOUT is 2.5055 V at tt and the range +10.9% and -9.5%.
+     - tests/test_trim.py (known answers); ``divider_lag`` prints ``ratio16``, ``ratio0``, ``ratio31``; rows vout_trimmed, trim_range_up and trim_range_down. Code 16 gives 0.35996; trimmed VOUT is 2.5051 V at tt and the range +10.86% and -9.50% (CI run of 48e2fbd).
    * - 7
      - Ten samples at three corners, each trimmed and run over load, supply and temperature from a cold start, need 55 to 164 minutes of CI.
      - breaks the CI time

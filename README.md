@@ -16,7 +16,7 @@ Taiga-pump is a regulated charge-pump macro for the IHP SG13G2 optical-link rece
 
 ## Results
 
-Every figure below comes from the schematic netlists, because no block is drawn yet. The run named CI is the `signoff run signoff/taiga_pump.toml` inside `.ci/run` on a clean clone of commit 48e2fbd, which took 2565 s on 8 cores. It measured every transistor row; its only error was the noload bench, which printed the power and then stopped on a drift measure placed at the end of the run (mended in the next commit, whose CI run is the one that stands). Rows still open are listed in signoff/pending, and `make signoff` writes the full table of a run to build/signoff/taiga_pump/spec/table.md.
+Every figure below comes from the schematic netlists, because no block is drawn yet. The run named CI is the `signoff run signoff/taiga_pump.toml` inside `.ci/run` on a clean clone of commit 0cc6869, which ended in SIGNOFF OPEN after 2515 s on 8 cores, with every transistor row measured and met and only the parts not yet built open. The run of 48e2fbd before it, with the same circuits, gave the same figures, and the bench times below are from that run. Rows still open are listed in signoff/pending, and `make signoff` writes the full table of a run to build/signoff/taiga_pump/spec/table.md.
 
 | Specification row | Limit | Result | Where | Run |
 |---|---|---|---|---|
@@ -28,7 +28,7 @@ Every figure below comes from the schematic netlists, because no block is drawn 
 | Ripple at 200 uA, BURST2 low and high | at most 100 mV | 27.5 to 50.7 mV | ff_hot worst | CI |
 | Regulated efficiency at 200 uA | at least 45% | 48.5% (ff_hot) to 55.3% (tt) | every corner | CI |
 | Start-up from 0 V at 200 uA | at most 6 us | 1.35 to 1.76 us | ss_cold worst | CI |
-| No-load supply power | at most 150 uW | 57.0 uW | tt | CI (printed before the drift measure stopped the bench) |
+| No-load supply power | at most 150 uW | 57.0 uW | tt | CI |
 | Output resistance, open loop | at most 3 kOhm | 2.03 kOhm | ss_cold | CI |
 | Highest pump node | at most 3.3 V | 3.11 V in regulation, 3.21 V with VOUT held at 2.7 V | ff_hot | CI |
 | Efficiency, stretch | at least 55% at tt | 55.3%, met | tt | CI |
@@ -36,7 +36,7 @@ Every figure below comes from the schematic netlists, because no block is drawn 
 
 The pump's own figures from `openloop` in the same run are 0.52 V of end-of-transfer overdrive on the weakest switch (ss_cold), 0.27% reverse charge at worst (ff_hot), and 0.28 V of forward well bias (ss_cold), within the project's 0.3 V bound. The lowest flying node during start-up is -0.026 V (ss_cold). The comparator resolves 1 mV in 1.05 ns at ss_cold, its offset is 8.2 mV at 3 sigma (tt, 10 samples), and the preamplifier gain is 7.2 to 9.2.
 
-ngspice stops some closed-loop and comparator runs with a time step too small, a few nanoseconds after a comparator clock edge; the cause was not found (design note "Closed-loop benches"). Every such bench runs a stopped run again with trapezoidal integration, a tighter tolerance or both, and says so in its log. In the CI run, 19 of the 113 bench runs ran at least one simulation again (17 trim_mc samples, one pretrim sample and one trim_range corner), and every one finished.
+ngspice stops some closed-loop and comparator runs with a time step too small, a few nanoseconds after a comparator clock edge; the cause was not found (design note "Closed-loop benches"). Every such bench runs a stopped run again with trapezoidal integration, a tighter tolerance or both, and says so in its log. In each of the two CI runs, 19 of the 113 bench runs ran at least one simulation again (17 trim_mc samples, one pretrim sample and one trim_range corner), and every one finished.
 
 ## Ports
 
@@ -86,7 +86,7 @@ Time for each bench in the CI run of 48e2fbd, each run on one core, eight at a t
 | comparator | 13 | 14 s | 182 s |
 | clkgen_timing | 3 | 23 s | 70 s |
 
-The whole `.ci/run` took 2565 s (43 minutes) on a clean clone with 8 cores, inside the 60 minutes aimed at; trim_mc is two thirds of the simulation time.
+The whole `.ci/run` took 2565 s (43 minutes) for 48e2fbd and 2515 s for 0cc6869 on a clean clone with 8 cores, inside the 60 minutes aimed at; trim_mc is two thirds of the simulation time.
 
 ## Where things are
 

@@ -65,21 +65,16 @@ def measure(point, attempts=(("gear", "2n"), ("trap", "2n"), ("gear", "1.7n"), (
     """Run the point. ngspice can stop with a time step too small under one method and step limit and pass under another."""
     header, netlist, folder = environment()
     wanted = FIRST_VALLEY if point.first_valley else WINDOW
+    runs = []
     for count, (method, step) in enumerate(attempts):
         settings = f".option method={method}\n.param tprint={step}\n.end\n"
-        text = deck(point, header, netlist).replace(".end\n", settings)
         name = f"{point.name}_{method}{step}" if count else point.name
-        try:
-            log = ngspice.run_log(text, folder, name)
-        except ngspice.SimulationError as error:
-            if "timestep too small" not in str(error).lower() or count == len(attempts) - 1:
-                raise
-            print(f"{point.name}: time step too small with {method} at a {step} step limit, trying again", flush=True)
-            continue
-        figures = ngspice.figures(log, wanted)
-        if point.first_valley and "no_burst = 1" not in log:
-            figures |= ngspice.figures(log, ["vout_v", "first_burst_ns"])
-        return figures
+        runs.append((name, deck(point, header, netlist).replace(".end\n", settings), f"{method} at a {step} step limit"))
+    log, _ = ngspice.run_log_retrying(runs, folder)
+    figures = ngspice.figures(log, wanted)
+    if point.first_valley and "no_burst = 1" not in log:
+        figures |= ngspice.figures(log, ["vout_v", "first_burst_ns"])
+    return figures
 
 
 def first_valley(point, start_v, up_v=0.015, down_v=0.004, tries=8):

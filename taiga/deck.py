@@ -45,19 +45,12 @@ def printed(log):
 
 def run(deck):
     header, netlist, folder = closed_loop.environment()
-    name = deck.stem
-    for count, extra in enumerate(ATTEMPTS):
-        label = name if not count else f"{name}_attempt{count + 1}"
-        try:
-            log = ngspice.run_log(compose(deck, header, netlist, extra), folder, label)
-        except ngspice.SimulationError as error:
-            if "timestep too small" not in str(error).lower() or count == len(ATTEMPTS) - 1:
-                raise
-            print(f"{label}: time step too small, running again with '{ATTEMPTS[count + 1]}'", flush=True)
-            continue
-        if count:
-            print(f"{label}: finished with '{extra}'", flush=True)
-        return printed(log)
+    runs = [(deck.stem if not count else f"{deck.stem}_attempt{count + 1}", compose(deck, header, netlist, extra),
+             f"'{extra}'" if extra else "the configured options") for count, extra in enumerate(ATTEMPTS)]
+    log, setting = ngspice.run_log_retrying(runs, folder)
+    if setting != runs[0][2]:
+        print(f"{deck.stem}: finished with {setting}", flush=True)
+    return printed(log)
 
 
 def main(argv=None):

@@ -4,7 +4,7 @@ XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memor
 PYTHON ?= python3
 CONFIG := signoff/taiga_pump.toml
 
-.PHONY: all netlists ctrl deps test signoff clean
+.PHONY: all netlists ctrl deps test signoff crossings long-windows clean
 
 all: netlists ctrl
 
@@ -33,6 +33,20 @@ signoff: deps all
 	signoff run $(CONFIG)
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+build/outside_ci.toml: $(CONFIG) benches/outside_ci.toml
+	mkdir -p build
+	cat $^ > $@
+
+# Run each block's shortest bench at the crossed corners, nominal devices, outside CI
+CROSSINGS := ss_hot_low,ff_cold_high,ff_hot_low,tt_passives_bcs,tt_passives_wcs
+crossings: deps all build/outside_ci.toml
+	signoff sim build/outside_ci.toml openloop clkgen_timing divider_lag comparator --corner $(CROSSINGS) \
+		--samples 0 -j 8 --out build/crossings
+
+# Compare the first regulated interval with ten or more at no load and at 20 uA, tt, outside CI
+long-windows: deps all build/outside_ci.toml
+	signoff sim build/outside_ci.toml valley_long --corner tt --at iload=0,20u -j 2 --out build/long_windows
 
 clean:
 	rm -rf build

@@ -72,3 +72,23 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
      - breaks output_resistance at 2.0 V
      - Its gate comes from a small unloaded pair on V1 that swings from V1 to V1 + VDD.
      - ``openloop`` prints ``vov_in1``, 0.51 V at ss_cold with VOUT held at 2.0 V.
+   * - 10
+     - The stage-1 input gate pair rests near V1 + VDD, and the highest-node bench watched five nodes only. At code 31 with the fast process at 1.32 V a node reached 3.38 V.
+     - breaks node_maximum
+     - ``vmax`` runs at code 31 (2.77 V) and watches every node of cp_core and cp_drv, listed from the netlist that the run simulates (``taiga.deck --highest``), 89 nodes on the schematic. Its highest node is the well of a stage-2 output switch (WOX2), 3.278 V at ff_hot, which overshoots X2 by 0.11 V at the end of start-up; GIX1 peaks at 3.18 V. Lowering V1 by rebalancing the stage capacitors (10 and 18 pF) moved it by 7 mV only and was not kept.
+     - row node_maximum at every corner (met, 3.3 V). The 3.2 V aim is missed by 0.08 V and stands in signoff/pending with the well overshoot as its cause.
+   * - 11
+     - Regulated figures came from windows of two or three bursts, which read efficiency up to 3 points high at tt.
+     - false stretch pass, wrong margins
+     - ``reg200`` runs 1.5 us (2.2 us with BURST2 high) and takes every average and extreme between the first and the last burst start, with the count printed (``bursts_n``). ``trim_tt`` takes 1.5 us a point. ``trim_mc`` keeps 0.4 us points at 200 uA, and pretrim, trim_range and the no-load points of trim_mc keep the first valley after a decay, because ten bursts at each of them would add about 45 minutes (200 uA) and hours (20 uA) to CI.
+     - rows regulated_bursts (``reg200.bursts_n``, at least 10) and trim_bursts (``trim_tt.bursts_min``); row trim_mc_bursts stands in signoff/pending. ``make long-windows`` compares one interval with ten or more at no load and 20 uA (design note "Closed-loop benches").
+   * - 12
+     - A reset while regulating turned the precharge switch on with VOUT at 2.5 V, and about 0.6 nC flowed back into VDD.
+     - hazard for a rail that can't sink current
+     - Each precharge switch's level shifter is enabled by a detector that passes PRE only while VDD is about 0.1 V above VOUT (or V1). The shifters latch, so a precharge once started still runs to VDD.
+     - ``reset``: rows reset_return (at most 10 pC) and reset_regain (at most 6 us). 614 pC returned before the fix, 0.14 pC (tt) and 0.19 pC (ff_hot) after, back in regulation 1.0 to 1.2 us after the release (``signoff sim`` at one corner each).
+   * - 13
+     - The leaf schematics were written by a script, as grids of label-connected devices.
+     - field practice
+     - The writer is retired. Every leaf cell is a wired xschem schematic, signal left to right and supplies top and bottom, with the reason for each size beside the device. The netlists of the redrawn cells matched the written ones device for device before cp_core gained its precharge detectors.
+     - reading the sheets in xschem; the netlist comparison was run once, outside CI.

@@ -6,7 +6,7 @@ from pathlib import Path
 from . import ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
-WINDOW = ["vout_v", "ripple_mv", "efficiency_pct", "pin_uw"]
+WINDOW = ["vout_v", "ripple_mv", "efficiency_pct", "pin_uw", "bursts_n"]
 FIRST_VALLEY = ["vout_end_v"]
 AT_ONCE_NS = 50
 

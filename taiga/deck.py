@@ -5,7 +5,7 @@ import re
 import sys
 from pathlib import Path
 
-from . import closed_loop, ngspice
+from . import closed_loop, ngspice, nodes
 
 # Each later attempt is at least as accurate as the first: trapezoidal integration, a tighter tolerance, or both.
 ATTEMPTS = ("", ".option method=trap", ".option reltol=5e-4", ".option method=trap reltol=5e-4",
@@ -14,9 +14,9 @@ INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.I)
 MEASURED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)(\s|$)")
 
 
-def compose(deck, header, netlist, extra=""):
+def compose(deck, header, netlist, extra="", tail=()):
     """The deck with the kit header and the cell netlist, its includes made absolute and the header's
-    parameters restated after the deck's own, as signoff composes a deck bench."""
+    parameters restated after the deck's own, as signoff composes a deck bench, then the tail lines."""
     lines = deck.read_text().splitlines()
     body = []
     for line in lines[1:]:
@@ -30,7 +30,31 @@ def compose(deck, header, netlist, extra=""):
     text = [lines[0], f".include {header}", f".include {netlist}", *body, *params]
     if extra:
         text.append(extra)
-    return "\n".join(text + [".end"]) + "\n"
+    return "\n".join(text + list(tail) + [".end"]) + "\n"
+
+
+def bench_text(text, folder=None, depth=0):
+    """The project's own lines of a composed deck, with its includes from benches/ and spice/ read in."""
+    lines = []
+    for line in text.splitlines():
+        match = INCLUDE.match(line)
+        path = (folder / match[1] if folder and not os.path.isabs(match[1]) else Path(match[1])).resolve() if match else None
+        if path and path.parent.name in ("benches", "spice") and path.parent.parent == closed_loop.ROOT and depth < 8:
+            lines.append(bench_text(path.read_text(), path.parent, depth + 1))
+        elif not match:
+            lines.append(line)
+    return "\n".join(lines)
+
+
+def highest_node_lines(deck, header, netlist, cells):
+    """Lines that watch every node of the cells, found in the netlist that this run simulates."""
+    composed = bench_text(compose(deck, header, netlist))
+    top = (closed_loop.ROOT / "spice/taiga_pump.spice").read_text()
+    try:
+        watched = nodes.probes(netlist.read_text(), top, composed, cells)
+        return nodes.highest_node_block(watched)
+    except nodes.NetlistError as error:
+        raise ngspice.SimulationError(f"can't list the nodes of {', '.join(cells)}: {error}") from None
 
 
 def printed(log):
@@ -43,11 +67,12 @@ def printed(log):
     return found
 
 
-def run(deck):
+def run(deck, highest=(), minutes=30):
     header, netlist, folder = closed_loop.environment()
-    runs = [(deck.stem if not count else f"{deck.stem}_attempt{count + 1}", compose(deck, header, netlist, extra),
+    tail = highest_node_lines(deck, header, netlist, highest) if highest else ()
+    runs = [(deck.stem if not count else f"{deck.stem}_attempt{count + 1}", compose(deck, header, netlist, extra, tail),
              f"'{extra}'" if extra else "the configured options") for count, extra in enumerate(ATTEMPTS)]
-    log, setting = ngspice.run_log_retrying(runs, folder)
+    log, setting = ngspice.run_log_retrying(runs, folder, minutes)
     if setting != runs[0][2]:
         print(f"{deck.stem}: finished with {setting}", flush=True)
     return printed(log)
@@ -56,9 +81,12 @@ def run(deck):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m taiga.deck")
     parser.add_argument("deck", type=Path)
+    parser.add_argument("--highest", nargs="+", default=(), metavar="CELL",
+                        help="also print vmax_v, the highest voltage on any node of these cells")
+    parser.add_argument("--minutes", type=int, default=30, help="time limit of each ngspice run")
     args = parser.parse_args(argv)
     try:
-        figures = run(args.deck.resolve())
+        figures = run(args.deck.resolve(), args.highest, args.minutes)
     except ngspice.SimulationError as error:
         print(f"deck bench failed: {error}", file=sys.stderr)
         return 1

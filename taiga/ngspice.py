@@ -58,13 +58,13 @@ def run(deck, folder, name, wanted, minutes=30):
     return figures(run_log(deck, folder, name, minutes), wanted)
 
 
-def run_log_retrying(attempts, folder):
+def run_log_retrying(attempts, folder, minutes=30):
     """Run each (name, deck, setting) in turn until one is not stopped on a time step too small, and return
     that run's log and setting. Any other failure, or a stop in the last attempt, raises."""
     attempts = list(attempts)
     for count, (name, deck, setting) in enumerate(attempts):
         try:
-            return run_log(deck, folder, name), setting
+            return run_log(deck, folder, name, minutes), setting
         except SimulationError as error:
             if "timestep too small" not in str(error).lower() or count == len(attempts) - 1:
                 raise

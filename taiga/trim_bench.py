@@ -7,6 +7,8 @@ import sys
 from . import closed_loop, ngspice, trim
 
 TRIM_POINT = dict(vdd=1.2, temp=27, iload=200e-6)
+TEN_BURSTS_S = 1.5e-6
+SHORT_S = 0.4e-6
 EXTREMES = [
     dict(vdd=1.08, temp=-40, iload=200e-6),
     dict(vdd=1.08, temp=85, iload=200e-6),
@@ -15,8 +17,15 @@ EXTREMES = [
 ]
 
 
-def trim_here():
-    result = trim.trim(lambda code: closed_loop.measure(closed_loop.Point(code=code, **TRIM_POINT))["vout_v"])
+def regulated_valley(bursts, tstop, **conditions):
+    """VOUT valley at a regulated point, its burst count kept in bursts."""
+    figures = closed_loop.measure(closed_loop.Point(tstop=tstop, **conditions))
+    bursts.append(int(figures["bursts_n"]))
+    return figures["vout_v"]
+
+
+def trim_here(bursts, tstop):
+    result = trim.trim(lambda code: regulated_valley(bursts, tstop, code=code, **TRIM_POINT))
     print(f"trim_code = {result.code}")
     print(f"predicted_v = {result.predicted_v:.6f}")
     print(f"predicted_residual_pct = {result.residual_pct:.4f}")
@@ -58,16 +67,21 @@ def main(argv=None):
             print(f"up_pct = {100 * (valleys[31] - valleys[16]) / valleys[16]:.4f}")
             print(f"down_pct = {100 * (valleys[16] - valleys[0]) / valleys[16]:.4f}")
             return 0
-        result = trim_here()
+        # trim_tt takes ten bursts a point. trim_mc keeps 0.4 us runs (two to three bursts), because ten bursts
+        # at each of its 120 points at 200 uA would add about 45 minutes to CI; that stands in signoff/pending.
+        bursts = []
+        tstop = TEN_BURSTS_S if args.bench == "trim_tt" else SHORT_S
+        result = trim_here(bursts, tstop)
         if args.bench == "trim_tt":
-            volts = closed_loop.measure(closed_loop.Point(code=result.code, **TRIM_POINT))["vout_v"]
+            volts = regulated_valley(bursts, tstop, code=result.code, **TRIM_POINT)
             print(f"vout_v = {volts:.6f}")
+            print(f"bursts_min = {min(bursts)}")
             return 0
         errors = []
         for conditions in EXTREMES:
             point = closed_loop.Point(code=result.code, **conditions)
             if point.iload:
-                volts = closed_loop.measure(point)["vout_v"]
+                volts = regulated_valley(bursts, tstop, code=result.code, **conditions)
             else:
                 # The no-load valley lay 9 to 21 mV above the predicted 200 uA valley in four mismatch samples
                 # at tt and ss_cold, so the first start is 14 mV above it, and a start found below moves up by 5 mV:
@@ -78,6 +92,7 @@ def main(argv=None):
             print(f"at {conditions}: vout {volts:.5f} V, error {errors[-1]:+.3f} %", flush=True)
         print(f"err_high_pct = {max(errors):.4f}")
         print(f"err_low_pct = {min(errors):.4f}")
+        print(f"bursts_min = {min(bursts)}")
         return 0
     except (ngspice.SimulationError, ValueError) as error:
         print(f"trim bench failed: {error}", file=sys.stderr)

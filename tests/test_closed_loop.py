@@ -23,11 +23,11 @@ def test_deck_sets_the_point_after_the_fixture():
 def test_time_step_failure_is_retried_at_another_step(signoff_environment, monkeypatch):
     decks = []
 
-    def run_log(deck, folder, name):
+    def run_log(deck, folder, name, minutes=30):
         decks.append(deck)
         if len(decks) == 1:
             raise ngspice.SimulationError("doAnalyses: TRAN:  Timestep too small; time = 8e-08")
-        return "vout_v = 2.5\nripple_mv = 40.0\nefficiency_pct = 52.0\npin_uw = 960.0\n"
+        return "vout_v = 2.5\nripple_mv = 40.0\nefficiency_pct = 52.0\npin_uw = 960.0\nbursts_n = 10\n"
 
     monkeypatch.setattr(ngspice, "run_log", run_log)
     assert closed_loop.measure(closed_loop.Point())["vout_v"] == 2.5
@@ -37,7 +37,7 @@ def test_time_step_failure_is_retried_at_another_step(signoff_environment, monke
 def test_other_failures_are_not_retried(signoff_environment, monkeypatch):
     calls = []
 
-    def run_log(deck, folder, name):
+    def run_log(deck, folder, name, minutes=30):
         calls.append(name)
         return "ripple_mv = 40.0\n"
 

@@ -4,11 +4,15 @@ K {}
 V {}
 S {}
 E {}
-T {Output decoupling} 0 -200 0 0 0.4 0.4 {}
-T {20 units of 25 pF give 500 pF, so the ripple per pump cycle stays near 40 mV at ff_hot} 60 -60 0 0 0.2 0.2 {}
-T {Bottom plate sits on VSS, so its substrate capacitance is shorted and no estimate is needed} 60 -30 0 0 0.2 0.2 {}
+T {Output decoupling} -160 -180 0 0 0.4 0.4 {}
+T {20 units of 25 pF, 500 pF in all:
+ripple near 40 mV per pump cycle at ff_hot} 80 -30 0 0 0.2 0.2 {}
+T {Bottom plate on VSS, so its substrate
+capacitance needs no estimate} 80 30 0 0 0.2 0.2 {}
+N -160 -80 0 -80 {lab=VOUT}
+N 0 -80 0 -30 {lab=VOUT}
+N 0 30 0 80 {lab=VSS}
+N -160 80 0 80 {lab=VSS}
+C {iopin.sym} -160 -80 2 0 {name=p1 lab=VOUT}
+C {iopin.sym} -160 80 2 0 {name=p2 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1 model=cap_cmim w=129u l=129u m=20 spiceprefix=X}
-C {lab_pin.sym} 0 -30 0 0 {name=p1 lab=VOUT}
-C {lab_pin.sym} 0 30 0 0 {name=p2 lab=VSS}
-C {iopin.sym} -200 -120 0 0 {name=p3 lab=VOUT}
-C {iopin.sym} -200 -100 0 0 {name=p4 lab=VSS}

@@ -92,7 +92,7 @@ The whole `.ci/run` took 2565 s (43 minutes) for 48e2fbd and 2515 s for 0cc6869 
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf-cell schematics, the scripts in xschem/draw/ that draw them, and the xschemrc |
+| xschem/ | leaf-cell schematics, drawn and edited in xschem, and the xschemrc |
 | spice/ | the top, taiga_pump, as hand-written SPICE |
 | rtl/ | the controller in SystemVerilog, its synthesis script and its reset testbench |
 | benches/ | one ngspice deck or script for each bench |

@@ -1,6 +1,6 @@
 # Clock generator (clkgen)
 
-The clock generator turns the 50 MHz bench clock into the two non-overlapping gate phases (PHA, PHB), the two plate clocks (CKA, CKB) and the comparator clock (CKC). It is a transistor schematic of sg13_lv devices, three rppd resistors and three cap_cmim capacitors, drawn by xschem/draw/clock.py (change the circuit there and rerun it from the checkout root).
+The clock generator turns the 50 MHz bench clock into the two non-overlapping gate phases (PHA, PHB), the two plate clocks (CKA, CKB) and the comparator clock (CKC). It is a transistor schematic of sg13_lv devices, three rppd resistors and three cap_cmim capacitors. The schematic is xschem/clkgen.sch, edited in xschem.
 
 ## Ports
 

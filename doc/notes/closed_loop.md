@@ -4,9 +4,17 @@ Every closed-loop bench runs the whole macro as transistors: the leaf schematics
 
 ## Starting at the operating point
 
-Steady-state runs (reg200, noload, pretrim, trim_range and the trim benches) start with RSTN high and every pump node at its regulated value, set by benches/operating_point.inc. VOUT starts at VREF divided by the ratio of the code under test, and V1 halfway between VDD and VOUT. The controller starts past its precharge count, so the precharge switches stay off.
+Steady-state runs (reg200, noload, pretrim, trim_range and the trim benches) start with RSTN high and every pump node at its regulated value, set by benches/operating_point.inc. VOUT starts at VREF divided by the ratio of the code under test, and V1 at (24 VDD + 16 (VOUT - VDD))/28, the level that the 12 pF and 16 pF stages settle to in regulation. The controller starts past its precharge count, so the precharge switches stay off.
 
-The valley, ripple and efficiency are taken between the first burst after a settling time and the last burst of the run (benches/window.inc). Both ends of that window are burst starts, so the energy in the decap is nearly the same at each end and does not bias the efficiency. At no load and at 20 uA a burst comes only every one to several microseconds, so the trim benches (trim_mc at no load, pretrim and trim_range at 20 uA) take the valley at the first burst after a start just above the threshold (benches/first_valley.inc). The run stops 60 ns after that burst starts. A start whose burst comes within 50 ns lies below the threshold; a run with no burst ends above it; the next start moves up 15 mV, down 4 mV from the end of the last run, or bisects between the two. In steady state every burst at these loads follows such a decay, so the first valley stands for the regulated valley. pretrim and trim_range are therefore commands of taiga.trim_bench, not plain decks: a steady-state window at 20 uA needs 1.5 us and more for each run, the first valley about 0.3 us.
+The valley, ripple and efficiency are taken between the first burst after a settling time and the last burst of the run (benches/window.inc). Both ends of that window are burst starts, so the energy in the decap is nearly the same at each end and does not bias the efficiency. The one- and two-cycle bursts at 200 uA repeat only over several bursts, so a window must hold at least ten whole bursts, and the bench prints the count (`bursts_n`). reg200 runs 1.5 us with BURST2 low and 2.2 us with it high. A 2.4 us run gave 19 bursts at ss_cold and ff_hot with BURST2 low (about 110 ns apart) and 12 at ff_hot with BURST2 high (178 ns apart), which set those lengths. A window of two or three bursts read the efficiency up to 3 points high. At no load and at 20 uA a burst comes only every one to several microseconds, so the trim benches (trim_mc at no load, pretrim and trim_range at 20 uA) take the valley at the first burst after a start just above the threshold (benches/first_valley.inc). The run stops 60 ns after that burst starts. A start whose burst comes within 50 ns lies below the threshold; a run with no burst ends above it; the next start moves up 15 mV, down 4 mV from the end of the last run, or bisects between the two. In steady state every burst at these loads follows such a decay, so the first valley stands for the regulated valley. pretrim and trim_range are therefore commands of taiga.trim_bench, not plain decks: a steady-state window at 20 uA needs 1.5 us and more for each run, the first valley about 0.3 us.
+
+## Short windows that remain
+
+trim_tt takes each 200 uA point from a 1.5 us run. trim_mc keeps 0.4 us runs at 200 uA (two to three bursts), because its 120 points at 200 uA would add about 45 minutes to CI at ten bursts each; its row trim_mc_bursts stands in signoff/pending. At no load and 20 uA every burst follows the same decay, so one interval should stand for ten. `make long-windows` checks that at tt on one run each, 24 us at no load and 6 us at 20 uA (benches/valley_long.sp), and prints the valley and supply power of the first interval against those of the whole window.
+
+## Reset while regulating
+
+The bench `reset` starts in regulation at 200 uA, pulls RSTN low from 0.4 to 1.4 us and runs to 3.4 us. The charge returned into the supply is the largest fall, over any interval, of the charge drawn from the bench source, so the control blocks' own draw during the reset can't hide a return. The time back in regulation runs from the release to the last rising crossing of 2% below the valley before the reset.
 
 ## Design failures met
 

@@ -2,7 +2,7 @@
 
 The divider scales VOUT down to the comparator's 0.9 V reference. It is a string of 425 equal rhigh units (w 1.8 um, l 1.09 um, about 0.93 kOhm each, 396 kOhm in all) from VOUT to VSS. Taps 138 to 169 are counted from the VSS end, and code k on TRIM4..TRIM0 selects tap 169 - k. Code 16 selects tap 153, so the ratio is exactly 153/425 = 0.3600 and VOUT regulates at 2.500 V with VREF at 0.9 V.
 
-The schematic is drawn by xschem/draw/sense.py. Change the circuit there and rerun `python3 xschem/draw/sense.py` from the checkout root.
+The schematic is xschem/divider.sch. Open and edit it in xschem with the project's xschemrc (`xschem --rcfile xschem/xschemrc xschem/divider.sch`).
 
 | Port | Direction | Function |
 |---|---|---|

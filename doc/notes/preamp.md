@@ -2,7 +2,7 @@
 
 The preamp is an sg13_lv NMOS pair (W 12 um, L 0.5 um, 2 fingers) with rppd loads of 290 um and PMOS current sources that carry half of each input device current. The sources let the loads be twice as large for the same voltage drop, so the gain is about 8 while the input pair keeps its headroom with VDD at 1.08 V and the inputs at 0.9 V. The preamp also keeps the latch's kickback off TAP and VREF. INP takes VREF and INN takes TAP, so OUTP rises when VREF is above TAP.
 
-The schematic is drawn by xschem/draw/sense.py. Change the circuit there and rerun `python3 xschem/draw/sense.py` from the checkout root.
+The schematic is xschem/preamp.sch. Open and edit it in xschem with the project's xschemrc (`xschem --rcfile xschem/xschemrc xschem/preamp.sch`).
 
 | Port | Direction | Function |
 |---|---|---|

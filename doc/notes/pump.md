@@ -71,6 +71,18 @@ A transient deck outside signoff (clkgen, cp_drv and cp_core from 0 V, 500 pF of
 | precharge draw (uA) | 1093 | 937 | 1224 |
 | lowest flying node after the pump starts (V) | -0.0003 | -0.041 | 0.006 |
 
+The precharge must act only while VOUT and V1 are below VDD, because a reset while regulating would otherwise turn MPO and MPV on with VOUT at 2.5 V and V1 near 1.8 V, and discharge them into a rail that can't sink current. Two small detectors, one on VOUT and one on V1, enable the level shifters' pull-downs (MLN5 in series with MLN1, MLN6 with MLN3). Each detector is a diode-connected sg13_hv_pmos on the node (MAO, MAV, 2u/1u) that mirrors into a 1u/1u sg13_hv_pmos on VDD (MBO, MBV), with 0.6u/8u sinks gated by PRE. Its output (ALO, ALV) rises only while VDD is above the node by about 0.1 V, set by the 2:1 width ratio, and is held low by MRO and MRV while PRE is low. The sinks draw 0.3 to 1 uA each, only while PRE is high. A DC sweep of the VOUT detector alone (tt, 1.2 V) gave ALO at 1.11 V with VOUT at 1.0 V, 0.25 V with VOUT 60 mV below VDD and 0.13 V at VDD. The level shifters latch, so a precharge that has started runs to VDD even as the detector output falls near the end.
+
+The bench `reset` regulates at 200 uA, holds RSTN low for 1 us and releases it. It prints the charge returned into the supply, as the largest fall of the charge drawn from the bench source over any interval, and the time from the release until VOUT is back within 2% of its valley before the reset.
+
+| Figure (schematic) | Without detectors, tt | tt | ff_hot |
+|---|---|---|---|
+| charge returned into the supply (pC) | 614 | 0.14 | 0.19 |
+| back in regulation after the release (us) | 1.66 | 1.23 | 1.04 |
+| valley after against before (%) | +0.09 | -0.03 | -0.05 |
+
+These come from `signoff sim signoff/taiga_pump.toml reset --corner tt` (and `--corner ff_hot`), one corner at a time. The 0.64 us after the release is the controller's precharge count, during which the pump stays in its rest phase.
+
 MPV was first fed from VOUT. V1 then reached only 0.86 V at 640 ns at ss_cold (VOUT 1.015 V), because MPV saw little more than a threshold of gate drive while VOUT was low, and Y2 fell to -0.21 V once pumping started. Feeding MPV from VDD with a gate shifted to V1 brings V1 to VDD at every corner. The precharge draw rises from 920 to 937 uA at ss_cold (the same deck with the earlier cp_core), which is the charge of the stage capacitors on V1. Most of the draw is the 200 uA load and the charge of the 500 pF at VOUT.
 
 ## Known limits
@@ -78,5 +90,14 @@ MPV was first fed from VOUT. V1 then reached only 0.86 V at 640 ns at ss_cold (V
 - The openloop deck needs `.option rshunt=1e10`, because the flying, pair and well nodes have no DC path at -40 C and the operating point fails without it. Every closed-loop deck will need the same.
 - cp_drv draws about 470 uW at tt and 50 MHz into estimated loads (schematic, outside signoff). About 250 uW of that charges the estimated bottom plates and 65 uW the gate clock loads. Its own loss, about 150 uW, is 5.4% of the input power at VOUT 2.5 V (2.79 mW), just above the 5% budget, and with the plates the total is about 17%.
 - Own loss of cp_drv is not yet reduced. By estimate (eight 40 fF delay stages at 1.2 V and 50 MHz, about 30 uW), its share would come down to about 4.3% if the plate delay lines were removed, which clkgen's dead times of 0.35 to 0.46 ns may allow because the gate clocks already wait for the plates. That has not been tried, and it needs a reverse-charge check at ff_hot.
-- The precharge figures come from a scratch deck, not from a signoff bench. The startup bench covers the same sequence in closed loop and has not been rerun with this schematic.
-- The schematics are drawn by xschem/draw/pump.py. Change the circuit there and rerun it from the checkout root.
+- The precharge figures above the detectors come from a scratch deck, not from a signoff bench. The startup bench covers the same sequence in closed loop.
+
+## Highest node
+
+The bench `vmax` starts the macro from 0 V at code 31, the highest VOUT (2.77 V), with no load and steps to 200 uA at 2.4 us. It watches every node of cp_core and cp_drv, which `taiga.deck --highest` lists from the netlist that the run simulates, so an extracted netlist brings its own nodes. At ff_hot (schematic, `signoff sim signoff/taiga_pump.toml vmax --corner ff_hot`, cp_core without the precharge detectors, which are off in this run) the highest node is WOX2, the well of the stage-2 output switch of branch A, at 3.278 V. The row node_maximum (3.3 V) is met, but the aim of 3.2 V is not.
+
+Rebalancing the stage capacitors to lower V1 was tried (10 pF and 18 pF a branch as 2 pF units, in place of 12 pF and 16 pF). The highest node moved by only 7 mV, to 3.271 V, while R_CP rose from 2.03 to 2.16 kOhm at ss_cold and the stage-1 input overdrive fell from 0.51 to 0.46 V, so the change was not kept. A run of the same start-up with every pump node saved (scratch deck, that capacitor trial) showed why: WOX2 peaks 1.72 us into the run, just as VOUT reaches its target, while X2 itself peaks at 3.157 V at the same instant and V1 at 2.07 V. The well overshoots its selector's higher terminal by 0.11 V. The stage-1 input gate pair (GIX1) peaks at 3.18 V. The well overshoot is the part to remove next, for example with decoupling of the stage-2 output wells to VOUT, which must be checked against the 0.3 V forward well bias row.
+
+## Schematics
+
+Both cells are drawn and edited in xschem (xschem/cp_core.sch, xschem/cp_drv.sch). Each branch of cp_core reads left to right from VDD through the four switches to VOUT, with each switch's gate driver above it and its well selector below it.

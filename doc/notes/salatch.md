@@ -2,7 +2,7 @@
 
 The salatch is a StrongARM latch that evaluates while CKC is high and resets while CKC is low. ON falls when INP is above INN. Two inverters drive a NOR SR latch, so DEC goes high on that decision and holds through the reset phase. DEC high means VOUT is below its target.
 
-The schematic is drawn by xschem/draw/sense.py. Change the circuit there and rerun `python3 xschem/draw/sense.py` from the checkout root.
+The schematic is xschem/salatch.sch. Open and edit it in xschem with the project's xschemrc (`xschem --rcfile xschem/xschemrc xschem/salatch.sch`).
 
 | Port | Direction | Function |
 |---|---|---|

@@ -1,8 +1,7 @@
 * Regulated operating point at the start of a run
 
-* V1 from the stage capacitances, 12 pF and 16 pF a branch, as the pump sets it in regulation.
 * Phase B rests at t = 0: X1 charges from VDD, Y1 delivers into V1, X2 delivers into VOUT, Y2 charges from V1.
-.param vout0={vrefv/ratio} v10={(24*vdd + 16*(vout0-vdd))/28}
+.param vout0={vrefv/ratio} v10={0.5*(vdd+vout0)}
 .ic v(vout)={vout0} v(xdut.xcore.v1)={v10}
 .ic v(xdut.xcore.x1)={vdd} v(xdut.xcore.y1)={v10} v(xdut.xcore.x2)={vout0} v(xdut.xcore.y2)={v10}
 .ic v(xdut.xcore.gix1)={v10+vdd} v(xdut.xcore.giy1)={v10}

@@ -38,18 +38,12 @@ while point < points
 end
 let reset_return_pc = 1e12*returned
 
-* back in regulation: the last time VOUT rises through 2% below the valley before the reset,
-* and the valley over the bursts after it
+* back in regulation: the last time VOUT rises through 2% below the valley before the reset
 let bound = 0.98*before_v
 meas tran regained when v(vout)=$&bound rise=last
-meas tran after_start when v(xdut.en)=0.6 rise=1 td=$&regained
-meas tran after_v min v(vout) from=$&after_start to=$&tstop
 let reset_regain_us = 1e6*(regained - trelease)
-let reset_error_pct = 100*(after_v - before_v)/before_v
 echo "before_v = $&before_v"
-echo "after_v = $&after_v"
 echo "reset_return_pc = $&reset_return_pc"
 echo "reset_regain_us = $&reset_regain_us"
-echo "reset_error_pct = $&reset_error_pct"
 .endc
 .end

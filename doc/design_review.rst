@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reviewers who had only the specification and the plan. A second review of the plan added three cases on the pump core. Each finding below has the fix that was taken and the bench or test that covers it. The figures come from ``signoff sim`` runs of the schematic (openloop, divider_lag, comparator and clkgen_timing at tt, ss_cold and ff_hot, the closed-loop benches at tt) and from the reg200 runs of an unfinished ``signoff run`` of commit 32a54e3.
+The plan was reviewed before any circuit existed, by reviewers who had only the specification and the plan. A second review of the plan added three cases on the pump core. Each finding below has the fix that was taken and the bench or test that covers it. The figures come from ``signoff sim`` runs of the schematic (openloop, divider_lag, comparator and clkgen_timing at tt, ss_cold and ff_hot, the closed-loop benches at tt) and from the reg200 runs of an unfinished ``signoff run`` of commit 32a54e3. Findings 10 to 13 come from a later review of the landed schematic macro. Their figures come from ``signoff sim`` runs of single benches at single corners, named in each row, and from the CI run named in the README.
 
 .. list-table::
    :header-rows: 1
@@ -80,13 +80,13 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
    * - 11
      - Regulated figures came from windows of two or three bursts, which read efficiency up to 3 points high at tt.
      - false stretch pass, wrong margins
-     - ``reg200`` runs 1.5 us (2.2 us with BURST2 high) and takes every average and extreme between the first and the last burst start, with the count printed (``bursts_n``). ``trim_tt`` takes 1.5 us a point. ``trim_mc`` keeps 0.4 us points at 200 uA, and pretrim, trim_range and the no-load points of trim_mc keep the first valley after a decay, because ten bursts at each of them would add about 45 minutes (200 uA) and hours (20 uA) to CI.
+     - ``reg200`` runs 1.7 us (2.2 us with BURST2 high) and takes every average and extreme between the first and the last burst start, with the count printed (``bursts_n``). ``trim_tt`` takes 2.0 us a point. ``trim_mc`` keeps 0.4 us points at 200 uA, and pretrim, trim_range and the no-load points of trim_mc keep the first valley after a decay, because ten bursts at each of them would add about 45 minutes (200 uA) and hours (20 uA) to CI.
      - rows regulated_bursts (``reg200.bursts_n``, at least 10) and trim_bursts (``trim_tt.bursts_min``); row trim_mc_bursts stands in signoff/pending. ``make long-windows`` compares one interval with ten or more at no load and 20 uA (design note "Closed-loop benches").
    * - 12
      - A reset while regulating turned the precharge switch on with VOUT at 2.5 V, and about 0.6 nC flowed back into VDD.
      - hazard for a rail that can't sink current
      - Each precharge switch's level shifter is enabled by a detector that passes PRE only while VDD is about 0.1 V above VOUT (or V1). The shifters latch, so a precharge once started still runs to VDD.
-     - ``reset``: rows reset_return (at most 10 pC) and reset_regain (at most 6 us). 614 pC returned before the fix, 0.14 pC (tt) and 0.19 pC (ff_hot) after, back in regulation 1.0 to 1.2 us after the release (``signoff sim`` at one corner each).
+     - ``reset``: rows reset_return (at most 10 pC) and reset_regain (at most 6 us). 614 pC returned before the fix, 0.14 pC (tt), 6.8 pC (ss_cold) and 0.19 pC (ff_hot) after, back in regulation 1.0 to 1.75 us after the release (``signoff sim`` at one corner each, ss_cold from the CI run of 6a4b818).
    * - 13
      - The leaf schematics were written by a script, as grids of label-connected devices.
      - field practice

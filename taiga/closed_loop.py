@@ -61,7 +61,7 @@ def deck(point, header, netlist):
 
 
 def measure(point, attempts=(("gear", "2n"), ("trap", "2n"), ("gear", "1.7n"), ("trap", "1.7n"), ("gear", "1.4n"),
-                              ("trap", "1.4n"))):
+                              ("trap", "1.4n"), ("gear", "1.1n"), ("trap", "1.1n"))):
     """Run the point. ngspice can stop with a time step too small under one method and step limit and pass under another."""
     header, netlist, folder = environment()
     wanted = FIRST_VALLEY if point.first_valley else WINDOW

@@ -7,7 +7,7 @@ import sys
 from . import closed_loop, ngspice, trim
 
 TRIM_POINT = dict(vdd=1.2, temp=27, iload=200e-6)
-TEN_BURSTS_S = 1.5e-6
+TEN_BURSTS_S = 2.0e-6
 SHORT_S = 0.4e-6
 EXTREMES = [
     dict(vdd=1.08, temp=-40, iload=200e-6),

@@ -16,27 +16,28 @@ Taiga-pump is a regulated charge-pump macro for the IHP SG13G2 optical-link rece
 
 ## Results
 
-Every figure below comes from the schematic netlists, because no block is drawn yet. The run named CI is the `signoff run signoff/taiga_pump.toml` inside `.ci/run` on a clean clone of commit 0cc6869, which ended in SIGNOFF OPEN after 2515 s on 8 cores, with every transistor row measured and met and only the parts not yet built open. The run of 48e2fbd before it, with the same circuits, gave the same figures, and the bench times below are from that run. Rows still open are listed in signoff/pending, and `make signoff` writes the full table of a run to build/signoff/taiga_pump/spec/table.md.
+Every figure below comes from the schematic netlists, because no block is drawn yet. The run named CI is the `signoff run signoff/taiga_pump.toml` inside `.ci/run` on a clean clone of commit 6a4b818, with eight cores and one more simulation (`make long-windows`) running beside it. It ended in SIGNOFF FAIL after 6299 s. Every row that gave a value was met, but seven runs gave none: one trim_mc sample at tt stopped on a time step too small in all six of its attempts, two startup runs and the noload run passed signoff's 30-minute time-out after several attempts, the reset bench at ss_cold failed on a measure that looked for a burst after the end of the run, and the reset bench at ff_hot stopped in all six attempts. trim_tt found 9 whole bursts in one of its 1.5 us points, against the row's 10. The commits after it mend those benches: reset no longer measures past its end, trim_tt runs 2.0 us a point, reg200 1.7 us (2.2 us with BURST2 high, tt had exactly 10 bursts), the closed-loop benches may take 75 minutes, a closed-loop point has two more attempts at a 1.1 ns step limit, and the initial V1 of the closed-loop runs is back at its earlier value. Those commits were not run through the whole CI; the benches they touch were rerun singly with `signoff sim` (see the design notes). The row "CI run of 0cc6869" names the last CI run that passed, before the circuit changes of this revision. Rows still open are listed in signoff/pending, and `make signoff` writes the full table of a run to build/signoff/taiga_pump/spec/table.md.
 
 | Specification row | Limit | Result | Where | Run |
 |---|---|---|---|---|
-| Regulated VOUT at 200 uA, nominal code | 2.35 to 2.65 V | 2.484 to 2.491 V | tt, ss_cold, ff_hot | CI |
-| VOUT at 200 uA after trim | 2.475 to 2.525 V | 2.5051 V (code 17) | tt | CI |
-| Error after trim, 3 sigma over load, supply and temperature | within 2% | -1.12% (tt) to +1.53% (ss_cold) | 10 samples at each corner | CI |
-| Error before trim, 3 sigma, 1.2 V, 27 C | within 6% | -0.87% at worst (ss_cold) | 10 samples at each corner | CI |
+| Regulated VOUT at 200 uA, nominal code | 2.35 to 2.65 V | 2.483 to 2.487 V | tt, ss_cold, ff_hot | CI |
+| VOUT at 200 uA after trim | 2.475 to 2.525 V | 2.5026 V | tt | CI |
+| Error after trim, 3 sigma over load, supply and temperature | within 2% | -1.12% (tt) to +1.53% (ss_cold) | 10 samples at each corner | CI run of 0cc6869; not measured in CI (one tt sample gave no value) |
+| Error before trim, 3 sigma, 1.2 V, 27 C | within 6% | 1.38 to 1.46% | 10 samples at each corner | CI |
 | Trim range at 20 uA | at least +8% and -8% | +10.86% and -9.50% | every corner | CI |
-| Ripple at 200 uA, BURST2 low and high | at most 100 mV | 27.5 to 50.7 mV | ff_hot worst | CI |
-| Regulated efficiency at 200 uA | at least 45% | 48.5% (ff_hot) to 55.3% (tt) | every corner | CI |
-| Start-up from 0 V at 200 uA | at most 6 us | 1.35 to 1.76 us | ss_cold worst | CI |
-| No-load supply power | at most 150 uW | 57.0 uW | tt | CI |
+| Ripple at 200 uA, BURST2 low | at most 100 mV | 26.6 to 51.2 mV | ff_hot worst | CI, 10 or more bursts |
+| Ripple at 200 uA, BURST2 high | at most 100 mV | 26.9 to 53.8 mV | ff_hot worst | CI |
+| Regulated efficiency at 200 uA | at least 45% | 49.0% (ff_hot) to 51.9% (tt) | every corner | CI, 10 or more bursts |
+| Start-up from 0 V at 200 uA | at most 6 us | 1.35 to 1.76 us | ss_cold worst | CI run of 0cc6869; not measured at tt in CI (time-out) |
+| No-load supply power | at most 150 uW | 57.0 uW; 57.7 uW over ten bursts | tt | CI run of 0cc6869; `make long-windows` |
 | Output resistance, open loop | at most 3 kOhm | 2.03 kOhm | ss_cold | CI |
-| Highest pump node | at most 3.3 V | 3.11 V in regulation, 3.21 V with VOUT held at 2.7 V | ff_hot | CI |
-| Efficiency, stretch | at least 55% at tt | 55.3%, met | tt | CI |
-| Error after trim, stretch | within 1% | -1.12% to +1.53%, missed | tt, ss_cold | CI |
+| Highest pump node, every node, code 31 | at most 3.3 V | 3.279 V (ff_hot), 3.239 V (tt), 3.109 V (ss_cold) | every corner | CI |
+| Efficiency, stretch | at least 55% at tt | 51.9%, missed | tt | CI, 10 bursts |
+| Error after trim, stretch | within 1% | -1.12% to +1.53%, missed | tt, ss_cold | CI run of 0cc6869 |
 
-The pump's own figures from `openloop` in the same run are 0.52 V of end-of-transfer overdrive on the weakest switch (ss_cold), 0.27% reverse charge at worst (ff_hot), and 0.28 V of forward well bias (ss_cold), within the project's 0.3 V bound. The lowest flying node during start-up is -0.026 V (ss_cold). The comparator resolves 1 mV in 1.05 ns at ss_cold, its offset is 8.2 mV at 3 sigma (tt, 10 samples), and the preamplifier gain is 7.2 to 9.2.
+The efficiency over ten or more bursts is 2 to 3 points lower at tt than the 55.3% that the earlier two- to three-burst window gave, so the 55% stretch row, met before, is missed. The project's own rows in the same CI run: 0.52 V of end-of-transfer overdrive on the weakest switch (ss_cold), 0.27% reverse charge at worst (ff_hot), 0.28 V of forward well bias (ss_cold), tap lag 3.6 ns at ss_cold, comparator resolve time 1.05 ns at ss_cold, comparator offset 9.4 mV at 3 sigma (tt, 10 samples), preamplifier gain 7.2 to 9.2, and 10 to 11 whole bursts in every reg200 window. A reset of 1 us while regulating returns 0.15 pC into the supply at tt and is back in regulation 1.19 us after the release (CI). At ss_cold it returned 6.8 pC and regained in 1.75 us, read from the log of the run that then failed on its last measure.
 
-ngspice stops some closed-loop and comparator runs with a time step too small, a few nanoseconds after a comparator clock edge; the cause was not found (design note "Closed-loop benches"). Every such bench runs a stopped run again with trapezoidal integration, a tighter tolerance or both, and says so in its log. In each of the two CI runs, 19 of the 113 bench runs ran at least one simulation again (17 trim_mc samples, one pretrim sample and one trim_range corner), and every one finished.
+ngspice stops some closed-loop and comparator runs with a time step too small, always reported at the supply wire node, a few nanoseconds after a clock edge; the cause was not found (design note "Closed-loop benches"). Every such bench runs a stopped run again with trapezoidal integration, a tighter tolerance or both, and says so in its log. In the CI run of 6a4b818, 27 of the 113 bench runs ran at least one simulation again, and three ran out of attempts or time.
 
 ## Ports
 
@@ -59,34 +60,36 @@ Run the sign-off, which installs what is missing, builds every netlist from sour
 
     make signoff
 
-Run the tests (trim procedure, first-valley search, deck runner, ngspice output reading and the controller netlist writer):
+Run the tests (trim procedure, first-valley search, deck runner, node lists of the highest-node watch, ngspice output reading and the controller netlist writer):
 
     make test
 
 `.ci/run` runs both. To run one bench at one corner while you design, use `signoff sim signoff/taiga_pump.toml BENCH --corner tt`.
 
+Two runs stay outside CI, and their results are recorded in the design notes. `make crossings` runs the shortest bench of each block where the specification's ranges cross (design note "Crossed corners"). `make long-windows` compares the first regulated interval with ten or more at no load and at 20 uA (design note "Closed-loop benches").
+
+The leaf schematics are drawn and edited in xschem (`xschem --rcfile xschem/xschemrc xschem/cp_core.sch`).
+
 ## Simulation cost
 
-Closed-loop runs cost about 150 to 210 s of CPU for each simulated microsecond, with eight runs side by side on this machine (the whole macro as transistors, 2 ns step limit, gear integration, reltol 1e-3): reg200's 0.6 us took 92 to 96 s at tt and the 3 us start-up 513 s at tt and 637 s at ss_cold. Steady-state runs start at their operating point. The trim benches take the valley at 20 uA and at no load from the first burst after a short decay and stop 60 ns after it, so a point costs 0.1 to 1.5 us of simulation.
+Closed-loop runs cost about 150 to 210 s of CPU for each simulated microsecond with eight runs side by side (the whole macro as transistors, 2 ns step limit, gear integration, reltol 1e-3), and about twice that with nine runs on eight cores. Steady-state runs start at their operating point. The trim benches take the valley at 20 uA and at no load from the first burst after a short decay and stop 60 ns after it, so a point costs 0.1 to 1.5 us of simulation.
 
-Time for each bench in the CI run of 48e2fbd, each run on one core, eight at a time:
+Time for each bench in the CI run of 6a4b818, from the times of each run's files, each run on one core, eight at a time with a ninth simulation beside them. Runs that were stopped by the time-out count 30 minutes.
 
 | Bench | Runs | Time per run | Sum of run times |
 |---|---|---|---|
-| trim_mc | 30 (10 samples at each corner) | 324 to 650 s | 13017 s |
-| startup | 3 | 435 (ff_hot) to 637 s (ss_cold) | 1585 s |
-| vmax | 3 | 392 (ff_hot) to 549 s (ss_cold) | 1382 s |
-| pretrim | 30 (10 samples at each corner) | 21 to 58 s | 1141 s |
-| reg200 | 9 (three corners, BURST2 low, high and unset) | 83 (ff_hot) to 143 s (ss_cold) | 947 s |
-| noload | 1 | 537 s | 537 s |
-| divider_lag | 13 | 24 to 27 s | 335 s |
-| trim_range | 3 | 95 to 119 s | 313 s |
-| trim_tt | 1 | 233 s | 233 s |
-| openloop | 3 | 64 to 70 s | 202 s |
-| comparator | 13 | 14 s | 182 s |
-| clkgen_timing | 3 | 23 s | 70 s |
+| trim_mc | 30 (10 samples at each corner) | 318 to 1151 s | 19749 s |
+| reg200 | 6 (three corners, BURST2 low and high) | 369 to 1194 s | 4527 s |
+| startup | 3 | 1093 s to the time-out | about 4700 s |
+| reset | 3 | 923 to 1400 s | 3408 s |
+| vmax | 3 | 844 to 1136 s | 2883 s |
+| pretrim | 30 (10 samples at each corner) | 30 to 208 s | 2156 s |
+| noload | 1 | the time-out | 1800 s |
+| trim_tt | 1 | 1210 s | 1210 s |
+| trim_range | 3 | 168 to 230 s | 576 s |
+| comparator | 13 | 16 to 23 s | 251 s |
 
-The whole `.ci/run` took 2565 s (43 minutes) for 48e2fbd and 2515 s for 0cc6869 on a clean clone with 8 cores, inside the 60 minutes aimed at; trim_mc is two thirds of the simulation time.
+The whole `.ci/run` took 6299 s (105 minutes) on a clean clone with 8 cores, against the 45 minutes aimed at and the 120 minutes allowed; that stands in signoff/pending. The CI run of 0cc6869, before ten-burst windows, the reset bench and the every-node watch, took 2515 s.
 
 ## Where things are
 

@@ -4,13 +4,24 @@ Every closed-loop bench runs the whole macro as transistors: the leaf schematics
 
 ## Starting at the operating point
 
-Steady-state runs (reg200, noload, pretrim, trim_range and the trim benches) start with RSTN high and every pump node at its regulated value, set by benches/operating_point.inc. VOUT starts at VREF divided by the ratio of the code under test, and V1 at (24 VDD + 16 (VOUT - VDD))/28, the level that the 12 pF and 16 pF stages settle to in regulation. The controller starts past its precharge count, so the precharge switches stay off.
+Steady-state runs (reg200, noload, pretrim, trim_range and the trim benches) start with RSTN high and every pump node at its regulated value, set by benches/operating_point.inc. VOUT starts at VREF divided by the ratio of the code under test, and V1 halfway between VDD and VOUT. The controller starts past its precharge count, so the precharge switches stay off.
 
-The valley, ripple and efficiency are taken between the first burst after a settling time and the last burst of the run (benches/window.inc). Both ends of that window are burst starts, so the energy in the decap is nearly the same at each end and does not bias the efficiency. The one- and two-cycle bursts at 200 uA repeat only over several bursts, so a window must hold at least ten whole bursts, and the bench prints the count (`bursts_n`). reg200 runs 1.5 us with BURST2 low and 2.2 us with it high. A 2.4 us run gave 19 bursts at ss_cold and ff_hot with BURST2 low (about 110 ns apart) and 12 at ff_hot with BURST2 high (178 ns apart), which set those lengths. A window of two or three bursts read the efficiency up to 3 points high. At no load and at 20 uA a burst comes only every one to several microseconds, so the trim benches (trim_mc at no load, pretrim and trim_range at 20 uA) take the valley at the first burst after a start just above the threshold (benches/first_valley.inc). The run stops 60 ns after that burst starts. A start whose burst comes within 50 ns lies below the threshold; a run with no burst ends above it; the next start moves up 15 mV, down 4 mV from the end of the last run, or bisects between the two. In steady state every burst at these loads follows such a decay, so the first valley stands for the regulated valley. pretrim and trim_range are therefore commands of taiga.trim_bench, not plain decks: a steady-state window at 20 uA needs 1.5 us and more for each run, the first valley about 0.3 us.
+The valley, ripple and efficiency are taken between the first burst after a settling time and the last burst of the run (benches/window.inc). Both ends of that window are burst starts, so the energy in the decap is nearly the same at each end and does not bias the efficiency. The one- and two-cycle bursts at 200 uA repeat only over several bursts, so a window must hold at least ten whole bursts, and the bench prints the count (`bursts_n`). reg200 runs 1.7 us with BURST2 low and 2.2 us with it high. A 2.4 us run gave 19 bursts at ss_cold and ff_hot with BURST2 low (about 110 ns apart) and 12 at ff_hot with BURST2 high (178 ns apart), which set those lengths; 1.5 us left exactly 10 at tt in the CI run of 6a4b818, so 0.2 us was added. A window of two or three bursts read the efficiency up to 3 points high. At no load and at 20 uA a burst comes only every one to several microseconds, so the trim benches (trim_mc at no load, pretrim and trim_range at 20 uA) take the valley at the first burst after a start just above the threshold (benches/first_valley.inc). The run stops 60 ns after that burst starts. A start whose burst comes within 50 ns lies below the threshold; a run with no burst ends above it; the next start moves up 15 mV, down 4 mV from the end of the last run, or bisects between the two. In steady state every burst at these loads follows such a decay, so the first valley stands for the regulated valley. pretrim and trim_range are therefore commands of taiga.trim_bench, not plain decks: a steady-state window at 20 uA needs 1.5 us and more for each run, the first valley about 0.3 us.
 
 ## Short windows that remain
 
-trim_tt takes each 200 uA point from a 1.5 us run. trim_mc keeps 0.4 us runs at 200 uA (two to three bursts), because its 120 points at 200 uA would add about 45 minutes to CI at ten bursts each; its row trim_mc_bursts stands in signoff/pending. At no load and 20 uA every burst follows the same decay, so one interval should stand for ten. `make long-windows` checks that at tt on one run each, 24 us at no load and 6 us at 20 uA (benches/valley_long.sp), and prints the valley and supply power of the first interval against those of the whole window.
+trim_tt takes each 200 uA point from a 2.0 us run, because 1.5 us gave 8 to 9 bursts at code 24, where VOUT is highest. trim_mc keeps 0.4 us runs at 200 uA (two to three bursts), because its 120 points at 200 uA would add about 45 minutes to CI at ten bursts each; its row trim_mc_bursts stands in signoff/pending. At no load and 20 uA every burst follows the same decay, so one interval should stand for ten. `make long-windows` checks that at tt on one run each, 24 us at no load and 6 us at 20 uA (benches/valley_long.sp), and prints the valley and supply power of the first interval against those of the whole window.
+
+| Figure (tt, schematic) | no load | 20 uA |
+|---|---|---|
+| whole bursts in the window | 10 (one cycle each, 2.08 us apart) | 11 (one cycle each, 0.50 us apart) |
+| valley over the window (V) | 2.4995 | 2.49787 |
+| valley of the first interval (V) | 2.4995 (+0.015 mV) | 2.49824 (+0.37 mV) |
+| valley of the first three intervals (V) | 2.4995 (+0.015 mV) | 2.49806 (+0.18 mV) |
+| supply power over the window (uW) | 57.67 | 147.06 |
+| supply power of the first interval (uW) | 57.87 (+0.34%) | 146.88 (-0.12%) |
+
+These figures come from `make long-windows` (valley_long at tt, 24 us at no load and 6 us at 20 uA; the no-load run finished with trapezoidal integration after a time-step stop). The first valley lies within 0.4 mV (0.015% of VOUT) of the valley over ten or more bursts, and the no-load power of one interval within 0.4% of that over ten, so one interval serves at no load and at 20 uA.
 
 ## Reset while regulating
 
@@ -28,3 +39,5 @@ The bench `reset` starts in regulation at 200 uA, pulls RSTN low from 0.4 to 1.4
 | In mismatch runs of the first-valley search, the burst was on from t = 0 at every start, up to 100 mV above the threshold. | CLK is low at t = 0, so the comparator latch evaluates at once, from the DC solution of its own regenerative nodes, which is arbitrary; in some samples it solved to "VOUT low" and set the SR latch. | benches/operating_point.inc sets the latch resolved to "VOUT high" at t = 0 (OP low, ON high, DEC low), the state that a start above the threshold would give. |
 | With the bench clock started high instead, VOUT rose by 17 mV in the first 30 ns of a no-load run and then drifted up, so no start above the threshold ever saw a burst. | The clock generator's DC state follows CLK, so it started in phase A while the initial conditions set phase B; the first CLK edge moved every plate once. | The bench clock starts low again, so the clock generator starts in phase B, the rest phase that the initial conditions set. |
 | trim_mc found no no-load valley in several samples. | The start 10 mV above the predicted valley lay below the threshold at -40 C and 1.32 V, and the restart 40 mV higher saw no burst within 1.5 us. | `closed_loop.first_valley` keeps the highest start known to lie below the threshold and the lowest VOUT known to lie above it, bisects between them once both are known, and gives up after eight starts. Each run stops 60 ns after its first burst. |
+| In the CI run of 6a4b818 the reset bench failed at ss_cold. | It measured the valley after the first burst that followed the return to regulation, and at ss_cold VOUT came back only 0.25 us before the end of the 3.4 us run, with no burst after it. | The bench prints only the returned charge and the time back in regulation (1.75 us at ss_cold), which need nothing after that point. |
+| In the same run two startup runs and the noload run passed signoff's 30-minute time-out, and one trim_mc sample and the reset bench at ff_hot ran out of attempts. | Each stop on a time step too small reruns the whole run; with nine simulations on eight cores a run took about twice its usual time, and 27 of 113 runs needed a second attempt against 19 before. | Closed-loop benches may take 75 minutes, a closed-loop point of the trim benches has two more attempts at a 1.1 ns step limit, and the initial V1 went back to halfway between VDD and VOUT, the start of every earlier passing CI run. Not yet run through a whole CI. |

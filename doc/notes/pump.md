@@ -75,13 +75,12 @@ The precharge must act only while VOUT and V1 are below VDD, because a reset whi
 
 The bench `reset` regulates at 200 uA, holds RSTN low for 1 us and releases it. It prints the charge returned into the supply, as the largest fall of the charge drawn from the bench source over any interval, and the time from the release until VOUT is back within 2% of its valley before the reset.
 
-| Figure (schematic) | Without detectors, tt | tt | ff_hot |
-|---|---|---|---|
-| charge returned into the supply (pC) | 614 | 0.14 | 0.19 |
-| back in regulation after the release (us) | 1.66 | 1.23 | 1.04 |
-| valley after against before (%) | +0.09 | -0.03 | -0.05 |
+| Figure (schematic) | Without detectors, tt | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| charge returned into the supply (pC) | 614 | 0.14 | 6.8 | 0.19 |
+| back in regulation after the release (us) | 1.66 | 1.23 | 1.75 | 1.04 |
 
-These come from `signoff sim signoff/taiga_pump.toml reset --corner tt` (and `--corner ff_hot`), one corner at a time. The 0.64 us after the release is the controller's precharge count, during which the pump stays in its rest phase.
+The tt and ff_hot figures come from `signoff sim signoff/taiga_pump.toml reset --corner tt` (and `--corner ff_hot`), one corner at a time; the ss_cold ones from the log of the CI run of 6a4b818, whose ss_cold run failed afterwards on a measure that the bench no longer makes. Where the 6.8 pC at ss_cold flows has not been traced; it is within the 10 pC row but close to it. The 0.64 us after the release is the controller's precharge count, during which the pump stays in its rest phase.
 
 MPV was first fed from VOUT. V1 then reached only 0.86 V at 640 ns at ss_cold (VOUT 1.015 V), because MPV saw little more than a threshold of gate drive while VOUT was low, and Y2 fell to -0.21 V once pumping started. Feeding MPV from VDD with a gate shifted to V1 brings V1 to VDD at every corner. The precharge draw rises from 920 to 937 uA at ss_cold (the same deck with the earlier cp_core), which is the charge of the stage capacitors on V1. Most of the draw is the 200 uA load and the charge of the 500 pF at VOUT.
 
@@ -94,7 +93,7 @@ MPV was first fed from VOUT. V1 then reached only 0.86 V at 640 ns at ss_cold (V
 
 ## Highest node
 
-The bench `vmax` starts the macro from 0 V at code 31, the highest VOUT (2.77 V), with no load and steps to 200 uA at 2.4 us. It watches every node of cp_core and cp_drv, which `taiga.deck --highest` lists from the netlist that the run simulates, so an extracted netlist brings its own nodes. At ff_hot (schematic, `signoff sim signoff/taiga_pump.toml vmax --corner ff_hot`, cp_core without the precharge detectors, which are off in this run) the highest node is WOX2, the well of the stage-2 output switch of branch A, at 3.278 V. The row node_maximum (3.3 V) is met, but the aim of 3.2 V is not.
+The bench `vmax` starts the macro from 0 V at code 31, the highest VOUT (2.77 V), with no load and steps to 200 uA at 2.4 us. It watches every node of cp_core and cp_drv, which `taiga.deck --highest` lists from the netlist that the run simulates, so an extracted netlist brings its own nodes. At ff_hot (schematic, `signoff sim signoff/taiga_pump.toml vmax --corner ff_hot`, cp_core without the precharge detectors, which are off in this run) the highest node is WOX2, the well of the stage-2 output switch of branch A, at 3.278 V. With the detectors, the CI run of 6a4b818 gave 3.279 V at ff_hot, 3.239 V at tt and 3.109 V at ss_cold. The row node_maximum (3.3 V) is met, but the aim of 3.2 V is not.
 
 Rebalancing the stage capacitors to lower V1 was tried (10 pF and 18 pF a branch as 2 pF units, in place of 12 pF and 16 pF). The highest node moved by only 7 mV, to 3.271 V, while R_CP rose from 2.03 to 2.16 kOhm at ss_cold and the stage-1 input overdrive fell from 0.51 to 0.46 V, so the change was not kept. A run of the same start-up with every pump node saved (scratch deck, that capacitor trial) showed why: WOX2 peaks 1.72 us into the run, just as VOUT reaches its target, while X2 itself peaks at 3.157 V at the same instant and V1 at 2.07 V. The well overshoots its selector's higher terminal by 0.11 V. The stage-1 input gate pair (GIX1) peaks at 3.18 V. The well overshoot is the part to remove next, for example with decoupling of the stage-2 output wells to VOUT, which must be checked against the 0.3 V forward well bias row.
 

@@ -86,7 +86,7 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
      - A reset while regulating turned the precharge switch on with VOUT at 2.5 V, and about 0.6 nC flowed back into VDD.
      - hazard for a rail that can't sink current
      - Each precharge switch's level shifter is enabled by a detector that passes PRE only while VDD is about 0.1 V above VOUT (or V1). The shifters latch, so a precharge once started still runs to VDD.
-     - ``reset``: rows reset_return (at most 10 pC) and reset_regain (at most 6 us). 614 pC returned before the fix, 0.14 pC (tt), 6.8 pC (ss_cold) and 0.19 pC (ff_hot) after, back in regulation 1.0 to 1.75 us after the release (``signoff sim`` at one corner each, ss_cold from the CI run of 6a4b818).
+     - ``reset``: rows reset_return (at most 10 pC) and reset_regain (at most 6 us). 614 pC returned before the fix, 0.14 pC (tt), 0.09 pC (ss_cold) and 0.19 pC (ff_hot) after, back in regulation 1.0 to 1.74 us after the release (``signoff sim`` at one corner each).
    * - 13
      - The leaf schematics were written by a script, as grids of label-connected devices.
      - field practice

@@ -35,7 +35,7 @@ Every figure below comes from the schematic netlists, because no block is drawn 
 | Efficiency, stretch | at least 55% at tt | 51.9%, missed | tt | CI, 10 bursts |
 | Error after trim, stretch | within 1% | -1.12% to +1.53%, missed | tt, ss_cold | CI run of 0cc6869 |
 
-The efficiency over ten or more bursts is 2 to 3 points lower at tt than the 55.3% that the earlier two- to three-burst window gave, so the 55% stretch row, met before, is missed. The project's own rows in the same CI run: 0.52 V of end-of-transfer overdrive on the weakest switch (ss_cold), 0.27% reverse charge at worst (ff_hot), 0.28 V of forward well bias (ss_cold), tap lag 3.6 ns at ss_cold, comparator resolve time 1.05 ns at ss_cold, comparator offset 9.4 mV at 3 sigma (tt, 10 samples), preamplifier gain 7.2 to 9.2, and 10 to 11 whole bursts in every reg200 window. A reset of 1 us while regulating returns 0.15 pC into the supply at tt and is back in regulation 1.19 us after the release (CI). At ss_cold it returned 6.8 pC and regained in 1.75 us, read from the log of the run that then failed on its last measure.
+The efficiency over ten or more bursts is 2 to 3 points lower at tt than the 55.3% that the earlier two- to three-burst window gave, so the 55% stretch row, met before, is missed. The project's own rows in the same CI run: 0.52 V of end-of-transfer overdrive on the weakest switch (ss_cold), 0.27% reverse charge at worst (ff_hot), 0.28 V of forward well bias (ss_cold), tap lag 3.6 ns at ss_cold, comparator resolve time 1.05 ns at ss_cold, comparator offset 9.4 mV at 3 sigma (tt, 10 samples), preamplifier gain 7.2 to 9.2, and 10 to 11 whole bursts in every reg200 window. A reset of 1 us while regulating returns 0.15 pC into the supply at tt and is back in regulation 1.19 us after the release (CI). At ss_cold the mended bench returns 0.09 pC and regains in 1.74 us (`signoff sim signoff/taiga_pump.toml reset --corner ss_cold`); the failed CI run's log had read 6.8 pC there, with the earlier initial V1.
 
 ngspice stops some closed-loop and comparator runs with a time step too small, always reported at the supply wire node, a few nanoseconds after a clock edge; the cause was not found (design note "Closed-loop benches"). Every such bench runs a stopped run again with trapezoidal integration, a tighter tolerance or both, and says so in its log. In the CI run of 6a4b818, 27 of the 113 bench runs ran at least one simulation again, and three ran out of attempts or time.
 

@@ -77,10 +77,10 @@ The bench `reset` regulates at 200 uA, holds RSTN low for 1 us and releases it. 
 
 | Figure (schematic) | Without detectors, tt | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| charge returned into the supply (pC) | 614 | 0.14 | 6.8 | 0.19 |
-| back in regulation after the release (us) | 1.66 | 1.23 | 1.75 | 1.04 |
+| charge returned into the supply (pC) | 614 | 0.14 | 0.09 | 0.19 |
+| back in regulation after the release (us) | 1.66 | 1.23 | 1.74 | 1.04 |
 
-The tt and ff_hot figures come from `signoff sim signoff/taiga_pump.toml reset --corner tt` (and `--corner ff_hot`), one corner at a time; the ss_cold ones from the log of the CI run of 6a4b818, whose ss_cold run failed afterwards on a measure that the bench no longer makes. Where the 6.8 pC at ss_cold flows has not been traced; it is within the 10 pC row but close to it. The 0.64 us after the release is the controller's precharge count, during which the pump stays in its rest phase.
+These come from `signoff sim signoff/taiga_pump.toml reset --corner CORNER`, one corner at a time. The log of the ss_cold run in the CI run of 6a4b818, which started V1 at the level that the stage capacitances set rather than halfway between VDD and VOUT, read 6.8 pC; with the start that the benches use now it reads 0.09 pC. Where those 6.8 pC flowed was not traced. The 0.64 us after the release is the controller's precharge count, during which the pump stays in its rest phase.
 
 MPV was first fed from VOUT. V1 then reached only 0.86 V at 640 ns at ss_cold (VOUT 1.015 V), because MPV saw little more than a threshold of gate drive while VOUT was low, and Y2 fell to -0.21 V once pumping started. Feeding MPV from VDD with a gate shifted to V1 brings V1 to VDD at every corner. The precharge draw rises from 920 to 937 uA at ss_cold (the same deck with the earlier cp_core), which is the charge of the stage capacitors on V1. Most of the draw is the 200 uA load and the charge of the 500 pF at VOUT.
 

@@ -29,7 +29,7 @@ Every figure below comes from the schematic netlists, because no block is drawn 
 | Ripple at 200 uA, BURST2 high | at most 100 mV | 26.9 to 53.8 mV | ff_hot worst | CI |
 | Regulated efficiency at 200 uA | at least 45% | 49.0% (ff_hot) to 51.9% (tt) | every corner | CI, 10 or more bursts |
 | Start-up from 0 V at 200 uA | at most 6 us | 1.35 to 1.76 us | ss_cold worst | CI run of 0cc6869; not measured at tt in CI (time-out) |
-| No-load supply power | at most 150 uW | 57.0 uW; 57.7 uW over ten bursts | tt | CI run of 0cc6869; `make long-windows` |
+| No-load supply power | at most 150 uW | 57.3 uW; 57.7 uW over ten bursts | tt | `signoff sim ... noload --corner tt` on 49d1d43 (third attempt); `make long-windows` |
 | Output resistance, open loop | at most 3 kOhm | 2.03 kOhm | ss_cold | CI |
 | Highest pump node, every node, code 31 | at most 3.3 V | 3.279 V (ff_hot), 3.239 V (tt), 3.109 V (ss_cold) | every corner | CI |
 | Efficiency, stretch | at least 55% at tt | 51.9%, missed | tt | CI, 10 bursts |

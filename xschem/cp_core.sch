@@ -955,3 +955,16 @@ N 1640 2770 1680 2770 {lab=VSS}
 N 1640 2770 1640 2820 {lab=VSS}
 C {lab_wire.sym} 380 2430 0 0 {name=l134 lab=LO}
 C {lab_wire.sym} 380 2830 0 0 {name=l135 lab=LV}
+T {0.5u: holds NGO and NGV on their rail while PRE is low; a detector node left floating there made ngspice stop more often} 1000 2480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1160 2260 0 0 {name=MHO l=0.4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1140 2260 0 0 {name=l136 lab=PGN}
+C {lab_pin.sym} 1180 2230 0 1 {name=l137 lab=VOUT}
+C {lab_pin.sym} 1180 2260 0 1 {name=l138 lab=VOUT}
+N 1180 2290 1180 2320 {lab=NGO}
+N 1180 2320 1260 2320 {lab=NGO}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1160 2660 0 0 {name=MHV l=0.4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1140 2660 0 0 {name=l139 lab=PVN}
+C {lab_pin.sym} 1180 2630 0 1 {name=l140 lab=V1}
+C {lab_pin.sym} 1180 2660 0 1 {name=l141 lab=V1}
+N 1180 2690 1180 2720 {lab=NGV}
+N 1180 2720 1260 2720 {lab=NGV}

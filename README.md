@@ -16,7 +16,7 @@ Taiga-pump is a regulated charge-pump macro for the IHP SG13G2 optical-link rece
 
 ## Results
 
-Every figure below comes from the schematic netlists, because no block is drawn yet. The run named CI is the `signoff run signoff/taiga_pump.toml` inside `.ci/run` on a clean clone of commit 6a4b818, with eight cores and one more simulation (`make long-windows`) running beside it. It ended in SIGNOFF FAIL after 6299 s. Every row that gave a value was met, but seven runs gave none: one trim_mc sample at tt stopped on a time step too small in all six of its attempts, two startup runs and the noload run passed signoff's 30-minute time-out after several attempts, the reset bench at ss_cold failed on a measure that looked for a burst after the end of the run, and the reset bench at ff_hot stopped in all six attempts. trim_tt found 9 whole bursts in one of its 1.5 us points, against the row's 10. The commits after it mend those benches: reset no longer measures past its end, trim_tt runs 2.0 us a point, reg200 1.7 us (2.2 us with BURST2 high, tt had exactly 10 bursts), the closed-loop benches may take 75 minutes, a closed-loop point has two more attempts at a 1.1 ns step limit, and the initial V1 of the closed-loop runs is back at its earlier value. Those commits were not run through the whole CI; the benches they touch were rerun singly with `signoff sim` (see the design notes). The row "CI run of 0cc6869" names the last CI run that passed, before the circuit changes of this revision. Rows still open are listed in signoff/pending, and `make signoff` writes the full table of a run to build/signoff/taiga_pump/spec/table.md.
+Every figure below comes from the schematic netlists, because no block is drawn yet. The run named CI is the `signoff run signoff/taiga_pump.toml` inside `.ci/run` on a clean clone of commit 6a4b818, with eight cores and one more simulation (`make long-windows`) running beside it. It ended in SIGNOFF FAIL after 6299 s. Every row that gave a value was met, but seven runs gave none: one trim_mc sample at tt stopped on a time step too small in all six of its attempts, two startup runs and the noload run passed signoff's 30-minute time-out after several attempts, the reset bench at ss_cold failed on a measure that looked for a burst after the end of the run, and the reset bench at ff_hot stopped in all six attempts. trim_tt found 9 whole bursts in one of its 1.5 us points, against the row's 10. The commits after it mend those benches: reset no longer measures past its end, trim_tt runs 2.0 us a point, reg200 1.7 us (2.2 us with BURST2 high, tt had exactly 10 bursts), the closed-loop benches may take 75 minutes, a closed-loop point has two more attempts at a 1.1 ns step limit, the initial V1 of the closed-loop runs is back at its earlier value, and the precharge detectors' diode nodes are held on their rail while PRE is low, because left floating they made ngspice stop more often. Those commits were not run through the whole CI; the benches they touch were rerun singly with `signoff sim` (see the design notes). The row "CI run of 0cc6869" names the last CI run that passed, before the circuit changes of this revision. Rows still open are listed in signoff/pending, and `make signoff` writes the full table of a run to build/signoff/taiga_pump/spec/table.md.
 
 | Specification row | Limit | Result | Where | Run |
 |---|---|---|---|---|

@@ -71,7 +71,7 @@ A transient deck outside signoff (clkgen, cp_drv and cp_core from 0 V, 500 pF of
 | precharge draw (uA) | 1093 | 937 | 1224 |
 | lowest flying node after the pump starts (V) | -0.0003 | -0.041 | 0.006 |
 
-The precharge must act only while VOUT and V1 are below VDD, because a reset while regulating would otherwise turn MPO and MPV on with VOUT at 2.5 V and V1 near 1.8 V, and discharge them into a rail that can't sink current. Two small detectors, one on VOUT and one on V1, enable the level shifters' pull-downs (MLN5 in series with MLN1, MLN6 with MLN3). Each detector is a diode-connected sg13_hv_pmos on the node (MAO, MAV, 2u/1u) that mirrors into a 1u/1u sg13_hv_pmos on VDD (MBO, MBV), with 0.6u/8u sinks gated by PRE. Its output (ALO, ALV) rises only while VDD is above the node by about 0.1 V, set by the 2:1 width ratio, and is held low by MRO and MRV while PRE is low. The sinks draw 0.3 to 1 uA each, only while PRE is high. A DC sweep of the VOUT detector alone (tt, 1.2 V) gave ALO at 1.11 V with VOUT at 1.0 V, 0.25 V with VOUT 60 mV below VDD and 0.13 V at VDD. The level shifters latch, so a precharge that has started runs to VDD even as the detector output falls near the end.
+The precharge must act only while VOUT and V1 are below VDD, because a reset while regulating would otherwise turn MPO and MPV on with VOUT at 2.5 V and V1 near 1.8 V, and discharge them into a rail that can't sink current. Two small detectors, one on VOUT and one on V1, enable the level shifters' pull-downs (MLN5 in series with MLN1, MLN6 with MLN3). Each detector is a diode-connected sg13_hv_pmos on the node (MAO, MAV, 2u/1u) that mirrors into a 1u/1u sg13_hv_pmos on VDD (MBO, MBV), with 0.6u/8u sinks gated by PRE. Its output (ALO, ALV) rises only while VDD is above the node by about 0.1 V, set by the 2:1 width ratio, and is held low by MRO and MRV while PRE is low. The sinks draw 0.3 to 1 uA each, only while PRE is high. A DC sweep of the VOUT detector alone (tt, 1.2 V) gave ALO at 1.11 V with VOUT at 1.0 V, 0.25 V with VOUT 60 mV below VDD and 0.13 V at VDD. The level shifters latch, so a precharge that has started runs to VDD even as the detector output falls near the end. While PRE is low, MHO and MHV (0.5u) hold the detectors' diode nodes NGO and NGV on VOUT and V1, gated by PGN and PVN. Without them those nodes floated, and closed-loop runs stopped on a time step too small far more often: startup at tt needed three and more attempts and passed signoff's time-out, while with them startup and reset at tt each finished on the first attempt (`signoff sim`, one run each, so this is one observation, not a rate). During a long reset the hold keeps the detector off until VOUT or V1 is a threshold below VDD, after which the precharge still runs to VDD.
 
 The bench `reset` regulates at 200 uA, holds RSTN low for 1 us and releases it. It prints the charge returned into the supply, as the largest fall of the charge drawn from the bench source over any interval, and the time from the release until VOUT is back within 2% of its valley before the reset.
 

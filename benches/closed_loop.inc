@@ -13,10 +13,13 @@
 * supply through 1 Ohm and 1 nH
 * 10 Ohm across the 1 nH damps it above 1.6 GHz, as the wire's own losses would. A wire with less
 * damping stopped ngspice with a time step too small as the comparator latch fired.
+* The 1 pF of pad and wire gives the node between them a capacitance: with none, every time-step
+* stop of the closed-loop runs was reported at this node, at a clock edge.
 vsup vdd_source 0 pwl(0 {vdd_start} {tramp} {vdd})
 rsup vdd_source vdd_wire 1
 lsup vdd_wire vdd 1n
 rwire vdd_wire vdd 10
+cwire vdd_wire 0 1p
 
 * bench clock, 150 ps edges through 50 Ohm; low for the first half period, so that the clock generator
 * starts in phase B, the rest phase that benches/operating_point.inc sets

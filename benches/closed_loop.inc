@@ -10,16 +10,16 @@
 .param bit3={floor(code/8)-2*floor(code/16)}
 .param bit4={floor(code/16)-2*floor(code/32)}
 
-* supply through 1 Ohm and 1 nH
+* supply through 1 Ohm, 1 nF of package decoupling at the pin, and a 1 nH bond wire
 * 10 Ohm across the 1 nH damps it above 1.6 GHz, as the wire's own losses would. A wire with less
 * damping stopped ngspice with a time step too small as the comparator latch fired.
-* The 1 pF of pad and wire gives the node between them a capacitance: with none, every time-step
-* stop of the closed-loop runs was reported at this node, at a clock edge.
+* Without the pin capacitance, ngspice stopped about one closed-loop run in four with a time step
+* too small, always reported at this node, at a clock edge.
 vsup vdd_source 0 pwl(0 {vdd_start} {tramp} {vdd})
 rsup vdd_source vdd_wire 1
+cpin vdd_wire 0 1n
 lsup vdd_wire vdd 1n
 rwire vdd_wire vdd 10
-cwire vdd_wire 0 1p
 
 * bench clock, 150 ps edges through 50 Ohm; low for the first half period, so that the clock generator
 * starts in phase B, the rest phase that benches/operating_point.inc sets

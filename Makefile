@@ -3,12 +3,16 @@ CELLS := cp_core cp_drv clkgen divider preamp salatch decap
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory'
 PYTHON ?= python3
 CONFIG := signoff/taiga_pump.toml
+LAYOUTS := cp_core cp_drv clkgen
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists ctrl deps test signoff crossings long-windows clean
+.PHONY: all netlists layout ctrl deps test signoff crossings long-windows clean
 
-all: netlists ctrl
+all: netlists layout ctrl
 
 netlists: $(CELLS:%=build/xschem/%.spice)
+
+layout: $(LAYOUTS:%=build/layout/%.gds)
 
 ctrl: build/ctrl/taiga_ctrl.spice
 
@@ -16,6 +20,12 @@ ctrl: build/ctrl/taiga_ctrl.spice
 build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	@mkdir -p build/xschem $(HOME)/.xschem
 	$(XSCHEM) -o build/xschem $<
+	@test -s $@
+
+# Draw each cell from its Magic script, which writes CELL.gds into the folder it runs in
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && $(MAGIC) ../../layout/$*.tcl </dev/null
 	@test -s $@
 
 build/ctrl/taiga_ctrl.spice: rtl/taiga_ctrl.sv rtl/synth.ys rtl/synth.tcl taiga/spice_netlist.py

@@ -23,6 +23,10 @@ rpre spre pre 50
 xdrv vdd 0 pha phb cka ckb pre pla1 plb1 pla2 plb2 ga gan gb gbn preb cp_drv
 xcore vdd 0 vout pre pla1 plb1 pla2 plb2 ga gan gb gbn preb cp_core
 
+* estimated wires between the cells, as at the top
+.include ../spice/core_wires.inc
+xwires 0 pha phb cka ckb pla1 plb1 pla2 plb2 ga gan gb gbn preb core_wires
+
 * output held through a small resistance
 vhold vh 0 2.0
 rhold vout vh 1

@@ -21,7 +21,7 @@ T {1u/2u: buffers
 PCLK for I10} 1420 330 0 0 0.2 0.2 {}
 T {Dead-time ladder} 1620 -300 0 0 0.4 0.4 {}
 T {Each tap is sensed by the same inverter (I21, I11, I14) on a ramp of similar slope, so the sense delay cancels in both dead times} 1620 -255 0 0 0.25 0.25 {}
-T {Every cmim bottom plate is on VSS. Top-plate and wire loads (CW1 to CW7) are estimates.} 1620 -225 0 0 0.25 0.25 {}
+T {Every cmim bottom plate is on VSS. Top-plate and wire loads come from extraction of the layout.} 1620 -225 0 0 0.25 0.25 {}
 T {1u/3u: low Ron
 against the ladder,
 equal edges} 1660 330 0 0 0.2 0.2 {}
@@ -121,9 +121,6 @@ N 200 -50 220 -50 {lab=clkb}
 N 200 -50 200 50 {lab=clkb}
 N 200 50 220 50 {lab=clkb}
 N 260 0 480 0 {lab=ck}
-C {capa.sym} 380 50 0 0 {name=CW1 m=1 value=3f}
-N 380 0 380 20 {lab=ck}
-N 380 80 380 310 {lab=VSS}
 C {lab_wire.sym} 470 0 0 0 {name=l2 lab=ck}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 -50 0 0 {name=MPI6 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 50 0 0 {name=MNI6 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -201,9 +198,6 @@ N 1420 -50 1440 -50 {lab=pclkb}
 N 1420 -50 1420 50 {lab=pclkb}
 N 1420 50 1440 50 {lab=pclkb}
 N 1480 0 1660 0 {lab=pclk}
-C {capa.sym} 1560 50 0 0 {name=CW2 m=1 value=3f}
-N 1560 0 1560 20 {lab=pclk}
-N 1560 80 1560 310 {lab=VSS}
 C {lab_wire.sym} 1650 0 0 0 {name=l12 lab=pclk}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -50 0 0 {name=MPI10 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 50 0 0 {name=MNI10 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -338,9 +332,6 @@ N 1800 600 2120 600 {lab=d0r}
 C {sg13g2_pr/cap_cmim.sym} 1880 650 0 0 {name=C0 model=cap_cmim w=3.2u l=3.2u m=1 spiceprefix=X}
 N 1880 600 1880 620 {lab=d0r}
 N 1880 680 1880 790 {lab=VSS}
-C {capa.sym} 2020 650 0 0 {name=CW7 m=1 value=2f}
-N 2020 600 2020 620 {lab=d0r}
-N 2020 680 2020 790 {lab=VSS}
 C {lab_wire.sym} 2110 600 0 0 {name=l33 lab=d0r}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2160 550 0 0 {name=MPI21 l=0.13u w=1.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2160 650 0 0 {name=MNI21 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -460,9 +451,6 @@ N 1800 1800 2120 1800 {lab=d1r}
 C {sg13g2_pr/cap_cmim.sym} 1880 1850 0 0 {name=C1 model=cap_cmim w=3.2u l=3.2u m=1 spiceprefix=X}
 N 1880 1800 1880 1820 {lab=d1r}
 N 1880 1880 1880 1990 {lab=VSS}
-C {capa.sym} 2020 1850 0 0 {name=CW3 m=1 value=2f}
-N 2020 1800 2020 1820 {lab=d1r}
-N 2020 1880 2020 1990 {lab=VSS}
 C {lab_wire.sym} 2110 1800 0 0 {name=l48 lab=d1r}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2160 1750 0 0 {name=MPI11 l=0.13u w=1.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2160 1850 0 0 {name=MNI11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -477,9 +465,6 @@ N 2120 1750 2140 1750 {lab=d1r}
 N 2120 1750 2120 1850 {lab=d1r}
 N 2120 1850 2140 1850 {lab=d1r}
 N 2180 1800 2360 1800 {lab=a2}
-C {capa.sym} 2280 1850 0 0 {name=CW5 m=1 value=2f}
-N 2280 1800 2280 1820 {lab=a2}
-N 2280 1880 2280 1990 {lab=VSS}
 C {lab_wire.sym} 2350 1800 0 0 {name=l49 lab=a2}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1750 0 0 {name=MPI12 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1850 0 0 {name=MNI12 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -549,9 +534,6 @@ N 1800 3000 2120 3000 {lab=d2r}
 C {sg13g2_pr/cap_cmim.sym} 1880 3050 0 0 {name=C2 model=cap_cmim w=3.2u l=3.2u m=1 spiceprefix=X}
 N 1880 3000 1880 3020 {lab=d2r}
 N 1880 3080 1880 3190 {lab=VSS}
-C {capa.sym} 2020 3050 0 0 {name=CW4 m=1 value=2f}
-N 2020 3000 2020 3020 {lab=d2r}
-N 2020 3080 2020 3190 {lab=VSS}
 C {lab_wire.sym} 2110 3000 0 0 {name=l56 lab=d2r}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2160 2950 0 0 {name=MPI14 l=0.13u w=1.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2160 3050 0 0 {name=MNI14 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -566,9 +548,6 @@ N 2120 2950 2140 2950 {lab=d2r}
 N 2120 2950 2120 3050 {lab=d2r}
 N 2120 3050 2140 3050 {lab=d2r}
 N 2180 3000 2360 3000 {lab=a3}
-C {capa.sym} 2280 3050 0 0 {name=CW6 m=1 value=2f}
-N 2280 3000 2280 3020 {lab=a3}
-N 2280 3080 2280 3190 {lab=VSS}
 C {lab_wire.sym} 2350 3000 0 0 {name=l57 lab=a3}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 2950 0 0 {name=MPI16 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 3050 0 0 {name=MNI16 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

@@ -56,15 +56,7 @@ T {0.5 pF, 8 times the node load} 1680 1660 0 0 0.2 0.2 {}
 T {1u, clamps the high level to the rail} 1680 1685 0 0 0.2 0.2 {}
 T {0.5 pF, 8 times the node load} 2120 1660 0 0 0.2 0.2 {}
 T {1u, clamps the high level to the rail} 2120 1685 0 0 0.2 0.2 {}
-T {Parasitic estimates} 0 1760 0 0 0.4 0.4 {}
-T {Plain capacitors to VSS, kept until the layout is extracted} 0 1800 0 0 0.25 0.25 {}
-T {bottom plates, 5% of 12 pF} 70 1970 0 0 0.2 0.2 {}
-T {bottom plates, 5% of 16 pF} 370 1970 0 0 0.2 0.2 {}
-T {top plates, 1% of 12 pF, and wire} 670 1970 0 0 0.2 0.2 {}
-T {top plates, 1% of 16 pF, and wire} 970 1970 0 0 0.2 0.2 {}
-T {V1 wiring} 1270 1970 0 0 0.2 0.2 {}
-T {bottom plates of three pair caps and wire} 1420 1970 0 0 0.2 0.2 {}
-T {bottom plates of two pair caps and wire} 1720 1970 0 0 0.2 0.2 {}
+T {Plate and wire loads come from extraction of the drawn layout} 0 1760 0 0 0.3 0.3 {}
 T {Precharge while PRE is high} 0 2060 0 0 0.4 0.4 {}
 T {MPV is fed from VDD and its gate is shifted to V1, so it stays off when V1 runs ahead of VOUT at start-up} 0 2100 0 0 0.25 0.25 {}
 T {1u, weaker than the pull-down} 40 2240 0 1 0.2 0.2 {}
@@ -483,45 +475,6 @@ N 2180 1610 2180 1630 {lab=GB}
 N 2380 1610 2380 1630 {lab=GBN}
 N 2120 1530 2180 1530 {lab=OB}
 N 2380 1530 2440 1530 {lab=RB}
-N 100 1850 100 1870 {lab=PLA1}
-N 250 1850 250 1870 {lab=PLB1}
-N 400 1850 400 1870 {lab=PLA2}
-N 550 1850 550 1870 {lab=PLB2}
-N 700 1850 700 1870 {lab=X1}
-N 850 1850 850 1870 {lab=Y1}
-N 1000 1850 1000 1870 {lab=X2}
-N 1150 1850 1150 1870 {lab=Y2}
-N 1300 1850 1300 1870 {lab=V1}
-N 1450 1850 1450 1870 {lab=GA}
-N 1600 1850 1600 1870 {lab=GB}
-N 1750 1850 1750 1870 {lab=GAN}
-N 1900 1850 1900 1870 {lab=GBN}
-N 100 1930 100 1950 {lab=VSS}
-N 250 1930 250 1950 {lab=VSS}
-N 400 1930 400 1950 {lab=VSS}
-N 550 1930 550 1950 {lab=VSS}
-N 700 1930 700 1950 {lab=VSS}
-N 850 1930 850 1950 {lab=VSS}
-N 1000 1930 1000 1950 {lab=VSS}
-N 1150 1930 1150 1950 {lab=VSS}
-N 1300 1930 1300 1950 {lab=VSS}
-N 1450 1930 1450 1950 {lab=VSS}
-N 1600 1930 1600 1950 {lab=VSS}
-N 1750 1930 1750 1950 {lab=VSS}
-N 1900 1930 1900 1950 {lab=VSS}
-N 40 1950 100 1950 {lab=VSS}
-N 100 1950 250 1950 {lab=VSS}
-N 250 1950 400 1950 {lab=VSS}
-N 400 1950 550 1950 {lab=VSS}
-N 550 1950 700 1950 {lab=VSS}
-N 700 1950 850 1950 {lab=VSS}
-N 850 1950 1000 1950 {lab=VSS}
-N 1000 1950 1150 1950 {lab=VSS}
-N 1150 1950 1300 1950 {lab=VSS}
-N 1300 1950 1450 1950 {lab=VSS}
-N 1450 1950 1600 1950 {lab=VSS}
-N 1600 1950 1750 1950 {lab=VSS}
-N 1750 1950 1900 1950 {lab=VSS}
 N 140 2190 140 2220 {lab=VOUT}
 N 380 2190 380 2220 {lab=VOUT}
 N 80 2250 140 2250 {lab=VOUT}
@@ -784,33 +737,6 @@ C {lab_pin.sym} 2180 1630 0 0 {name=l78 lab=GB}
 C {lab_pin.sym} 2380 1630 0 1 {name=l79 lab=GBN}
 C {lab_pin.sym} 2120 1530 0 0 {name=l80 lab=OB}
 C {lab_pin.sym} 2440 1530 0 1 {name=l81 lab=RB}
-C {capa.sym} 100 1900 0 0 {name=CEPA1 value=0.6p m=1}
-C {capa.sym} 250 1900 0 0 {name=CEPB1 value=0.6p m=1}
-C {capa.sym} 400 1900 0 0 {name=CEPA2 value=0.8p m=1}
-C {capa.sym} 550 1900 0 0 {name=CEPB2 value=0.8p m=1}
-C {capa.sym} 700 1900 0 0 {name=CEX1 value=0.15p m=1}
-C {capa.sym} 850 1900 0 0 {name=CEY1 value=0.15p m=1}
-C {capa.sym} 1000 1900 0 0 {name=CEX2 value=0.19p m=1}
-C {capa.sym} 1150 1900 0 0 {name=CEY2 value=0.19p m=1}
-C {capa.sym} 1300 1900 0 0 {name=CEV1 value=50f m=1}
-C {capa.sym} 1450 1900 0 0 {name=CEGA value=0.15p m=1}
-C {capa.sym} 1600 1900 0 0 {name=CEGB value=0.15p m=1}
-C {capa.sym} 1750 1900 0 0 {name=CEGAN value=0.08p m=1}
-C {capa.sym} 1900 1900 0 0 {name=CEGBN value=0.08p m=1}
-C {lab_pin.sym} 40 1950 0 0 {name=l82 lab=VSS}
-C {lab_pin.sym} 100 1850 0 0 {name=l83 lab=PLA1}
-C {lab_pin.sym} 250 1850 0 0 {name=l84 lab=PLB1}
-C {lab_pin.sym} 400 1850 0 0 {name=l85 lab=PLA2}
-C {lab_pin.sym} 550 1850 0 0 {name=l86 lab=PLB2}
-C {lab_pin.sym} 700 1850 0 0 {name=l87 lab=X1}
-C {lab_pin.sym} 850 1850 0 0 {name=l88 lab=Y1}
-C {lab_pin.sym} 1000 1850 0 0 {name=l89 lab=X2}
-C {lab_pin.sym} 1150 1850 0 0 {name=l90 lab=Y2}
-C {lab_pin.sym} 1300 1850 0 0 {name=l91 lab=V1}
-C {lab_pin.sym} 1450 1850 0 0 {name=l92 lab=GA}
-C {lab_pin.sym} 1600 1850 0 0 {name=l93 lab=GB}
-C {lab_pin.sym} 1750 1850 0 0 {name=l94 lab=GAN}
-C {lab_pin.sym} 1900 1850 0 0 {name=l95 lab=GBN}
 C {sg13g2_pr/sg13_hv_pmos.sym} 160 2250 0 1 {name=MLP2 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 360 2250 0 0 {name=MLP1 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 120 2390 0 0 {name=MLN2 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}

@@ -60,4 +60,10 @@ The two-section ladder that came first put the outgoing phase's fall on a fast g
 - Running current rose from 33.2 to 35.7 uA at tt and from 40.7 to 52.1 uA at ff_hot, because the third sense inverter conducts through a slow ramp at every edge. With the controller (7 uA) the pair exceeds the 30 uW that the power budget gives them (about 51 uW at tt). Most of the rest is the 220 fF of bench load and the gate capacitance of the output inverters. Halving the sense inverters and their loads would save an estimated 3 to 5 uA and has not been tried. Bringing the pair under 30 uW would need smaller output stages, which cp_drv's 50 fF inputs and the 150 ps edge budget do not leave room for.
 - The latency from CLK rise to the plate clocks grew by about 0.9 ns at tt and 1.1 ns at ss_cold. The closed-loop benches (reg200, startup) have not been rerun with this schematic, so the comparator's sampling point against the transfers is not yet checked.
 - The slowest output edge is 156 ps at ss_cold, within the 150 ps budget only at tt, where it applies.
-- The cell is not drawn, so wire loads are estimates (CW1 to CW7). Mismatch has not been run.
+- Mismatch has not been run.
+
+## Layout
+
+The cell is drawn by layout/clkgen.tcl (54.6 by 15.0 um), with VDD on top, VSS at the bottom, the PMOS row under VDD and the NMOS row over VSS, and signals flowing left to right from CLK and EN to PHA, PHB, CKA and CKB on the right edge. CKC leaves on the bottom edge at x = 4.05 um. The PHB output stage is a mirrored copy of the PHA stage, and CKB of CKA, each pair on neighbouring tracks of equal length; their extracted wire loads agree within 0.3 fF. Continuous tap strips run under both rails.
+
+Each rppd of the delay ladder is folded into two equal segments, so that every ladder node sits beside the inverter that senses it. The two extra contact heads add about 140 Ohm to each resistor (0.9% on R0, 2.1% on R1, 1.1% on R2), and the dead times come out slightly longer than on the schematic. EXTBlock is written over the resistors by the script itself (mask hints). The extracted ladder nodes carry 5.6 to 6.3 fF against the 2 fF that the schematic estimated, and the clock net 12 fF against 3 fF; the estimates are gone from the sheet, and the drawn configurations simulate the extracted netlist.

@@ -1,0 +1,59 @@
+# Drawn core
+
+The pump core (cp_core), its clock buffers (cp_drv) and the clock generator (clkgen) are drawn in Magic, each by one script in layout/ that places the kit's device generators and wires them by hand. `make layout` writes build/layout/CELL.gds. The other blocks stay schematics, and the top (spice/taiga_pump.spice) joins the cells with estimated wires (spice/core_wires.inc between the drawn cells, the rest beside the instances), each with its length in a comment.
+
+| Cell | Size (um) | Devices | Extracted wiring |
+|---|---|---|---|
+| cp_core | 531.0 x 256.5 | 94 after merging (56 pumping MIMs as 14 units) | 4739 fF |
+| cp_drv | 274.0 x 355.7 | 95 after merging (81 decoupling MIMs as one) | 1212 fF |
+| clkgen | 54.6 x 15.0 | 68 | 139 fF |
+
+The cells are placed left to right in signal order: clkgen's outputs on its right edge face cp_drv's inputs on its left edge, and cp_drv's plate and gate outputs on its right edge face cp_core's inputs on its left edge. VOUT leaves cp_core on the right.
+
+## Pump core
+
+Each pumping unit of 4 pF (51.64 um square in the schematic) is a group of four 25.82 um cap_cmim devices, because Magic's generator cuts a side above 30 um. LVS adds the parallel devices by area, so the schematic keeps its units. Stage 1 is an array of 24 devices (12 a branch) in four rows, ABBAAB, BAABBA, BAABBA, ABBAAB, and stage 2 one of 32 (16 a branch), ABBAABBA, BAABBAAB, BAABBAAB, ABBAABBA. Every row and every column holds as many A as B devices, so the two branches share their centroid and a linear gradient in either direction cancels. The top plates (X1, Y1, X2, Y2) are strapped on TopMetal2 and the bottom plates, which the drivers swing, on Metal4 between the columns.
+
+Every PMOS sits in its own n-well with a guard ring wired to its schematic bulk. The wells of the output and stage-2 input switches are the nets of their bulk selectors (WX1, WY1, WIX2, WIY2, WOX2, WOY2, WPO, WPV), and LVS confirms that no well joins another net. The NMOS rings are on VSS.
+
+One row of switches runs along the VDD rail above the arrays, stage-1 devices over the stage-1 array and stage-2 and output devices over the stage-2 array, with the precharge groups at the two ends. Each switch is placed with its pull-up, pull-down and bulk selectors, the PA/QA and PB/QB latch pairs between the stage-1 and stage-2 gate drivers, and the OA/RA and OB/RB pairs between the two output-switch drivers. The ten small boost capacitors (CGX, CGY and the CT pairs) sit above the VDD rail over the switches that their top plates drive.
+
+Between the switches and the arrays runs a channel of shared tracks, in the order plates, gate clocks, X1, Y2, V1, X2, Y1, VOUT, VDD and VSS, so that no two nodes that swing in antiphase lie side by side, and VSS shields the local rows. Every gate, well and precharge net runs only between its own ends, on one of eleven rows of short Metal3 tracks, and takes a row only where both neighbouring rows are clear along its length. The boosted gate nets carry 10 to 22 fF each and the wells 21 to 42 fF, and no coupling between nets in antiphase exceeds 2.7 fF. X1 and Y1 carry about 0.5 pF of wiring, X2 and Y2 about 0.7 pF, and the top-plate straps narrow to 3 um where they cross the other branch's units, which keeps the X1 to Y1 coupling at 92 fF and X2 to Y2 at 126 fF.
+
+The branch bench (`branches`, in signoff/taiga_core.toml) reads the pumping capacitors and every parasitic capacitor between the two plates of each branch from the extracted netlist and simulates them at 1 MHz. The project row branch_match holds the larger difference between the A and B branches of a stage to 1%.
+
+| Corner | Stage 1, A / B (pF) | Difference | Stage 2, A / B (pF) | Difference |
+|---|---|---|---|---|
+| tt | 12.114 / 12.110 | +0.034% | 16.146 / 16.148 | -0.012% |
+| ss_cold (cap bcs) | 10.912 / 10.908 | +0.039% | 14.543 / 14.545 | -0.014% |
+| ff_hot (cap wcs) | 13.317 / 13.313 | +0.032% | 17.750 / 17.752 | -0.011% |
+
+The figures come from `signoff run signoff/taiga_core.toml` on the layouts of this revision. The difference is the plate wiring, because the MIM areas of the two branches are equal.
+
+## Clock buffers
+
+cp_drv is drawn as two mirrored rows about a shared VDD rail: the A chains (CKA delay, PLA1, PLB2, GA, GAN, PREB) above it and the B chains (CKB delay, PLB1, PLA2, GB, GBN) below, each plate driver at the same x as its partner. The 100 pF decoupling capacitor is a 9 by 9 array of 28.69 um devices below the rows (66,672 um2 against the schematic's 66,667 um2), with its bottom plates on the lower VSS rail and its top plates strapped to VDD on TopMetal1. The generator's w is per finger, so the large output devices are 6 um fingers (MPPLA24 12 of them), and the 15 um PMOS of stages 3 and 4 are three 5 um fingers, which LVS merges; their junction areas differ from the schematic's single finger.
+
+The extracted plate nets agree between the branches within 2 fF: PLA1 56.5 and PLB1 57.5 fF, PLB2 70.5 and PLA2 72.4 fF, GA 27.9 and GB 28.3 fF.
+
+## Checks
+
+signoff/taiga_core.toml is the configuration of kind analog for the three cells: zero errors in the kit's KLayout deck, an LVS match, the row core_output_resistance on the extracted open loop, and the project row branch_match. signoff/taiga_pump.toml simulates the same three cells from their layouts in every closed-loop bench.
+
+| Check | clkgen | cp_drv | cp_core |
+|---|---|---|---|
+| KLayout DRC, kit deck | no violation | no violation | no violation |
+| LVS | 68 devices, 9 ports match | 95 devices, 16 ports match | 94 devices, 13 ports match |
+| Extracted wiring | 139 fF | 1212 fF | 4739 fF |
+
+The extracted open loop at ss_cold gives an output resistance of 2.06 kOhm (limit 3 kOhm), 0.57 V of overdrive on the stage-1 input switch, no reverse charge, and 0.21 V of forward well bias, against 2.03 kOhm, 0.52 V, 0 and 0.28 V on the schematic.
+
+A planted layout fault (tests/faults/cp_core_unit_on_wrong_branch.patch) draws one stage-2 sub-device on branch B where the pattern puts A. branch_match reads 12.5% at every corner and catches it; LVS refuses it too.
+
+## Design failures met
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The kit's MOS generator drew gate pads on Metal2 of 0.26 by 0.29 um, 212 DRC errors (M2.d) in the first cp_core. | The generator's gate via leaves a pad under the Metal2 minimum area. | The scripts stretch each gate pad, or draw their own gate via where the pad also sits too close to the drain and source Metal2 (M2.b, at l 1 um with w 2 um and at w 0.5 um). |
+| Long gate bars failed M1.e against the guard ring with `conn_gates 1`, and a gate contact on one side only failed pSD.i and pSD.j. | Generator geometry. | Gates are joined on metal outside the ring, with contacts on both sides. |
+| The first drawn cp_core passed DRC and LVS but did not pump: its output current at 2.0 V was negative, the stage-1 input overdrive -0.19 V and the forward well bias 0.50 V at ss_cold. | Every net had a track across the whole 531 um channel, so each boosted gate and well net carried 150 to 250 fF against boost capacitors of 0.5 to 0.8 pF, and neighbouring tracks of antiphase nets coupled 56 to 62 fF (GIX1 to GIY1, PA to QA, WX1 to WY1). | Local nets run only between their own ends on short staggered tracks, the boost capacitors moved beside their switches, and the shared tracks were reordered so that antiphase nodes are never neighbours. Gate nets fell to 10 to 22 fF and the open loop came back to the schematic's figures. |

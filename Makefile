@@ -39,10 +39,10 @@ deps:
 test: deps all
 	$(PYTHON) -m pytest -v tests
 
+# Sign off the drawn core, then the whole macro
 signoff: deps all
-	signoff run $(CONFIG)
-	@echo "Open items (signoff/pending):"
-	@cat signoff/pending
+	@status=0; for config in signoff/taiga_core.toml $(CONFIG); do signoff run $$config || status=1; done; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 build/outside_ci.toml: $(CONFIG) benches/outside_ci.toml
 	mkdir -p build

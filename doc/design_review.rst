@@ -92,3 +92,18 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
      - field practice
      - The writer is retired. Every leaf cell is a wired xschem schematic, signal left to right and supplies top and bottom, with the reason for each size beside the device. The netlists of the redrawn cells matched the written ones device for device before cp_core gained its precharge detectors.
      - reading the sheets in xschem; the netlist comparison was run once, outside CI.
+   * - 14
+     - With ten-burst windows, the reset bench, the every-node watch and a second configuration, CI passes the 45 minutes aimed at.
+     - breaks the CI time
+     - The two configurations run side by side in ``.ci/run``. The ripple row is split so that reg200 runs six times, and no-load figures keep one interval. The supply pin of the closed-loop fixture carries 1 nF of package decoupling, which removed the time-step stops that made about one closed-loop run in four run again. The cost of the extracted core was measured on reg200 at tt before the whole run (README, "Simulation cost").
+     - CI wall time and the time of each bench in the README. The 45 minutes are not met and stand in signoff/pending (ci_time).
+   * - 15
+     - The open-loop bench of the drawn-core configuration runs clkgen, and in kind analog an undrawn cell fails the row.
+     - the row can never pass
+     - clkgen is drawn too (layout/clkgen.tcl), with its phase outputs as mirrored stages.
+     - signoff/taiga_core.toml: DRC, LVS, core_output_resistance (2.06 kOhm at ss_cold, extracted) and branch_match.
+   * - 18
+     - Magic's cap_cmim generator caps a side at 30 um and the maximal deck one MIM at 5625 um2, so a 51.6 um unit would be drawn at a third of its size and the 100 pF decoupling capacitor fails MIM.g.
+     - breaks LVS and DRC
+     - Each 4 pF unit is four 25.82 um devices in a common-centroid array, and the decoupling capacitor is a 9 by 9 array of 28.69 um devices. LVS adds parallel MIMs by area, so the schematics keep their units.
+     - DRC and LVS of cp_core and cp_drv in signoff/taiga_core.toml, and branch_match (0.04% at worst).

@@ -54,9 +54,9 @@ ngspice stops some closed-loop and comparator runs with a time step too small, a
 
 ## Using it
 
-You need a machine of the project's kind, with ngspice, xschem, Yosys, Icarus Verilog and the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off tool `signoff` on the path. `signoff` is the project's sign-off and is required: only a run whose last line reads `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed only on items that stand in `signoff/pending`.
+You need a machine of the project's kind, with ngspice, xschem, Magic, Yosys, Icarus Verilog and the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off tool `signoff` on the path. `signoff` is the project's sign-off and is required: only a run whose last line reads `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed only on items that stand in `signoff/pending`.
 
-Run the sign-off, which installs what is missing, builds every netlist from source and simulates every bench at every corner:
+Run the sign-off, which installs what is missing, builds every netlist and layout from source and simulates every bench at every corner:
 
     make signoff
 
@@ -68,7 +68,7 @@ Run the tests (trim procedure, first-valley search, deck runner, node lists of t
 
 Two runs stay outside CI, and their results are recorded in the design notes. `make crossings` runs the shortest bench of each block where the specification's ranges cross (design note "Crossed corners"). `make long-windows` compares the first regulated interval with ten or more at no load and at 20 uA (design note "Closed-loop benches").
 
-The leaf schematics are drawn and edited in xschem (`xschem --rcfile xschem/xschemrc xschem/cp_core.sch`).
+The leaf schematics are drawn and edited in xschem (`xschem --rcfile xschem/xschemrc xschem/cp_core.sch`). The drawn cells come from their Magic scripts (`make layout` writes build/layout/CELL.gds), and `signoff extract signoff/taiga_core.toml CELL` runs the LVS match of one cell in seconds while you draw. `$PYTHON_EXE doc/plots/layout.py cp_core cp_drv clkgen` redraws the layout pictures.
 
 ## Simulation cost
 
@@ -96,12 +96,13 @@ The whole `.ci/run` took 6299 s (105 minutes) on a clean clone with 8 cores, aga
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf-cell schematics, drawn and edited in xschem, and the xschemrc |
+| layout/ | one Magic script for each drawn cell (cp_core, cp_drv, clkgen) |
 | spice/ | the top, taiga_pump, as hand-written SPICE |
 | rtl/ | the controller in SystemVerilog, its synthesis script and its reset testbench |
 | benches/ | one ngspice deck or script for each bench |
-| taiga/ | the trim procedure, the closed-loop runs of the trim benches, the deck runner that runs a stopped simulation again, and the controller netlist writer |
-| signoff/ | the sign-off configuration, the locked limits and the list of open items |
-| tests/ | unit tests, and planted faults in tests/faults/ |
-| doc/ | the design review table and the design notes of each block |
+| taiga/ | the trim procedure, the closed-loop runs of the trim benches, the deck runner that runs a stopped simulation again, the branch-capacitance bench and the controller netlist writer |
+| signoff/ | the sign-off configurations (taiga_pump for the macro, taiga_core for the drawn core), the locked limits and the list of open items |
+| tests/ | unit tests, their inputs in tests/cases/, and planted faults in tests/faults/ |
+| doc/ | the design review table, the design notes of each block and of the drawn core, and layout pictures in doc/plots/ with the script that makes them |
 
 Built files go to build/ and stay out of git.

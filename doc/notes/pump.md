@@ -100,3 +100,5 @@ Rebalancing the stage capacitors to lower V1 was tried (10 pF and 18 pF a branch
 ## Schematics
 
 Both cells are drawn and edited in xschem (xschem/cp_core.sch, xschem/cp_drv.sch). Each branch of cp_core reads left to right from VDD through the four switches to VOUT, with each switch's gate driver above it and its well selector below it.
+
+The estimated plate and wire capacitors (0.6 to 0.8 pF on each plate, 0.15 to 0.19 pF on each top plate) are gone from cp_core's sheet, because both cells are drawn (layout/cp_core.tcl, layout/cp_drv.tcl) and every configuration simulates them from their extracted layouts. The design note "Drawn core" has the floor plan, the matching and the extracted figures.

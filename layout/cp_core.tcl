@@ -39,21 +39,29 @@ proc astack {x1 y1 x2 y2 lo hi} {
 # Set the floor plan
 set xArray 7.0
 set pitchCol 37.0
-set pitchRow 28.0
+# Rows 0 and 1, and rows 2 and 3, hold units of opposite branches in every
+# column, so they sit 4 um further apart than rows 1 and 2
+set rowList {0 32 60 92}
 set yArray 5.0
-set yZone 117.5
-set yChannel 125.0
+set yZone 125.5
+set yChannel 133.0
 
-# Stack the shared tracks, bottom to top, as net and width. The plate
-# drives sit next to the capacitor risers, V1 parts the pumped nodes that
+# Stack the shared tracks, bottom to top, as net and width, where "-" is
+# extra space. The plate drives sit next to the capacitor risers in pairs
+# that swing together, 8 um apart because side coupling between the pairs
+# costs four times its value to ground. V1 parts the pumped nodes that
 # swing in antiphase, and VSS shields the local tracks above it.
 set trackList {
-    PLA1 6 PLB1 6 PLA2 6 PLB2 6
+    PLA1 6 PLB2 6 - 7 PLB1 6 PLA2 6
     GA 1.2 GB 1.2 GAN 1.2 GBN 1.2 PRE 1.2 PREB 1.2
     X1 2 Y2 2 V1 4 X2 2 Y1 2 VOUT 4 VDD 3 VSS 3
 }
 set y $yChannel
 foreach {net width} $trackList {
+    if {$net eq "-"} {
+        set y [expr {$y + $width}]
+        continue
+    }
     set track($net) [list $y [expr {$y + $width}]]
     set y [expr {$y + $width + 1.0}]
 }
@@ -143,67 +151,62 @@ set plateNets {
     {A {X1 PLA1} B {Y1 PLB1}}
     {A {X2 PLA2} B {Y2 PLB2}}
 }
+
+# Run one branch's plate line and top-plate strap up a gap between columns
+# and raise both to the channel
+proc plateSlot {xs top bottom} {
+    global yArray yZone
+    rect metal4 [expr {$xs + 3}] $yArray [expr {$xs + 5.5}] [expr {$yZone + 5}]
+    rect metal7 [expr {$xs + 4}] [expr {$yArray + 1}] [expr {$xs + 7}] [expr {$yZone + 5}]
+    set y1 [expr {$yZone + 0.5}]
+    set y2 [expr {$yZone + 4.5}]
+    astack [expr {$xs + 3.3}] $y1 [expr {$xs + 5.2}] $y2 2 4
+    astack [expr {$xs + 6.3}] $y1 [expr {$xs + 8.3}] $y2 2 7
+    riser $bottom [expr {$xs + 3}] [expr {$xs + 5.5}] $yZone
+    riser $top [expr {$xs + 6}] [expr {$xs + 8.6}] $yZone
+}
+
+# Mirror every other column, so that each gap between columns carries the
+# lines of one branch only, and tap every unit into the gap on its own side.
+# Stage 2 starts mirrored to leave only nets that swing together (PLA1, X1,
+# PLB2 and Y2) in the gap between the stages, which is widened for both sets.
+set stageGap 10.0
 set column 0
 set index 0
-foreach rows $patternList nets $plateNets {
+set slots [dict create]
+foreach rows $patternList nets $plateNets stage {0 1} {
     set columns [string length [lindex $rows 0]]
     for {set c 0} {$c < $columns} {incr c} {
-        set x0 [expr {$xArray + $pitchCol * $column}]
+        set x0 [expr {$xArray + $pitchCol * $column + $stage * $stageGap}]
+        set leftBranch [expr {($c % 2 == 0) == ($stage == 0) ? "A" : "B"}]
         for {set r 0} {$r < 4} {incr r} {
             set branch [string index [lindex $rows $r] $c]
-            set yr [expr {$yArray + $pitchRow * $r}]
+            set yr [expr {$yArray + [lindex $rowList $r]}]
             box values [expr {$x0 + 9}]um ${yr}um [expr {$x0 + 9}]um ${yr}um
             magic::gencell sg13g2::cap_cmim cm$index w 25.82 l 25.82 doports 0
             incr index
-            if {$branch eq "A"} {
-                rect metal5 [expr {$x0 + 0.3}] [expr {$yr + 9.5}] [expr {$x0 + 9.2}] [expr {$yr + 17.5}]
-                rect via4 [expr {$x0 + 0.8}] [expr {$yr + 10}] [expr {$x0 + 3.2}] [expr {$yr + 17}]
+            if {$branch eq $leftBranch} {
+                set xs [expr {$x0 - 0.98}]
+                rect metal5 [expr {$xs + 2.8}] [expr {$yr + 9.5}] [expr {$x0 + 9.2}] [expr {$yr + 17.5}]
                 rect via6 [expr {$x0 + 12.5}] [expr {$yr + 3}] [expr {$x0 + 19.5}] [expr {$yr + 24}]
+                rect metal7 [expr {$xs + 4}] [expr {$yr + 2.4}] [expr {$x0 + 20.1}] [expr {$yr + 24.6}]
             } else {
-                rect metal5 [expr {$x0 + 4.3}] [expr {$yr + 9.5}] [expr {$x0 + 9.2}] [expr {$yr + 17.5}]
-                rect via4 [expr {$x0 + 4.8}] [expr {$yr + 10}] [expr {$x0 + 7.2}] [expr {$yr + 17}]
+                set xs [expr {$x0 + 36.02}]
+                rect metal5 [expr {$x0 + 35.8}] [expr {$yr + 9.5}] [expr {$xs + 5.7}] [expr {$yr + 17.5}]
                 rect via6 [expr {$x0 + 25.5}] [expr {$yr + 3}] [expr {$x0 + 32.5}] [expr {$yr + 24}]
+                rect metal7 [expr {$x0 + 24.9}] [expr {$yr + 2.4}] [expr {$xs + 7}] [expr {$yr + 24.6}]
             }
+            rect via4 [expr {$xs + 3.2}] [expr {$yr + 10}] [expr {$xs + 5.3}] [expr {$yr + 17}]
+            dict set slots [format %.2f $xs] [dict get $nets $branch]
         }
-
-        # Run the plate lines and raise them to the channel
-        rect metal4 [expr {$x0 + 0.5}] $yArray [expr {$x0 + 3.5}] [expr {$yZone + 5}]
-        rect metal4 [expr {$x0 + 4.5}] $yArray [expr {$x0 + 7.5}] [expr {$yZone + 5}]
-        set yTop [expr {$yArray + 4 * $pitchRow}]
-        rect metal7 [expr {$x0 + 11}] $yTop [expr {$x0 + 21}] [expr {$yZone + 5}]
-        rect metal7 [expr {$x0 + 24}] $yTop [expr {$x0 + 34}] [expr {$yZone + 5}]
-
-        # Narrow each top-plate line to 3 um over the other branch's units,
-        # which cuts its overlap with their TopMetal1 and the coupling
-        # between the two pumped nodes
-        for {set r 0} {$r < 4} {incr r} {
-            set ya [expr {max($yArray + $pitchRow * $r, $yArray + 1)}]
-            set yb [expr {$yArray + $pitchRow * ($r + 1)}]
-            if {[string index [lindex $rows $r] $c] eq "A"} {
-                rect metal7 [expr {$x0 + 11}] $ya [expr {$x0 + 21}] $yb
-                rect metal7 [expr {$x0 + 31}] $ya [expr {$x0 + 34}] $yb
-            } else {
-                rect metal7 [expr {$x0 + 11}] $ya [expr {$x0 + 14}] $yb
-                rect metal7 [expr {$x0 + 24}] $ya [expr {$x0 + 34}] $yb
-            }
-        }
-        set y1 [expr {$yZone + 0.5}]
-        set y2 [expr {$yZone + 4.5}]
-        astack [expr {$x0 + 0.8}] $y1 [expr {$x0 + 3.2}] $y2 2 4
-        astack [expr {$x0 + 4.8}] $y1 [expr {$x0 + 7.2}] $y2 2 4
-        astack [expr {$x0 + 13.5}] $y1 [expr {$x0 + 20}] $y2 2 7
-        astack [expr {$x0 + 25.5}] $y1 [expr {$x0 + 33}] $y2 2 7
-        lassign [dict get $nets A] topA botA
-        lassign [dict get $nets B] topB botB
-        riser $botA [expr {$x0 + 0.5}] [expr {$x0 + 3.5}] $yZone
-        riser $botB [expr {$x0 + 4.5}] [expr {$x0 + 7.5}] $yZone
-        riser $topA [expr {$x0 + 13}] [expr {$x0 + 20.5}] $yZone
-        riser $topB [expr {$x0 + 25}] [expr {$x0 + 33.5}] $yZone
         incr column
     }
 }
-set xArrayEnd [expr {$xArray + $pitchCol * $column}]
-puts "cp_core: $index pumping sub-devices placed"
+dict for {xs plate} $slots {
+    plateSlot $xs {*}$plate
+}
+set xArrayEnd [expr {$xArray + $pitchCol * $column + $stageGap + 10.0}]
+puts "cp_core: $index pumping sub-devices placed, [dict size $slots] plate gaps"
 
 # Draw one gate or level-shift capacitor above the switches, centred at xc
 # with its lower edge at yBody. The top plate leaves its lower edge on

@@ -4,7 +4,7 @@ The pump core (cp_core), its clock buffers (cp_drv) and the clock generator (clk
 
 | Cell | Size (um) | Devices | Extracted wiring |
 |---|---|---|---|
-| cp_core | 531.0 x 256.5 | 94 after merging (56 pumping MIMs as 14 units) | 4739 fF |
+| cp_core | 551.0 x 271.5 | 94 after merging (56 pumping MIMs as 14 units) | 3675 fF |
 | cp_drv | 274.0 x 355.7 | 95 after merging (81 decoupling MIMs as one) | 1212 fF |
 | clkgen | 54.6 x 15.0 | 68 | 139 fF |
 
@@ -18,15 +18,17 @@ Every PMOS sits in its own n-well with a guard ring wired to its schematic bulk.
 
 One row of switches runs along the VDD rail above the arrays, stage-1 devices over the stage-1 array and stage-2 and output devices over the stage-2 array, with the precharge groups at the two ends. Each switch is placed with its pull-up, pull-down and bulk selectors, the PA/QA and PB/QB latch pairs between the stage-1 and stage-2 gate drivers, and the OA/RA and OB/RB pairs between the two output-switch drivers. The ten small boost capacitors (CGX, CGY and the CT pairs) sit above the VDD rail over the switches that their top plates drive.
 
-Between the switches and the arrays runs a channel of shared tracks, in the order plates, gate clocks, X1, Y2, V1, X2, Y1, VOUT, VDD and VSS, so that no two nodes that swing in antiphase lie side by side, and VSS shields the local rows. Every gate, well and precharge net runs only between its own ends, on one of eleven rows of short Metal3 tracks, and takes a row only where both neighbouring rows are clear along its length. The boosted gate nets carry 10 to 22 fF each and the wells 21 to 42 fF, and no coupling between nets in antiphase exceeds 2.7 fF. X1 and Y1 carry about 0.5 pF of wiring, X2 and Y2 about 0.7 pF, and the top-plate straps narrow to 3 um where they cross the other branch's units, which keeps the X1 to Y1 coupling at 92 fF and X2 to Y2 at 126 fF.
+Between the switches and the arrays runs a channel of shared tracks, so that no two nodes that swing in antiphase lie side by side: the plate tracks are grouped by phase (PLA1 with PLB2, then PLB1 with PLA2) with 8 um between the groups, then the gate clocks, X1, Y2, V1, X2, Y1, VOUT, VDD and VSS, and VSS shields the local rows. Every gate, well and precharge net runs only between its own ends, on one of eleven rows of short Metal3 tracks, and takes a row only where both neighbouring rows are clear along its length. The boosted gate nets carry 10 to 22 fF each and the wells 21 to 42 fF.
+
+In the arrays every other column is mirrored, so that each gap between columns carries the plate line (2.5 um of Metal4) and the top-plate strap (3 um of TopMetal2) of one branch only, and no strap crosses the other branch's units. Rows that hold A beside B are 4 um further apart than rows of the same branch. The capacitance between nets of opposite phase, which costs about four times as much as the same capacitance to ground, is 13 fF between PLA1 and PLB1, 18 fF between PLA2 and PLB2, 19 fF between X1 and Y1 and 28 fF between X2 and Y2, 163 fF over all such pairs.
 
 The branch bench (`branches`, in signoff/taiga_core.toml) reads the pumping capacitors and every parasitic capacitor between the two plates of each branch from the extracted netlist and simulates them at 1 MHz. The project row branch_match holds the larger difference between the A and B branches of a stage to 1%.
 
 | Corner | Stage 1, A / B (pF) | Difference | Stage 2, A / B (pF) | Difference |
 |---|---|---|---|---|
-| tt | 12.114 / 12.110 | +0.034% | 16.146 / 16.148 | -0.012% |
-| ss_cold (cap bcs) | 10.912 / 10.908 | +0.039% | 14.543 / 14.545 | -0.014% |
-| ff_hot (cap wcs) | 13.317 / 13.313 | +0.032% | 17.750 / 17.752 | -0.011% |
+| tt | 12.106 / 12.106 | +0.003% | 16.143 / 16.141 | +0.009% |
+| ss_cold (cap bcs) | 10.903 / 10.903 | +0.003% | 14.539 / 14.538 | +0.009% |
+| ff_hot (cap wcs) | 13.309 / 13.308 | +0.002% | 17.747 / 17.745 | +0.007% |
 
 The figures come from `signoff run signoff/taiga_core.toml` on the layouts of this revision. The difference is the plate wiring, because the MIM areas of the two branches are equal.
 
@@ -44,11 +46,11 @@ signoff/taiga_core.toml is the configuration of kind analog for the three cells:
 |---|---|---|---|
 | KLayout DRC, kit deck | no violation | no violation | no violation |
 | LVS | 68 devices, 9 ports match | 95 devices, 16 ports match | 94 devices, 13 ports match |
-| Extracted wiring | 139 fF | 1212 fF | 4739 fF |
+| Extracted wiring | 139 fF | 1212 fF | 3675 fF |
 
-The extracted open loop at ss_cold gives an output resistance of 2.06 kOhm (limit 3 kOhm), 0.57 V of overdrive on the stage-1 input switch, no reverse charge, and 0.21 V of forward well bias, against 2.03 kOhm, 0.52 V, 0 and 0.28 V on the schematic.
+The extracted open loop at ss_cold gives an output resistance of 2.10 kOhm (limit 3 kOhm), 0.56 V of overdrive on the stage-1 input switch, no reverse charge, and 0.23 V of forward well bias, against 2.03 kOhm, 0.52 V, 0 and 0.28 V on the schematic.
 
-A planted layout fault (tests/faults/cp_core_unit_on_wrong_branch.patch) draws one stage-2 sub-device on branch B where the pattern puts A. branch_match reads 12.5% at every corner and catches it; LVS refuses it too.
+A planted layout fault (tests/faults/cp_core_unit_on_wrong_branch.patch) draws one stage-2 sub-device on branch B where the pattern puts A. branch_match reads 12.5% at every corner and catches it (`signoff run signoff/taiga_core.toml`, faults check); LVS refuses it too.
 
 ## Design failures met
 
@@ -57,3 +59,4 @@ A planted layout fault (tests/faults/cp_core_unit_on_wrong_branch.patch) draws o
 | The kit's MOS generator drew gate pads on Metal2 of 0.26 by 0.29 um, 212 DRC errors (M2.d) in the first cp_core. | The generator's gate via leaves a pad under the Metal2 minimum area. | The scripts stretch each gate pad, or draw their own gate via where the pad also sits too close to the drain and source Metal2 (M2.b, at l 1 um with w 2 um and at w 0.5 um). |
 | Long gate bars failed M1.e against the guard ring with `conn_gates 1`, and a gate contact on one side only failed pSD.i and pSD.j. | Generator geometry. | Gates are joined on metal outside the ring, with contacts on both sides. |
 | The first drawn cp_core passed DRC and LVS but did not pump: its output current at 2.0 V was negative, the stage-1 input overdrive -0.19 V and the forward well bias 0.50 V at ss_cold. | Every net had a track across the whole 531 um channel, so each boosted gate and well net carried 150 to 250 fF against boost capacitors of 0.5 to 0.8 pF, and neighbouring tracks of antiphase nets coupled 56 to 62 fF (GIX1 to GIY1, PA to QA, WX1 to WY1). | Local nets run only between their own ends on short staggered tracks, the boost capacitors moved beside their switches, and the shared tracks were reordered so that antiphase nodes are never neighbours. Gate nets fell to 10 to 22 fF and the open loop came back to the schematic's figures. |
+| With local nets mended, the drawn core regulated at tt with 49.4% efficiency at 200 uA, against 58% with the schematic's plates unloaded. | The plate tracks of the two phases ran 1 um apart across the channel, the A and B plate lines ran side by side between every column, and top-plate straps crossed the other branch's units: 974 fF between nets of opposite phase, 178 fF from PLA1 to PLB1 alone. | Mirrored columns, one branch to a gap, plate tracks grouped by phase with 8 um between the groups. The pairs fell to 163 fF in all, and reg200 at tt (cp_core extracted, BURST2 low) went from 49.4% to 53.9% with the same 12 bursts. |

@@ -13,8 +13,8 @@
 * supply through 1 Ohm, 1 nF of package decoupling at the pin, and a 1 nH bond wire
 * 10 Ohm across the 1 nH damps it above 1.6 GHz, as the wire's own losses would. A wire with less
 * damping stopped ngspice with a time step too small as the comparator latch fired.
-* Without the pin capacitance, ngspice stopped about one closed-loop run in four with a time step
-* too small, always reported at this node, at a clock edge.
+* ngspice still stops some runs with a time step too small at a clock edge, reported at this node
+* or at the on-chip rail whatever the pin capacitance, and the benches run those again.
 vsup vdd_source 0 pwl(0 {vdd_start} {tramp} {vdd})
 rsup vdd_source vdd_wire 1
 cpin vdd_wire 0 1n

@@ -81,7 +81,7 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
      - Regulated figures came from windows of two or three bursts, which read efficiency up to 3 points high at tt.
      - false stretch pass, wrong margins
      - ``reg200`` runs 1.7 us (2.2 us with BURST2 high) and takes every average and extreme between the first and the last burst start, with the count printed (``bursts_n``). ``trim_tt`` takes 2.0 us a point. ``trim_mc`` keeps 0.4 us points at 200 uA, and pretrim, trim_range and the no-load points of trim_mc keep the first valley after a decay, because ten bursts at each of them would add about 45 minutes (200 uA) and hours (20 uA) to CI.
-     - rows regulated_bursts (``reg200.bursts_n``, at least 10) and trim_bursts (``trim_tt.bursts_min``); row trim_mc_bursts stands in signoff/pending. ``make long-windows`` compares one interval with ten or more at no load and 20 uA (design note "Closed-loop benches").
+     - rows regulated_bursts and regulated_bursts_burst2 (``reg200.bursts_n``, at least 10) and trim_bursts (``trim_tt.bursts_min``); row trim_mc_bursts stands in signoff/pending. ``make long-windows`` compares one interval with ten or more at no load and 20 uA (design note "Closed-loop benches").
    * - 12
      - A reset while regulating turned the precharge switch on with VOUT at 2.5 V, and about 0.6 nC flowed back into VDD.
      - hazard for a rail that can't sink current
@@ -95,7 +95,7 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
    * - 14
      - With ten-burst windows, the reset bench, the every-node watch and a second configuration, CI passes the 45 minutes aimed at.
      - breaks the CI time
-     - The two configurations run side by side in ``.ci/run``. The ripple row is split so that reg200 runs six times, and no-load figures keep one interval. The supply pin of the closed-loop fixture carries 1 nF of package decoupling, which removed the time-step stops that made about one closed-loop run in four run again. The cost of the extracted core was measured on reg200 at tt before the whole run (README, "Simulation cost").
+     - The two configurations run side by side in ``.ci/run``. The ripple row is split so that reg200 runs six times, and no-load figures keep one interval. Runs that ngspice stops on a time step too small still run again, which costs time; a capacitance on the supply pin moved the stops but did not remove them (design note "Closed-loop benches"). The cost of the extracted core was measured on reg200 at tt before the whole run (README, "Simulation cost").
      - CI wall time and the time of each bench in the README. The 45 minutes are not met and stand in signoff/pending (ci_time).
    * - 15
      - The open-loop bench of the drawn-core configuration runs clkgen, and in kind analog an undrawn cell fails the row.

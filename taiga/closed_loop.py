@@ -60,16 +60,27 @@ def deck(point, header, netlist):
     return "\n".join(lines) + "\n"
 
 
-def measure(point, attempts=(("gear", "2n"), ("trap", "2n"), ("gear", "1.7n"), ("trap", "1.7n"), ("gear", "1.4n"),
-                              ("trap", "1.4n"), ("gear", "1.1n"), ("trap", "1.1n"))):
+# Method, step limit and tolerance of each attempt. A stopped point stopped at the same time under every
+# method and step limit of one kind, so the last attempts tighten reltol, which moves the time points.
+ATTEMPTS = (("gear", "2n", None), ("trap", "2n", None), ("gear", "1.7n", None), ("trap", "1.7n", None),
+            ("gear", "1.4n", None), ("trap", "1.4n", None), ("gear", "1.1n", None), ("trap", "1.1n", None),
+            ("gear", "2n", "2e-4"), ("gear", "2n", "1e-4"))
+
+
+def measure(point, attempts=ATTEMPTS):
     """Run the point. ngspice can stop with a time step too small under one method and step limit and pass under another."""
     header, netlist, folder = environment()
     wanted = FIRST_VALLEY if point.first_valley else WINDOW
     runs = []
-    for count, (method, step) in enumerate(attempts):
-        settings = f".option method={method}\n.param tprint={step}\n.end\n"
+    for count, (method, step, reltol) in enumerate(attempts):
+        settings = f".option method={method}\n.param tprint={step}\n"
+        label = f"{method} at a {step} step limit"
         name = f"{point.name}_{method}{step}" if count else point.name
-        runs.append((name, deck(point, header, netlist).replace(".end\n", settings), f"{method} at a {step} step limit"))
+        if reltol:
+            settings += f".option reltol={reltol}\n"
+            label += f" and reltol {reltol}"
+            name += f"_reltol{reltol}"
+        runs.append((name, deck(point, header, netlist).replace(".end\n", settings + ".end\n"), label))
     log, _ = ngspice.run_log_retrying(runs, folder)
     figures = ngspice.figures(log, wanted)
     if point.first_valley and "no_burst = 1" not in log:

@@ -34,6 +34,23 @@ def test_time_step_failure_is_retried_at_another_step(signoff_environment, monke
     assert ".option method=gear\n.param tprint=2n" in decks[0] and ".option method=trap\n.param tprint=2n" in decks[1]
 
 
+def test_last_attempts_tighten_the_tolerance(signoff_environment, monkeypatch):
+    names = []
+
+    def run_log(deck, folder, name, minutes=30):
+        names.append((name, deck))
+        if len(names) < len(closed_loop.ATTEMPTS):
+            raise ngspice.SimulationError("doAnalyses: TRAN:  Timestep too small; time = 1.4e-07")
+        return "vout_v = 2.5\nripple_mv = 40.0\nefficiency_pct = 52.0\npin_uw = 960.0\nbursts_n = 10\n"
+
+    monkeypatch.setattr(ngspice, "run_log", run_log)
+    print("stopping every attempt but the last")
+    assert closed_loop.measure(closed_loop.Point())["vout_v"] == 2.5
+    name, deck = names[-1]
+    assert name.endswith("_gear2n_reltol1e-4")
+    assert ".option method=gear\n.param tprint=2n\n.option reltol=1e-4\n.end" in deck
+
+
 def test_other_failures_are_not_retried(signoff_environment, monkeypatch):
     calls = []
 

@@ -16,28 +16,41 @@ Taiga-pump is a regulated charge-pump macro for the IHP SG13G2 optical-link rece
 
 ## Results
 
-Every figure below comes from the schematic netlists, because no block is drawn yet. The run named CI is the `signoff run signoff/taiga_pump.toml` inside `.ci/run` on a clean clone of commit 6a4b818, with eight cores and one more simulation (`make long-windows`) running beside it. It ended in SIGNOFF FAIL after 6299 s. Every row that gave a value was met, but seven runs gave none: one trim_mc sample at tt stopped on a time step too small in all six of its attempts, two startup runs and the noload run passed signoff's 30-minute time-out after several attempts, the reset bench at ss_cold failed on a measure that looked for a burst after the end of the run, and the reset bench at ff_hot stopped in all six attempts. trim_tt found 9 whole bursts in one of its 1.5 us points, against the row's 10. The commits after it mend those benches: reset no longer measures past its end, trim_tt runs 2.0 us a point, reg200 1.7 us (2.2 us with BURST2 high, tt had exactly 10 bursts), the closed-loop benches may take 75 minutes, a closed-loop point has two more attempts at a 1.1 ns step limit, the initial V1 of the closed-loop runs is back at its earlier value, and the precharge detectors' diode nodes are held on their rail while PRE is low, because left floating they made ngspice stop more often. Those commits were not run through the whole CI; the benches they touch were rerun singly with `signoff sim` (see the design notes). The row "CI run of 0cc6869" names the last CI run that passed, before the circuit changes of this revision. Rows still open are listed in signoff/pending, and `make signoff` writes the full table of a run to build/signoff/taiga_pump/spec/table.md.
+The pump core, its clock buffers and the clock generator are drawn in Magic, and every figure marked "extracted" comes from their extracted layouts, with the decoupling capacitor, divider, preamplifier, latch and controller as schematics. The run named CI is `.ci/run` on a clean clone of commit f358cae, with eight cores and seven more simulations beside it for its first 22 minutes. It took 5627 s and ended in SIGNOFF PASS for the drawn core (signoff/taiga_core.toml) and SIGNOFF FAIL for the macro (signoff/taiga_pump.toml), on three rows that the drawn cells broke and one trim_mc sample that ngspice stopped in all eight attempts; the rows are marked "missed" below, and the commits after it address them (see "After the CI run"). Rows still open are listed in signoff/pending, and `make signoff` writes the full table of a run to build/signoff/taiga_pump/spec/table.md.
 
 | Specification row | Limit | Result | Where | Run |
 |---|---|---|---|---|
-| Regulated VOUT at 200 uA, nominal code | 2.35 to 2.65 V | 2.483 to 2.487 V | tt, ss_cold, ff_hot | CI |
-| VOUT at 200 uA after trim | 2.475 to 2.525 V | 2.5026 V | tt | CI |
-| Error after trim, 3 sigma over load, supply and temperature | within 2% | -1.12% (tt) to +1.53% (ss_cold) | 10 samples at each corner | CI run of 0cc6869; not measured in CI (one tt sample gave no value) |
-| Error before trim, 3 sigma, 1.2 V, 27 C | within 6% | 1.38 to 1.46% | 10 samples at each corner | CI |
-| Trim range at 20 uA | at least +8% and -8% | +10.86% and -9.50% | every corner | CI |
-| Ripple at 200 uA, BURST2 low | at most 100 mV | 26.6 to 51.2 mV | ff_hot worst | CI, 10 or more bursts |
-| Ripple at 200 uA, BURST2 high | at most 100 mV | 26.9 to 53.8 mV | ff_hot worst | CI |
-| Regulated efficiency at 200 uA | at least 45% | 49.0% (ff_hot) to 51.9% (tt) | every corner | CI, 10 or more bursts |
-| Start-up from 0 V at 200 uA | at most 6 us | 1.35 to 1.76 us | ss_cold worst | CI run of 0cc6869; not measured at tt in CI (time-out) |
-| No-load supply power | at most 150 uW | 57.3 uW; 57.7 uW over ten bursts | tt | `signoff sim ... noload --corner tt` on 49d1d43 (third attempt); `make long-windows` |
-| Output resistance, open loop | at most 3 kOhm | 2.03 kOhm | ss_cold | CI |
-| Highest pump node, every node, code 31 | at most 3.3 V | 3.279 V (ff_hot), 3.239 V (tt), 3.109 V (ss_cold) | every corner | CI |
-| Efficiency, stretch | at least 55% at tt | 51.9%, missed | tt | CI, 10 bursts |
-| Error after trim, stretch | within 1% | -1.12% to +1.53%, missed | tt, ss_cold | CI run of 0cc6869 |
+| Regulated VOUT at 200 uA, nominal code | 2.35 to 2.65 V | 2.483 to 2.488 V | tt, ss_cold, ff_hot | CI, extracted |
+| VOUT at 200 uA after trim | 2.475 to 2.525 V | 2.503 V | tt | CI, extracted |
+| Error after trim, 3 sigma over load, supply and temperature | within 2% | -1.12% (tt) to +1.53% (ss_cold) | 10 samples at each corner | CI run of 0cc6869, schematic; not measured in CI of f358cae (one ss_cold sample gave no value) |
+| Error before trim, 3 sigma, 1.2 V, 27 C | within 6% | -1.47 to +1.17% | 10 samples at each corner | CI, extracted |
+| Trim range at 20 uA | at least +8% and -8% | +10.86% and -9.46% | every corner | CI, extracted |
+| Ripple at 200 uA, BURST2 low | at most 100 mV | 27.4 to 50.9 mV | ff_hot worst | CI, extracted, 10 or more bursts |
+| Ripple at 200 uA, BURST2 high | at most 100 mV | 27.6 to 56.1 mV | ff_hot worst | CI, extracted |
+| Regulated efficiency at 200 uA | at least 45% | 48.8% (ff_hot) to 53.1% (tt) | every corner | CI, extracted, 10 or more bursts |
+| Start-up from 0 V at 200 uA | at most 6 us | 1.37 to 1.76 us | ss_cold worst | CI, extracted |
+| No-load supply power | at most 150 uW | 59.1 uW | tt | CI, extracted |
+| Output resistance, open loop | at most 3 kOhm | 2.10 kOhm | ss_cold | CI, extracted (taiga_core) |
+| Highest pump node, every node, code 31 | at most 3.3 V | 3.277 V | ff_hot | CI, extracted |
+| Efficiency, stretch | at least 55% at tt | 53.1%, missed | tt | CI, extracted |
+| Error after trim, stretch | within 1% | -1.12% to +1.53%, missed | tt, ss_cold | CI run of 0cc6869, schematic |
 
-The efficiency over ten or more bursts is 2 to 3 points lower at tt than the 55.3% that the earlier two- to three-burst window gave, so the 55% stretch row, met before, is missed. The project's own rows in the same CI run: 0.52 V of end-of-transfer overdrive on the weakest switch (ss_cold), 0.27% reverse charge at worst (ff_hot), 0.28 V of forward well bias (ss_cold), tap lag 3.6 ns at ss_cold, comparator resolve time 1.05 ns at ss_cold, comparator offset 9.4 mV at 3 sigma (tt, 10 samples), preamplifier gain 7.2 to 9.2, and 10 to 11 whole bursts in every reg200 window. A reset of 1 us while regulating returns 0.15 pC into the supply at tt and is back in regulation 1.19 us after the release (CI). At ss_cold the mended bench returns 0.09 pC and regains in 1.74 us (`signoff sim signoff/taiga_pump.toml reset --corner ss_cold`); the failed CI run's log had read 6.8 pC there, with the earlier initial V1.
+The project's own rows in the same run: 0.56 V of end-of-transfer overdrive on the weakest switch (ss_cold), 0.19% reverse charge at worst (ff_hot), a highest node of 3.21 V with VOUT held at 2.7 V, tap lag 3.6 ns at ss_cold, comparator decision time 1.05 ns at ss_cold, comparator offset 9.5 mV at 3 sigma (tt, 10 samples), preamplifier gain 7.2 to 9.2, 10 to 18 whole bursts in every reg200 window and 13 in every trim_tt window, and a 1 us reset while regulating returns at most 0.012 pC into the supply and is back in regulation within 1.76 us. The drawn core's own configuration passed DRC, LVS, the output resistance and the branch match (0.009% between the A and B branches at worst), and caught its planted layout fault. Missed in that run:
 
-ngspice stops some closed-loop and comparator runs with a time step too small, always reported at the supply wire node, a few nanoseconds after a clock edge; the cause was not found (design note "Closed-loop benches"). Every such bench runs a stopped run again with trapezoidal integration, a tighter tolerance or both, and says so in its log. In the CI run of 6a4b818, 27 of the 113 bench runs ran at least one simulation again, and three ran out of attempts or time.
+| Row | Limit | Result | Where |
+|---|---|---|---|
+| well_forward_bias | at most 0.3 V | 0.341 V (X1 and Y1 against their wells) | ff_hot |
+| dead_time_least | at least 0.3 ns | 0.205 ns | ss_cold |
+| dead_time_greatest | at most 0.5 ns | 0.672 ns | ss_cold |
+| trimmed_error_high and _low | within 2% | no value: one no-load point of ss_cold sample 7 stopped in all eight attempts (gear at 200 ns, trapezoidal at 140 ns, whatever the step limit) | ss_cold |
+
+Against the schematic with its estimated loads (51.9% at tt and 49.0% at ff_hot in the CI run of 6a4b818), the drawn core gains 1.2 points of efficiency at tt and loses 0.2 points at ff_hot: the layout carries less plate capacitance than the estimates, but more on the top plates (design note "Drawn core"). The 50% aimed at for ff_hot is missed.
+
+### After the CI run
+
+AFTER_CI
+
+ngspice stops some closed-loop runs with a time step too small, at a clock edge, reported at the supply wire node or, with the bond wire left out, at the on-chip rail; the cause was not found (design note "Closed-loop benches"). Every such bench runs a stopped run again with trapezoidal integration, another step limit or a tighter tolerance, and says so in its log. In the CI run of f358cae, 17 of the 116 bench runs ran at least one simulation again.
 
 ## Ports
 
@@ -74,22 +87,27 @@ The leaf schematics are drawn and edited in xschem (`xschem --rcfile xschem/xsch
 
 Closed-loop runs cost about 150 to 210 s of CPU for each simulated microsecond with eight runs side by side (the whole macro as transistors, 2 ns step limit, gear integration, reltol 1e-3), and about twice that with nine runs on eight cores. Steady-state runs start at their operating point. The trim benches take the valley at 20 uA and at no load from the first burst after a short decay and stop 60 ns after it, so a point costs 0.1 to 1.5 us of simulation.
 
-Time for each bench in the CI run of 6a4b818, from the times of each run's files, each run on one core, eight at a time with a ninth simulation beside them. Runs that were stopped by the time-out count 30 minutes.
+Time for each bench and corner in the CI run of f358cae (drawn core extracted), from the times of each run's files, each run on one core, eight at a time, with seven more simulations beside them for the first 22 minutes. "Attempts run again" counts the simulations that ngspice stopped on a time step too small and that ran again.
 
-| Bench | Runs | Time per run | Sum of run times |
-|---|---|---|---|
-| trim_mc | 30 (10 samples at each corner) | 318 to 1151 s | 19749 s |
-| reg200 | 6 (three corners, BURST2 low and high) | 369 to 1194 s | 4527 s |
-| startup | 3 | 1093 s to the time-out | about 4700 s |
-| reset | 3 | 923 to 1400 s | 3408 s |
-| vmax | 3 | 844 to 1136 s | 2883 s |
-| pretrim | 30 (10 samples at each corner) | 30 to 208 s | 2156 s |
-| noload | 1 | the time-out | 1800 s |
-| trim_tt | 1 | 1210 s | 1210 s |
-| trim_range | 3 | 168 to 230 s | 576 s |
-| comparator | 13 | 16 to 23 s | 251 s |
+| Bench | tt | ss_cold | ff_hot | Sum | Attempts run again |
+|---|---|---|---|---|---|
+| trim_mc | 8121 s (10 runs, 552 to 1169 s) | 6995 s (10 runs, 557 to 1061 s) | 5357 s (10 runs, 472 to 772 s) | 20473 s | 26 |
+| reg200 | 2447 s (3 runs, 436 to 1221 s) | 2250 s (3 runs, 526 to 980 s) | 1501 s (3 runs, 346 to 694 s) | 6198 s | 2 |
+| vmax | 795 s | 966 s | 724 s | 2485 s | 0 |
+| reset | 773 s | 998 s | 668 s | 2439 s | 1 |
+| startup | 753 s | 965 s | 476 s | 2194 s | 1 |
+| pretrim | 714 s (10 runs, 33 to 102 s) | 746 s (10 runs, 33 to 109 s) | 715 s (10 runs, 29 to 109 s) | 2175 s | 0 |
+| trim_tt | 1838 s | | | 1838 s | 0 |
+| noload | 1113 s | | | 1113 s | 1 |
+| trim_range | 168 s | 157 s | 154 s | 479 s | 0 |
+| divider_lag | 360 s (11 runs) | 37 s | 32 s | 429 s | 0 |
+| openloop | 136 s | 107 s | 165 s | 408 s | 0 |
+| comparator | 167 s (11 runs) | 16 s | 17 s | 200 s | 0 |
+| clkgen_timing | 29 s | 28 s | 29 s | 86 s | 0 |
 
-The whole `.ci/run` took 6299 s (105 minutes) on a clean clone with 8 cores, against the 45 minutes aimed at and the 120 minutes allowed; that stands in signoff/pending. The CI run of 0cc6869, before ten-burst windows, the reset bench and the every-node watch, took 2515 s.
+The drawn core's configuration ran beside it and was done in under 6 minutes (openloop and branches at three corners, DRC, LVS and its fault). The whole `.ci/run` took 5627 s (94 minutes) against the 45 minutes aimed at; that stands in signoff/pending (ci_time). The simulation time is about 40,500 s, so 45 minutes on eight cores would need it halved with no row, sample or corner dropped. reg200 ran nine times in that run, because the burst-count row asked for BURST2 low as well as the corners' own BURST2, which is also low; it is now two rows, as the ripple is, and reg200 runs six times.
+
+Cost of the extracted core, measured before the whole run on reg200 at tt (1.7 us with BURST2 low, 2.2 us high) with the previous revision of cp_core's layout: 363 and 594 s with the three cells extracted, against 350 and 501 s with their schematics (without the estimated plate loads), so extraction adds roughly 4 to 19%. The two sets ran at different times with six to eleven simulations on the machine, so the figures are rough.
 
 ## Where things are
 

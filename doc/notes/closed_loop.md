@@ -41,4 +41,5 @@ The bench `reset` starts in regulation at 200 uA, pulls RSTN low from 0.4 to 1.4
 | trim_mc found no no-load valley in several samples. | The start 10 mV above the predicted valley lay below the threshold at -40 C and 1.32 V, and the restart 40 mV higher saw no burst within 1.5 us. | `closed_loop.first_valley` keeps the highest start known to lie below the threshold and the lowest VOUT known to lie above it, bisects between them once both are known, and gives up after eight starts. Each run stops 60 ns after its first burst. |
 | In the CI run of 6a4b818 the reset bench failed at ss_cold. | It measured the valley after the first burst that followed the return to regulation, and at ss_cold VOUT came back only 0.25 us before the end of the 3.4 us run, with no burst after it. | The bench prints only the returned charge and the time back in regulation (1.75 us at ss_cold), which need nothing after that point. |
 | In the same run two startup runs and the noload run passed signoff's 30-minute time-out, and one trim_mc sample and the reset bench at ff_hot ran out of attempts. | Each stop on a time step too small reruns the whole run; with nine simulations on eight cores a run took about twice its usual time, and 27 of 113 runs needed a second attempt against 19 before. | Closed-loop benches may take 75 minutes, a closed-loop point of the trim benches has two more attempts at a 1.1 ns step limit, and the initial V1 went back to halfway between VDD and VOUT, the start of every earlier passing CI run. The precharge detectors' floating diode nodes are held on their rail while PRE is low (pump design note), after which startup and reset at tt finished on their first attempt. Not yet run through a whole CI. |
-| In the CI run of 6a4b818, 27 of 113 runs stopped on a time step too small at least once, and all 68 stops named the supply wire node (vdd_wire) at a clock edge. | The node between the 1 Ohm source resistance and the 1 nH bond wire had no capacitance. A stopped trim point (tt sample 4, code 24) ran through with 1 pF there, as did three other stopped points, but the noload run at tt still stopped with 1 pF (gear at 4.36 us, trapezoidal at 0.23 us), and so did reg200 at tt with BURST2 high (0.38 us). | The pin carries 1 nF of package decoupling (benches/closed_loop.inc). With it, the noload run at tt ran through with gear (58.1 uW) and with trapezoidal integration (57.6 uW), and reg200 at tt with BURST2 high with gear (57.5%, schematic without plate estimates). Runs made by hand on the decks that signoff had written, with the kit's .spiceinit and one thread. |
+| In the CI run of 6a4b818, 27 of 113 runs stopped on a time step too small at least once, and all 68 stops named the supply wire node (vdd_wire) at a clock edge. | Not found. The node between the 1 Ohm source resistance and the 1 nH bond wire had no capacitance, so that was tried first: four stopped trim points ran through with 1 pF there, but the noload run at tt still stopped (gear at 4.36 us, trapezoidal at 0.23 us), and so did reg200 at tt with BURST2 high (0.38 us). With 1 nF those two ran through, but with the drawn core the noload run at tt stopped again at 1.72 us (gear) and 1.78 us (trapezoidal), and the code-8 point of trim_tt at 1.70 us. With the bond wire and its damping left out (1 Ohm straight to the on-chip rail), the noload run at tt stopped at 4.03 us, and ngspice then named the on-chip rail (vdd). The supply node only collects every device's current, so the stops move with the supply model but do not go away, which points back to the transistor evaluation. | The pin keeps 1 nF of package decoupling (benches/closed_loop.inc), as a supply model, and the benches still run a stopped run again. Runs made by hand on the decks that signoff had written, with the kit's .spiceinit and one thread. |
+| In the CI run of f358cae, the no-load point at 1.32 V and -40 C of trim_mc (ss_cold, sample 7) stopped in all eight attempts. | Every gear attempt stopped at 200.4 ns and every trapezoidal one at 140.4 ns, whatever the step limit, so changing the limit did not move the time points. | Two last attempts with gear at reltol 2e-4 and 1e-4. Run by hand on that deck, both ran through (VOUT 2.5205 V at its first burst, 501 ns, with 2e-4). |

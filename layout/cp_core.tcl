@@ -249,7 +249,7 @@ set deviceList {
     {MCV2 n ALV PRE VSS VSS 0.6 8 1}
     {MRV n ALV PREB VSS VSS 0.6 0.45 1}
     {MLN6 n LV ALV VSS VSS 4 0.45 1}
-    {MS1A1 p WX1 V1 X1 WX1 12 0.4 1}
+    {MS1A1 p WX1 V1 X1 WX1 36 0.4 3}
     {MS1A2 p WX1 X1 V1 WX1 12 0.4 1}
     {MN1A n VDD GIX1 X1 VSS 20 0.45 4}
     {MP1A p V1 GOX1 X1 WX1 40 0.4 4}
@@ -260,7 +260,7 @@ set deviceList {
     {MP1B p V1 GOY1 Y1 WY1 40 0.4 4}
     {MN1B n VDD GIY1 Y1 VSS 20 0.45 4}
     {MS1B2 p WY1 Y1 V1 WY1 12 0.4 1}
-    {MS1B1 p WY1 V1 Y1 WY1 12 0.4 1}
+    {MS1B1 p WY1 V1 Y1 WY1 36 0.4 3}
     {MU1A p GOX1 PA V1 V1 10 0.4 1}
     {MTQA p QA PA V1 V1 1 0.4 1}
     {MTPA p PA QA V1 V1 1 0.4 1}

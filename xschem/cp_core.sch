@@ -16,7 +16,8 @@ T {3 units, 12 pF, R_SSL 1.46 kOhm with the 16 pF of stage 2} 200 210 0 0 0.2 0.
 T {40u, about 300 Ohm at ss_cold} 900 -90 0 0 0.2 0.2 {}
 T {10u, gate to V1 within the dead time} 660 -218 0 1 0.2 0.2 {}
 T {4u, gate down in 0.3 ns} 660 -118 0 1 0.2 0.2 {}
-T {12u, well within 0.3 V of the higher terminal at ss_cold} 740 315 0 0 0.2 0.2 {}
+T {MS1A1 36u, MS1A2 12u, well within 0.3 V of the higher terminal} 740 315 0 0 0.2 0.2 {}
+T {MS1A1 is 36u because the drawn well couples to V1 and GOX1 and lagged the X1 edge by 0.33 V at ff_hot with 12u} 740 340 0 0 0.2 0.2 {}
 T {40u, about 300 Ohm at ss_cold} 1420 -90 0 0 0.2 0.2 {}
 T {10u, gate to X2 before the plates move} 1120 -218 0 1 0.2 0.2 {}
 T {4u, gate down in 0.3 ns} 1120 -118 0 1 0.2 0.2 {}
@@ -32,7 +33,8 @@ T {3 units, 12 pF, R_SSL 1.46 kOhm with the 16 pF of stage 2} 200 960 0 0 0.2 0.
 T {40u, about 300 Ohm at ss_cold} 900 660 0 0 0.2 0.2 {}
 T {10u, gate to V1 within the dead time} 660 532 0 1 0.2 0.2 {}
 T {4u, gate down in 0.3 ns} 660 632 0 1 0.2 0.2 {}
-T {12u, well within 0.3 V of the higher terminal at ss_cold} 740 1065 0 0 0.2 0.2 {}
+T {MS1B1 36u, MS1B2 12u, well within 0.3 V of the higher terminal} 740 1065 0 0 0.2 0.2 {}
+T {MS1B1 is 36u because the drawn well couples to V1 and GOY1 and lagged the Y1 edge by 0.34 V at ff_hot with 12u} 740 1090 0 0 0.2 0.2 {}
 T {40u, about 300 Ohm at ss_cold} 1420 660 0 0 0.2 0.2 {}
 T {10u, gate to Y2 before the plates move} 1120 532 0 1 0.2 0.2 {}
 T {4u, gate down in 0.3 ns} 1120 632 0 1 0.2 0.2 {}
@@ -607,7 +609,7 @@ C {lab_pin.sym} 700 -110 0 0 {name=l7 lab=GA}
 C {lab_pin.sym} 740 -260 0 0 {name=l8 lab=V1}
 C {lab_pin.sym} 740 -60 0 0 {name=l9 lab=VSS}
 C {lab_wire.sym} 860 -160 0 0 {name=l10 lab=GOX1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 820 230 0 1 {name=MS1A1 l=0.4u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 820 230 0 1 {name=MS1A1 l=0.4u w=36u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 940 230 0 0 {name=MS1A2 l=0.4u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_wire.sym} 1000 300 0 0 {name=l11 lab=WX1}
 C {lab_wire.sym} 1120 0 0 0 {name=l12 lab=V1}
@@ -657,7 +659,7 @@ C {lab_pin.sym} 700 640 0 0 {name=l34 lab=GB}
 C {lab_pin.sym} 740 490 0 0 {name=l35 lab=V1}
 C {lab_pin.sym} 740 690 0 0 {name=l36 lab=VSS}
 C {lab_wire.sym} 860 590 0 0 {name=l37 lab=GOY1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 820 980 0 1 {name=MS1B1 l=0.4u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 820 980 0 1 {name=MS1B1 l=0.4u w=36u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 940 980 0 0 {name=MS1B2 l=0.4u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_wire.sym} 1000 1050 0 0 {name=l38 lab=WY1}
 C {lab_wire.sym} 1120 750 0 0 {name=l39 lab=V1}

@@ -4,7 +4,7 @@ The pump core (cp_core), its clock buffers (cp_drv) and the clock generator (clk
 
 | Cell | Size (um) | Devices | Extracted wiring |
 |---|---|---|---|
-| cp_core | 551.0 x 271.5 | 94 after merging (56 pumping MIMs as 14 units) | 3675 fF |
+| cp_core | 551.0 x 271.5 | 94 after merging (56 pumping MIMs as 14 units) | 3698 fF |
 | cp_drv | 274.0 x 355.7 | 95 after merging (81 decoupling MIMs as one) | 1212 fF |
 | clkgen | 54.6 x 15.0 | 68 | 139 fF |
 
@@ -46,9 +46,9 @@ signoff/taiga_core.toml is the configuration of kind analog for the three cells:
 |---|---|---|---|
 | KLayout DRC, kit deck | no violation | no violation | no violation |
 | LVS | 68 devices, 9 ports match | 95 devices, 16 ports match | 94 devices, 13 ports match |
-| Extracted wiring | 139 fF | 1212 fF | 3675 fF |
+| Extracted wiring | 139 fF | 1212 fF | 3698 fF |
 
-The extracted open loop at ss_cold gives an output resistance of 2.10 kOhm (limit 3 kOhm), 0.56 V of overdrive on the stage-1 input switch, no reverse charge, and 0.23 V of forward well bias, against 2.03 kOhm, 0.52 V, 0 and 0.28 V on the schematic.
+The extracted open loop at ss_cold gives an output resistance of 2.12 kOhm (limit 3 kOhm), 0.56 V of overdrive on the stage-1 input switch, no reverse charge, and 0.21 V of forward well bias, against 2.03 kOhm, 0.52 V, 0 and 0.28 V on the schematic with 12u stage-1 selectors. The largest forward well bias at ff_hot is 0.27 V, on the stage-1 output wells, which is why MS1A1 and MS1B1 are 36u (see the pump note).
 
 A planted layout fault (tests/faults/cp_core_unit_on_wrong_branch.patch) draws one stage-2 sub-device on branch B where the pattern puts A. branch_match reads 12.5% at every corner and catches it (`signoff run signoff/taiga_core.toml`, faults check); LVS refuses it too.
 

@@ -29,7 +29,7 @@ Every switch is driven by a gate that does not depend on the load.
 | stage-2 input (V1 to X2) | sg13_hv_pmos 40u/0.4u | pulled to VSS | X2 |
 | stage-2 output (X2 to VOUT) | sg13_hv_pmos 30u/0.4u | pulled to VSS | VOUT |
 
-Each PMOS gate has an sg13_hv_nmos pull-down gated by GA or GB and an sg13_hv_pmos pull-up to V1, X2 or VOUT. The pull-ups are gated by small capacitively coupled pairs on V1 and VOUT, which swing from the rail minus VDD to the rail and are timed from GA and GB. When a phase ends, the pull-downs release and the pull-ups turn on in the same edge, so every switch of the outgoing phase is off before the plates move. Every PMOS switch has its own well, held at the higher of its two terminals by a two-transistor bulk selector (12u sg13_hv_pmos each). With 6u selectors the stage-1 output well lagged V1 by 0.31 V at ss_cold and VOUT 2.7 V, over the project's 0.3 V bound; 12u brings the largest forward well bias to 0.20 V at tt, 0.28 V at ss_cold and 0.23 V at ff_hot, with R_CP 2.03 kOhm at ss_cold against 2.01 (`signoff sim signoff/taiga_pump.toml openloop`, one corner at a time).
+Each PMOS gate has an sg13_hv_nmos pull-down gated by GA or GB and an sg13_hv_pmos pull-up to V1, X2 or VOUT. The pull-ups are gated by small capacitively coupled pairs on V1 and VOUT, which swing from the rail minus VDD to the rail and are timed from GA and GB. When a phase ends, the pull-downs release and the pull-ups turn on in the same edge, so every switch of the outgoing phase is off before the plates move. Every PMOS switch has its own well, held at the higher of its two terminals by a two-transistor bulk selector (12u sg13_hv_pmos each). With 6u selectors the stage-1 output well lagged V1 by 0.31 V at ss_cold and VOUT 2.7 V, over the project's 0.3 V bound; 12u brings the largest forward well bias to 0.20 V at tt, 0.28 V at ss_cold and 0.23 V at ff_hot, with R_CP 2.03 kOhm at ss_cold against 2.01 (`signoff sim signoff/taiga_pump.toml openloop`, one corner at a time). In the drawn core the stage-1 output wells (WX1, WY1) carry 25 to 28 fF of wiring, mostly to V1 and to the switch gate (GOX1, GOY1), and with 12u selectors they lagged the rising X1 and Y1 by up to 0.34 V at ff_hot. The selector that ties each of these wells to its pumped node (MS1A1, MS1B1) is therefore 36u in three fingers, while its partner stays at 12u. Extracted, the largest forward well bias is then 0.21 V at tt and ss_cold and 0.27 V at ff_hot, with R_CP 2.12 kOhm at ss_cold against 2.10. A 48u selector gave 0.270 V at ff_hot, no better than 36u.
 
 cp_drv delays CKA and CKB by about 0.5 ns (four inverters loaded with 40 fF) before the plate buffers. The gate clocks of the incoming phase are gated by a plate of that phase (GA waits for PLB2 to rise, GB for PLA2), so no switch turns on before the plates have moved. The dead time that the switches see is therefore longer than clkgen's 0.3 to 0.5 ns, and the reverse charge stays under 0.3% of the forward charge. A 100 pF cap_cmim on VDD inside cp_drv holds the rail while the switches stop drawing in the dead time. Without it, the 1 nH supply lead lifted VDD by about 0.27 V at ff_hot and the stage-2 nodes reached 3.46 V.
 

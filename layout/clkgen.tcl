@@ -262,8 +262,8 @@ set xr [expr {[slot_x 17] - 1.5}]
 set rowpitch 1.2
 set row 0
 foreach {name l near} {
-    R2b 12.5 d2r  R2a 12.5 d1r
-    R1b 6.5  d1r  R1a 6.5  d0r
+    R2b 11.6 d2r  R2a 11.6 d1r
+    R1b 6.1  d1r  R1a 6.1  d0r
     R0b 15   d0r  R0a 15   d1
 } {
     set cell [magic::gencell_makecell sg13g2::rppd w 0.5 l $l guard 0 bar 0 doports 0]
@@ -332,6 +332,30 @@ foreach layer {metal2 metal3 metal4 metal5} {
 for {set x [expr {$xcap1 + 0.3}]} {$x < $xcap2 - 0.2} {set x [expr {$x + 0.6}]} {
     foreach layer {via1 via2 via3 via4} { cut $layer $x 0.3 }
 }
+
+# Place the a2 load capacitor over the CK sense stage. It gives a2 the load
+# that the drawn pclkd and a3 carry, so the three sense delays still cancel.
+set cxa [expr {[slot_x 19] + 0.55}]
+set acell [magic::gencell_makecell sg13g2::cap_cmim w 2 l 2 doports 0]
+load clkgen
+units internal
+getcell $acell child 0 0 parent [u $cxa] [u $ycap]
+select clear
+rect metal5 [expr {$cxa - 1.6}] 0.0 [expr {$cxa + 1.6}] $ycap
+foreach layer {metal2 metal3 metal4 metal5} {
+    rect $layer [expr {$cxa - 1.6}] 0.05 [expr {$cxa + 1.6}] 0.55
+}
+for {set x [expr {$cxa - 1.3}]} {$x < $cxa + 1.4} {set x [expr {$x + 0.6}]} {
+    foreach layer {via1 via2 via3 via4} { cut $layer $x 0.3 }
+}
+set yland [expr {$ycap + 1.6 + 0.4}]
+rect metal6 [expr {$cxa - 0.9}] $ycap [expr {$cxa + 0.9}] [expr {$yland + 0.95}]
+rect via5 [expr {$cxa - 0.31}] $yland [expr {$cxa + 0.31}] [expr {$yland + 0.62}]
+cut via4 $cxa [expr {$yland + 0.31}]
+
+# Run metal4 past both cuts, since the a2 track lies above the landing
+rect metal4 [expr {$cxa - 0.15}] [expr {$yland + 0.16}] [expr {$cxa + 0.15}] [expr {[track_y $track(a2)] + 0.15}]
+drop_to_track $cxa [expr {$yland + 0.31}] a2
 
 # Paint the tracks. PHB and CKB start where PHA and CKA start, so that each
 # output pair carries the same length of metal3 to the right edge.

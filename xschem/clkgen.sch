@@ -28,10 +28,13 @@ equal edges} 1660 330 0 0 0.2 0.2 {}
 T {rppd 30u x 0.5u: lead-in, so the
 outgoing phase also starts
 from a sensed ramp} 1560 440 0 0 0.2 0.2 {}
-T {rppd 13u x 0.5u:
-dead time 1 with C1} 1620 1185 0 0 0.2 0.2 {}
-T {rppd 25u x 0.5u:
-dead time 2 with C2} 1620 2385 0 0 0.2 0.2 {}
+T {rppd 12.2u x 0.5u:
+dead time 1 with C1,
+shortened for C3} 1620 1185 0 0 0.2 0.2 {}
+T {rppd 23.2u x 0.5u:
+dead time 2 with C2,
+shortened for the
+drawn wire loads} 1620 2385 0 0 0.2 0.2 {}
 T {Comparator clock} 160 420 0 0 0.4 0.4 {}
 T {Not gated, so the comparator samples at every CLK falling edge} 160 460 0 0 0.25 0.25 {}
 T {1u/2u: predriver for CKC} 200 910 0 0 0.2 0.2 {}
@@ -217,10 +220,10 @@ C {lab_pin.sym} 1800 200 0 0 {name=l13 lab=d1}
 C {sg13g2_pr/rppd.sym} 1800 460 0 0 {name=R0 w=0.5u l=30u model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 1800 490 1800 600 {lab=d0r}
 N 1800 600 1800 1170 {lab=d0r}
-C {sg13g2_pr/rppd.sym} 1800 1200 0 0 {name=R1 w=0.5u l=13u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 1200 0 0 {name=R1 w=0.5u l=12.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 1800 1230 1800 1800 {lab=d1r}
 N 1800 1800 1800 2370 {lab=d1r}
-C {sg13g2_pr/rppd.sym} 1800 2400 0 0 {name=R2 w=0.5u l=25u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 2400 0 0 {name=R2 w=0.5u l=23.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 1800 2430 1800 3000 {lab=d2r}
 N 180 510 480 510 {lab=VDD}
 N 180 890 480 890 {lab=VSS}
@@ -466,6 +469,12 @@ N 2120 1750 2120 1850 {lab=d1r}
 N 2120 1850 2140 1850 {lab=d1r}
 N 2180 1800 2360 1800 {lab=a2}
 C {lab_wire.sym} 2350 1800 0 0 {name=l49 lab=a2}
+C {sg13g2_pr/cap_cmim.sym} 2300 1850 0 0 {name=C3 model=cap_cmim w=2u l=2u m=1 spiceprefix=X}
+N 2300 1800 2300 1820 {lab=a2}
+N 2300 1880 2300 1990 {lab=VSS}
+T {2u square: loads a2 like
+the drawn pclkd and a3,
+so the sense delays cancel} 2230 1900 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1750 0 0 {name=MPI12 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1850 0 0 {name=MNI12 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2420 1610 2420 1720 {lab=VDD}

@@ -25,14 +25,15 @@ A three-section rppd-cmim ladder driven from PCLK by I10 sets both dead times. E
 | Device | Size | Sets |
 |---|---|---|
 | R0, C0 | rppd 30u x 0.5u, cmim 3.2u x 3.2u | slope at the first tap, close to that of the later taps |
-| R1, C1 | rppd 13u x 0.5u, cmim 3.2u x 3.2u | PH fall to CK switch |
-| R2, C2 | rppd 25u x 0.5u, cmim 3.2u x 3.2u | CK switch to PH rise |
+| R1, C1 | rppd 12.2u x 0.5u, cmim 3.2u x 3.2u | PH fall to CK switch |
+| R2, C2 | rppd 23.2u x 0.5u, cmim 3.2u x 3.2u | CK switch to PH rise |
+| C3 | cmim 2u x 2u on `a2` | load of the CK sense output, equal to the drawn loads of `pclkd` and `a3` |
 
 CKC is CLK inverted through three stages and does not pass through the gate, so the comparator samples at every CLK falling edge whether or not the pump runs.
 
 ## Results
 
-The figures below are from the schematic with estimated wire and top-plate loads, made by the clkgen_timing bench (`signoff sim signoff/taiga_pump.toml clkgen_timing --corner tt,ss_cold,ff_hot -j 2`). The bench loads PHA, PHB, CKA and CKB with 50 fF and CKC with 20 fF, and feeds CLK and EN through 50 Ohm with 150 ps edges.
+The figures below are from the schematic with estimated wire and top-plate loads, before C3 was added and R1 and R2 were shortened, made by the clkgen_timing bench (`signoff sim signoff/taiga_pump.toml clkgen_timing --corner tt,ss_cold,ff_hot -j 2`). The bench loads PHA, PHB, CKA and CKB with 50 fF and CKC with 20 fF, and feeds CLK and EN through 50 Ohm with 150 ps edges.
 
 | Figure | tt | ss_cold | ff_hot | Budget |
 |---|---|---|---|---|
@@ -67,3 +68,18 @@ The two-section ladder that came first put the outgoing phase's fall on a fast g
 The cell is drawn by layout/clkgen.tcl (54.6 by 15.0 um), with VDD on top, VSS at the bottom, the PMOS row under VDD and the NMOS row over VSS, and signals flowing left to right from CLK and EN to PHA, PHB, CKA and CKB on the right edge. CKC leaves on the bottom edge at x = 4.05 um. The PHB output stage is a mirrored copy of the PHA stage, and CKB of CKA, each pair on neighbouring tracks of equal length; their extracted wire loads agree within 0.3 fF. Continuous tap strips run under both rails.
 
 Each rppd of the delay ladder is folded into two equal segments, so that every ladder node sits beside the inverter that senses it. The two extra contact heads add about 140 Ohm to each resistor (0.9% on R0, 2.1% on R1, 1.1% on R2), and the dead times come out slightly longer than on the schematic. EXTBlock is written over the resistors by the script itself (mask hints). The extracted ladder nodes carry 5.6 to 6.3 fF against the 2 fF that the schematic estimated, and the clock net 12 fF against 3 fF; the estimates are gone from the sheet, and the drawn configurations simulate the extracted netlist.
+
+The dead times depend on the wire loads of the sensed paths as much as on the ladder. In the drawn cell the sense outputs `pclkd` and `a3` carry 8.1 and 9.0 fF of wire and `a2` only 5.4 fF, and the fourth stages `pclkn` and `b3` carry about 7 fF each. The weak sense inverters then take longer on the phase paths than on the plate-clock path, more so at ss_cold, so the sense delays no longer cancel. Without C3 the extracted cell gave dead times from 0.205 to 0.672 ns at ss_cold. C3 is placed over the CK sense stage (x = 41.05 um) and brings `a2` back in line with `pclkd` and `a3`, and R1 and R2 were shortened to centre the remaining spread. The coupling between the ladder nodes and their neighbours moves the dead times by up to 0.07 ns, by a similar amount at every corner, and is not the cause of the spread.
+
+| Figure (extracted cell) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| dead time, PCLK rise, PH fall to CK (ns) | 0.383 | 0.350 | 0.389 |
+| dead time, PCLK rise, CK to PH rise (ns) | 0.333 | 0.373 | 0.310 |
+| dead time, PCLK fall, PH fall to CK (ns) | 0.444 | 0.458 | 0.422 |
+| dead time, PCLK fall, CK to PH rise (ns) | 0.386 | 0.482 | 0.352 |
+| CLK rise to CKA rise (ns) | 2.15 | 3.01 | 1.80 |
+| CKA to CKB skew (ps) | 54 | 86 | 37 |
+| slowest output edge, 10 to 90% (ps) | 131 | 176 | 101 |
+| supply current, running (uA) | 42.0 | 35.3 | 59.3 |
+
+The spread between the second dead time at ff_hot and the fourth at ss_cold is still 0.17 ns, because the PHB rise passes four stages (I14, I16, G3, I18) against three on the CK path and `b3` is heavily loaded. Shorter `pclkn` and `b3` tracks would be needed to bring every dead time inside 0.33 to 0.47 ns.

@@ -82,4 +82,6 @@ The dead times depend on the wire loads of the sensed paths as much as on the la
 | slowest output edge, 10 to 90% (ps) | 131 | 176 | 101 |
 | supply current, running (uA) | 42.0 | 35.3 | 59.3 |
 
+The figures come from `signoff sim signoff/taiga_pump.toml clkgen_timing --corner tt,ss_cold,ff_hot`, which simulates the cell from its layout.
+
 The spread between the second dead time at ff_hot and the fourth at ss_cold is still 0.17 ns, because the PHB rise passes four stages (I14, I16, G3, I18) against three on the CK path and `b3` is heavily loaded. Shorter `pclkn` and `b3` tracks would be needed to bring every dead time inside 0.33 to 0.47 ns.

@@ -60,3 +60,5 @@ A planted layout fault (tests/faults/cp_core_unit_on_wrong_branch.patch) draws o
 | Long gate bars failed M1.e against the guard ring with `conn_gates 1`, and a gate contact on one side only failed pSD.i and pSD.j. | Generator geometry. | Gates are joined on metal outside the ring, with contacts on both sides. |
 | The first drawn cp_core passed DRC and LVS but did not pump: its output current at 2.0 V was negative, the stage-1 input overdrive -0.19 V and the forward well bias 0.50 V at ss_cold. | Every net had a track across the whole 531 um channel, so each boosted gate and well net carried 150 to 250 fF against boost capacitors of 0.5 to 0.8 pF, and neighbouring tracks of antiphase nets coupled 56 to 62 fF (GIX1 to GIY1, PA to QA, WX1 to WY1). | Local nets run only between their own ends on short staggered tracks, the boost capacitors moved beside their switches, and the shared tracks were reordered so that antiphase nodes are never neighbours. Gate nets fell to 10 to 22 fF and the open loop came back to the schematic's figures. |
 | With local nets mended, the drawn core regulated at tt with 49.4% efficiency at 200 uA, against 58% with the schematic's plates unloaded. | The plate tracks of the two phases ran 1 um apart across the channel, the A and B plate lines ran side by side between every column, and top-plate straps crossed the other branch's units: 974 fF between nets of opposite phase, 178 fF from PLA1 to PLB1 alone. | Mirrored columns, one branch to a gap, plate tracks grouped by phase with 8 um between the groups. The pairs fell to 163 fF in all, and reg200 at tt (cp_core extracted, BURST2 low) went from 49.4% to 53.9% with the same 12 bursts. |
+| In the CI run of f358cae, the first whole run with every drawn cell extracted, the stage-1 output wells lagged X1 and Y1 by 0.341 V at ff_hot (row well_forward_bias, 0.3 V). | The drawn wells carry 25 to 28 fF, mostly to V1 and to the switch gates, and the 12u selector that ties each well to its pumped node works near threshold while X1 rises. | MS1A1 and MS1B1 are 36u (pump note): 0.27 V at ff_hot and 0.21 V at tt and ss_cold, extracted open loop. |
+| In the same run the clock generator's dead times spread to 0.205 to 0.672 ns at ss_cold (rows dead_time_least and dead_time_greatest, 0.3 to 0.5 ns). | The phase-path sense outputs carried 8 to 9 fF of wire and the clock path's 5.4 fF, so their delays no longer cancelled across corners (clkgen note). | A 2 um MIM (C3) loads the clock path's sense output to match, and R1 and R2 are 12.2 and 23.2 um: 0.310 to 0.482 ns over the three corners, extracted. |

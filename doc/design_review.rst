@@ -101,7 +101,7 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
      - The open-loop bench of the drawn-core configuration runs clkgen, and in kind analog an undrawn cell fails the row.
      - the row can never pass
      - clkgen is drawn too (layout/clkgen.tcl), with its phase outputs as mirrored stages.
-     - signoff/taiga_core.toml: DRC, LVS, core_output_resistance (2.10 kOhm at ss_cold, extracted) and branch_match.
+     - signoff/taiga_core.toml: DRC, LVS, core_output_resistance (2.10 kOhm at ss_cold in the CI run of f358cae, 2.14 kOhm after the later clkgen and selector changes, extracted) and branch_match.
    * - 18
      - Magic's cap_cmim generator caps a side at 30 um and the maximal deck one MIM at 5625 um2, so a 51.6 um unit would be drawn at a third of its size and the 100 pF decoupling capacitor fails MIM.g.
      - breaks LVS and DRC

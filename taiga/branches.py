@@ -50,7 +50,7 @@ def terminals(line):
 
 
 def branch_elements(lines, top, bottom):
-    """Capacitors that join the two plates of a branch, MIM or parasitic, as (name, rest) pairs."""
+    """Capacitors that join the two plates of a branch, MIM or parasitic, as (name, top plate first, rest)."""
     pair = {top.lower(), bottom.lower()}
     found = []
     for line in lines:
@@ -66,7 +66,7 @@ def branch_elements(lines, top, bottom):
 
 def deck(header, lines):
     """An AC deck that drives each branch's top plate with its bottom plate grounded."""
-    out = [f"Pump core branch capacitance", f".include {header}"]
+    out = ["Pump core branch capacitance", f".include {header}"]
     names = []
     for stage, branches in BRANCHES.items():
         for side, (top, bottom) in zip("ab", branches):

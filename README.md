@@ -48,7 +48,18 @@ Against the schematic with its estimated loads (51.9% at tt and 49.0% at ff_hot 
 
 ### After the CI run
 
-AFTER_CI
+The commits after f358cae mend what that run missed, and were not run through a whole CI. Single benches, run with `signoff sim signoff/taiga_pump.toml BENCH --corner tt,ss_cold,ff_hot` on commit 8173958 with every drawn cell extracted, give:
+
+| Row | Limit | Result | Change |
+|---|---|---|---|
+| well_forward_bias | at most 0.3 V | 0.207 to 0.267 V (ff_hot worst) | the selectors that tie the stage-1 output wells to X1 and Y1 are 36u (design note "Pump core and drivers") |
+| dead_time_least | at least 0.3 ns | 0.310 ns (ff_hot) | clkgen gains a 2 um MIM on the clock path's sense output, and R1 and R2 are 12.2 and 23.2 um (clkgen design note) |
+| dead_time_greatest | at most 0.5 ns | 0.482 ns (ss_cold) | as above |
+| output_resistance | at most 3 kOhm | 2.14 kOhm | ss_cold, also in signoff/taiga_core.toml, which passes whole |
+
+Every other row of openloop and clkgen_timing holds at the three corners (overdrive 0.56 V at worst, reverse charge 0.19%, highest node 3.21 V with VOUT held at 2.7 V). A trim point that ngspice stops under every method and step limit now has two last attempts at reltol 2e-4 and 1e-4; by hand, the stopped deck of the CI run ran through with them. The burst-count row is split by BURST2, as the ripple row is, so reg200 runs six times instead of nine.
+
+CLOSED_LOOP
 
 ngspice stops some closed-loop runs with a time step too small, at a clock edge, reported at the supply wire node or, with the bond wire left out, at the on-chip rail; the cause was not found (design note "Closed-loop benches"). Every such bench runs a stopped run again with trapezoidal integration, another step limit or a tighter tolerance, and says so in its log. In the CI run of f358cae, 17 of the 116 bench runs ran at least one simulation again.
 

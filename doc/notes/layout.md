@@ -48,7 +48,7 @@ signoff/taiga_core.toml is the configuration of kind analog for the three cells:
 | LVS | 68 devices, 9 ports match | 95 devices, 16 ports match | 94 devices, 13 ports match |
 | Extracted wiring | 139 fF | 1212 fF | 3698 fF |
 
-The extracted open loop at ss_cold gives an output resistance of 2.12 kOhm (limit 3 kOhm), 0.56 V of overdrive on the stage-1 input switch, no reverse charge, and 0.21 V of forward well bias, against 2.03 kOhm, 0.52 V, 0 and 0.28 V on the schematic with 12u stage-1 selectors. The largest forward well bias at ff_hot is 0.27 V, on the stage-1 output wells, which is why MS1A1 and MS1B1 are 36u (see the pump note).
+The extracted open loop at ss_cold gives an output resistance of 2.14 kOhm (limit 3 kOhm, `signoff run signoff/taiga_core.toml` on the layouts of this revision, with the 36u selectors and the clock generator's C3), 0.56 V of overdrive on the stage-1 input switch, no reverse charge, and 0.21 V of forward well bias, against 2.03 kOhm, 0.52 V, 0 and 0.28 V on the schematic with 12u stage-1 selectors. The largest forward well bias at ff_hot is 0.27 V, on the stage-1 output wells, which is why MS1A1 and MS1B1 are 36u (see the pump note).
 
 A planted layout fault (tests/faults/cp_core_unit_on_wrong_branch.patch) draws one stage-2 sub-device on branch B where the pattern puts A. branch_match reads 12.5% at every corner and catches it (`signoff run signoff/taiga_core.toml`, faults check); LVS refuses it too.
 

@@ -9,7 +9,7 @@ from . import closed_loop, ngspice, nodes
 
 # Each later attempt is at least as accurate as the first: trapezoidal integration, a tighter tolerance, or both.
 ATTEMPTS = ("", ".option method=trap", ".option reltol=5e-4", ".option method=trap reltol=5e-4",
-            ".option reltol=2e-4", ".option method=trap reltol=2e-4")
+            ".option reltol=2e-4", ".option method=trap reltol=2e-4", ".option reltol=1e-4")
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.I)
 MEASURED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)(\s|$)")
 

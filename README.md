@@ -28,7 +28,7 @@ The pump core, its clock buffers and the clock generator are drawn in Magic, and
 | Ripple at 200 uA, BURST2 low | at most 100 mV | 27.4 to 50.9 mV | ff_hot worst | CI, extracted, 10 or more bursts |
 | Ripple at 200 uA, BURST2 high | at most 100 mV | 27.6 to 56.1 mV | ff_hot worst | CI, extracted |
 | Regulated efficiency at 200 uA | at least 45% | 48.8% (ff_hot) to 53.1% (tt) | every corner | CI, extracted, 10 or more bursts |
-| Start-up from 0 V at 200 uA | at most 6 us | 1.37 to 1.76 us | ss_cold worst | CI, extracted |
+| Start-up from 0 V at 200 uA | at most 6 us | 1.37 us (ff_hot), 1.72 us (tt); the 1.76 us printed at ss_cold is not a valid figure (open item startup_measure) | tt, ff_hot | CI, extracted |
 | No-load supply power | at most 150 uW | 59.1 uW | tt | CI, extracted |
 | Output resistance, open loop | at most 3 kOhm | 2.10 kOhm | ss_cold | CI, extracted (taiga_core) |
 | Highest pump node, every node, code 31 | at most 3.3 V | 3.277 V | ff_hot | CI, extracted |
@@ -59,7 +59,7 @@ The commits after f358cae mend what that run missed, and were not run through a 
 
 Every other row of openloop and clkgen_timing holds at the three corners (overdrive 0.56 V at worst, reverse charge 0.19%, highest node 3.21 V with VOUT held at 2.7 V). A trim point that ngspice stops under every method and step limit now has two last attempts at reltol 2e-4 and 1e-4; by hand, the stopped deck of the CI run ran through with them. The burst-count row is split by BURST2, as the ripple row is, so reg200 runs six times instead of nine.
 
-CLOSED_LOOP
+The closed-loop benches were started on the same commit with `signoff sim ... reg200 startup vmax reset noload trim_tt trim_range --corner tt,ss_cold,ff_hot`, and only part had finished when this revision was written. reg200: VOUT 2.483 to 2.488 V, efficiency 48.7% at ff_hot (49.2% with BURST2 high), 52.5% at tt and 52.3% at ss_cold, ripple 50.6 mV at ff_hot (55.6 mV with BURST2 high), 11 to 17 bursts; at ss_cold with BURST2 high ngspice had stopped four attempts and the fifth was running. trim_tt: 2.5017 V after trim, 13 bursts. trim_range: +10.86% and -9.46% at worst. startup: 1.37 us at ff_hot, lowest flying node -0.051 V at ss_cold. vmax, reset, noload and trim_mc had not finished or were not run. More runs stopped on a time step too small than in the CI run (one to four retries in most closed-loop runs), so the CI after this revision is the first whole check of it.
 
 ngspice stops some closed-loop runs with a time step too small, at a clock edge, reported at the supply wire node or, with the bond wire left out, at the on-chip rail; the cause was not found (design note "Closed-loop benches"). Every such bench runs a stopped run again with trapezoidal integration, another step limit or a tighter tolerance, and says so in its log. In the CI run of f358cae, 17 of the 116 bench runs ran at least one simulation again.
 

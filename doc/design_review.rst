@@ -95,7 +95,7 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
    * - 14
      - With ten-burst windows, the reset bench, the every-node watch and a second configuration, CI passes the 45 minutes aimed at.
      - breaks the CI time
-     - The two configurations run side by side in ``.ci/run``. The ripple row is split so that reg200 runs six times, and no-load figures keep one interval. Runs that ngspice stops on a time step too small still run again, which costs time; a capacitance on the supply pin moved the stops but did not remove them (design note "Closed-loop benches"). The cost of the extracted core was measured on reg200 at tt before the whole run (README, "Simulation cost").
+     - The two configurations run side by side in ``.ci/run``. The ripple and burst-count rows are split by BURST2, so that reg200 runs six times (it ran nine times in the CI run of f358cae, before the burst-count row was split), and no-load figures keep one interval. Runs that ngspice stops on a time step too small still run again, which costs time; a capacitance on the supply pin moved the stops but did not remove them (design note "Closed-loop benches"). The cost of the extracted core was measured on reg200 at tt before the whole run (README, "Simulation cost").
      - CI wall time and the time of each bench in the README. The 45 minutes are not met and stand in signoff/pending (ci_time).
    * - 15
      - The open-loop bench of the drawn-core configuration runs clkgen, and in kind analog an undrawn cell fails the row.

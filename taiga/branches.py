@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-from taiga import ngspice
+from taiga import ngspice, nodes
 
 # pumping capacitor of each branch: top plate, driven bottom plate
 BRANCHES = {
@@ -15,17 +15,10 @@ FREQUENCY = 1e6
 
 
 def subcircuit(text, name):
-    """The element lines of one subcircuit, continuation lines joined."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split("$")[0].rstrip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        elif line.strip() and not line.lstrip().startswith("*"):
-            lines.append(line.strip())
+    """The element lines of one subcircuit, continuation lines joined, in their own case."""
     inside = False
     body = []
-    for line in lines:
+    for line in nodes.logical_lines(text, lower=False):
         words = line.split()
         if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == name.lower():
             inside = True
@@ -43,9 +36,9 @@ def terminals(line):
     if kind == "C" and len(words) >= 4:
         return words[0], words[1:3], words[3:]
     if kind == "X":
-        positional = [word for word in words[1:] if "=" not in word]
-        if len(positional) == 3 and positional[-1].lower() == "cap_cmim":
-            return words[0], positional[:2], positional[2:] + [word for word in words[1:] if "=" in word]
+        named = nodes.positional(words)
+        if len(named) == 3 and named[-1].lower() == "cap_cmim":
+            return words[0], named[:2], words[3:]
     return None
 
 

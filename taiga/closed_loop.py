@@ -71,6 +71,7 @@ def measure(point, attempts=ATTEMPTS):
     """Run the point. ngspice can stop with a time step too small under one method and step limit and pass under another."""
     header, netlist, folder = environment()
     wanted = FIRST_VALLEY if point.first_valley else WINDOW
+    base = deck(point, header, netlist)
     runs = []
     for count, (method, step, reltol) in enumerate(attempts):
         settings = f".option method={method}\n.param tprint={step}\n"
@@ -80,7 +81,7 @@ def measure(point, attempts=ATTEMPTS):
             settings += f".option reltol={reltol}\n"
             label += f" and reltol {reltol}"
             name += f"_reltol{reltol}"
-        runs.append((name, deck(point, header, netlist).replace(".end\n", settings + ".end\n"), label))
+        runs.append((name, base.replace(".end\n", settings + ".end\n"), label))
     log, _ = ngspice.run_log_retrying(runs, folder)
     figures = ngspice.figures(log, wanted)
     if point.first_valley and "no_burst = 1" not in log:

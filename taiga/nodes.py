@@ -8,17 +8,17 @@ class NetlistError(ValueError):
     pass
 
 
-def logical_lines(text):
-    """Lines with '+' continuations joined and comments dropped, in lower case."""
+def logical_lines(text, lower=True):
+    """Lines with '+' continuations joined and comments dropped, in lower case unless told otherwise."""
     lines = []
-    for raw in text.lower().splitlines():
+    for raw in (text.lower() if lower else text).splitlines():
         line = raw.split("$")[0].rstrip() if " $" in raw else raw.rstrip()
         if not line.strip() or line.lstrip().startswith("*"):
             continue
         if line.lstrip().startswith("+"):
             if not lines:
                 raise NetlistError(f"continuation with nothing before it: {raw!r}")
-            lines[-1] += " " + line.lstrip()[1:]
+            lines[-1] += " " + line.lstrip()[1:].strip()
         else:
             lines.append(line.strip())
     return lines

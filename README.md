@@ -28,7 +28,7 @@ The pump core, its clock buffers and the clock generator are drawn in Magic, and
 | Ripple at 200 uA, BURST2 low | at most 100 mV | 27.4 to 50.9 mV | ff_hot worst | CI, extracted, 10 or more bursts |
 | Ripple at 200 uA, BURST2 high | at most 100 mV | 27.6 to 56.1 mV | ff_hot worst | CI, extracted |
 | Regulated efficiency at 200 uA | at least 45% | 48.8% (ff_hot) to 53.1% (tt) | every corner | CI, extracted, 10 or more bursts |
-| Start-up from 0 V at 200 uA | at most 6 us | 1.37 us (ff_hot), 1.72 us (tt); the 1.76 us printed at ss_cold is not a valid figure (open item startup_measure) | tt, ff_hot | CI, extracted |
+| Start-up from 0 V at 200 uA | at most 6 us | 2.78 us (ss_cold); 1.37 us (ff_hot) and 1.72 us (tt) from the earlier bench, which timed 98% of a settled value rather than of the target | ss_cold, ff_hot, tt | `signoff sim ... startup --corner ss_cold` on the new bench, extracted; CI of f358cae for ff_hot and tt |
 | No-load supply power | at most 150 uW | 59.1 uW | tt | CI, extracted |
 | Output resistance, open loop | at most 3 kOhm | 2.10 kOhm | ss_cold | CI, extracted (taiga_core) |
 | Highest pump node, every node, code 31 | at most 3.3 V | 3.277 V | ff_hot | CI, extracted |

@@ -23,6 +23,10 @@ trim_tt takes each 200 uA point from a 2.0 us run, because 1.5 us gave 8 to 9 bu
 
 These figures come from `make long-windows` (valley_long at tt, 24 us at no load and 6 us at 20 uA; the no-load run finished with trapezoidal integration after a time-step stop). The first valley lies within 0.4 mV (0.015% of VOUT) of the valley over ten or more bursts, and the no-load power of one interval within 0.4% of that over ten, so one interval serves at no load and at 20 uA.
 
+## Start-up
+
+The bench `startup` ramps VDD from 0 V over 100 ns with every node discharged, releases RSTN at 200 ns and loads VOUT with 200 uA. The start-up time runs from the release to the last entry of VOUT into the band within 2% of the code's target (VREF divided by the ratio, 2.5 V at code 16), so 2.45 V. A bench monitor outside the macro (a smooth flag of VOUT above 2.45 V through a 100 ns RC) stops the run once VOUT has stayed in the band for about 230 ns, so a fast corner costs no more simulated time than it needs. The run ends at 6.7 us at the latest, and a VOUT that has not held in the band by then prints no start-up time, which fails the row.
+
 ## Reset while regulating
 
 The bench `reset` starts in regulation at 200 uA, pulls RSTN low from 0.4 to 1.4 us and runs to 3.4 us. The charge returned into the supply is the largest fall, over any interval, of the charge drawn from the bench source, so the control blocks' own draw during the reset can't hide a return. The time back in regulation runs from the release to the last rising crossing of 2% below the valley before the reset.
@@ -43,3 +47,4 @@ The bench `reset` starts in regulation at 200 uA, pulls RSTN low from 0.4 to 1.4
 | In the same run two startup runs and the noload run passed signoff's 30-minute time-out, and one trim_mc sample and the reset bench at ff_hot ran out of attempts. | Each stop on a time step too small reruns the whole run; with nine simulations on eight cores a run took about twice its usual time, and 27 of 113 runs needed a second attempt against 19 before. | Closed-loop benches may take 75 minutes, a closed-loop point of the trim benches has two more attempts at a 1.1 ns step limit, and the initial V1 went back to halfway between VDD and VOUT, the start of every earlier passing CI run. The precharge detectors' floating diode nodes are held on their rail while PRE is low (pump design note), after which startup and reset at tt finished on their first attempt. Not yet run through a whole CI. |
 | In the CI run of 6a4b818, 27 of 113 runs stopped on a time step too small at least once, and all 68 stops named the supply wire node (vdd_wire) at a clock edge. | Not found. The node between the 1 Ohm source resistance and the 1 nH bond wire had no capacitance, so that was tried first: four stopped trim points ran through with 1 pF there, but the noload run at tt still stopped (gear at 4.36 us, trapezoidal at 0.23 us), and so did reg200 at tt with BURST2 high (0.38 us). With 1 nF those two ran through, but with the drawn core the noload run at tt stopped again at 1.72 us (gear) and 1.78 us (trapezoidal), and the code-8 point of trim_tt at 1.70 us. With the bond wire and its damping left out (1 Ohm straight to the on-chip rail), the noload run at tt stopped at 4.03 us, and ngspice then named the on-chip rail (vdd). The supply node only collects every device's current, so the stops move with the supply model but do not go away, which points back to the transistor evaluation. | The pin keeps 1 nF of package decoupling (benches/closed_loop.inc), as a supply model, and the benches still run a stopped run again. Runs made by hand on the decks that signoff had written, with the kit's .spiceinit and one thread. |
 | In the CI run of f358cae, the no-load point at 1.32 V and -40 C of trim_mc (ss_cold, sample 7) stopped in all eight attempts. | Every gear attempt stopped at 200.4 ns and every trapezoidal one at 140.4 ns, whatever the step limit, so changing the limit did not move the time points. | Two last attempts with gear at reltol 2e-4 and 1e-4. Run by hand on that deck, both ran through (VOUT 2.5205 V at its first burst, 501 ns, with 2e-4). |
+| The start-up bench printed 1.76 us at ss_cold in the CI runs of 0cc6869 and f358cae. | It took its settled value as the lowest VOUT over the last microsecond of a 3 us run and timed 98% of that. At ss_cold VOUT was still rising through that microsecond, so the settled value was 1.90 to 1.93 V and the time was that of 1.86 V, not of the target. | The bench times the entry into 2% of the target itself (2.45 V at code 16) and stops once VOUT has held there. `signoff sim signoff/taiga_pump.toml startup --corner ss_cold` then gave 2.78 us, with the run stopped at 3.21 us (drawn cells extracted). |

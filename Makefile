@@ -6,7 +6,7 @@ CONFIG := signoff/taiga_pump.toml
 LAYOUTS := cp_core cp_drv clkgen
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists layout ctrl deps test signoff crossings long-windows clean
+.PHONY: all netlists layout ctrl flow deps test signoff crossings long-windows clean
 
 all: netlists layout ctrl
 
@@ -32,6 +32,11 @@ build/ctrl/taiga_ctrl.spice: rtl/taiga_ctrl.sv rtl/synth.ys rtl/synth.tcl taiga/
 	mkdir -p build/ctrl
 	TMPDIR=/tmp yosys -q -s rtl/synth.ys
 	$(PYTHON) -m taiga.spice_netlist build/ctrl/taiga_ctrl.json $@
+
+# Place and route the controller with the OpenROAD flow into build/flow
+flow:
+	rm -rf build/flow
+	flow/run.sh build/flow
 
 deps:
 	bash .ci/deps

@@ -21,14 +21,38 @@ COUNTS = ("setup_violations", "hold_violations", "max_slew_violations", "max_cap
 STA_LINE = re.compile(r"^sta: (\w+) = (\S+)\s*$")
 ROUTER_TOTAL = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.?\s*$")
 SLACK_LIMIT_NS = 1e3
+UNANNOTATED = re.compile(r"^Found (\d+) (partially )?unannotated drivers\.\s*$")
+UNCONSTRAINED = re.compile(r"^Warning: There (?:is|are) \d+ unconstrained endpoints?\.\s*$")
+# pre is a false path in the SDC
+FREE_ENDPOINTS = {"pre"}
 
 
 class FlowError(RuntimeError):
     pass
 
 
+def check_coverage(log):
+    """Every driver carries parasitics from the SPEF, and only the free endpoints are unconstrained."""
+    lines = log.splitlines()
+    counts = {bool(match[2]): int(match[1]) for line in lines if (match := UNANNOTATED.match(line))}
+    if set(counts) != {False, True}:
+        raise FlowError("OpenSTA printed no parasitic annotation report")
+    if any(counts.values()):
+        raise FlowError(f"{counts[False]} drivers have no parasitics and {counts[True]} only some")
+    unconstrained = set()
+    for number, line in enumerate(lines):
+        if UNCONSTRAINED.match(line):
+            for name in lines[number + 1:]:
+                if not name.startswith("  "):
+                    break
+                unconstrained.add(name.strip())
+    if unconstrained - FREE_ENDPOINTS:
+        raise FlowError(f"unconstrained endpoints: {', '.join(sorted(unconstrained - FREE_ENDPOINTS))}")
+
+
 def sta_figures(log):
     """Slacks and violation counts that flow/sta.tcl printed, each exactly once."""
+    check_coverage(log)
     found = {}
     for line in log.splitlines():
         match = STA_LINE.match(line)

@@ -18,7 +18,7 @@ def corner(setup, hold, **counts):
 def sta_log(**changes):
     lines = {"setup_slack": "4.95", "hold_slack": "0.36"} | {name: "0" for name in ctrl_flow.COUNTS}
     lines |= changes
-    return "Startpoint: dec\n" + "".join(f"sta: {name} = {value}\n" for name, value in lines.items() if value is not None)
+    return "Found 0 unannotated drivers.\nFound 0 partially unannotated drivers.\n" + "".join(f"sta: {name} = {value}\n" for name, value in lines.items() if value is not None)
 
 
 def test_reads_the_slow_corner_of_a_routed_run():
@@ -71,8 +71,30 @@ def test_a_figure_printed_twice_fails():
 
 
 def test_an_empty_log_fails():
-    with pytest.raises(FlowError, match="printed no setup_slack, hold_slack"):
+    with pytest.raises(FlowError, match="no parasitic annotation"):
         ctrl_flow.sta_figures("")
+
+
+def test_a_log_without_figures_fails():
+    with pytest.raises(FlowError, match="printed no setup_slack, hold_slack"):
+        ctrl_flow.sta_figures("Found 0 unannotated drivers.\nFound 0 partially unannotated drivers.\n")
+
+
+def test_drivers_without_parasitics_fail():
+    log = sta_log().replace("Found 0 partially", "Found 2 partially")
+    with pytest.raises(FlowError, match="0 drivers have no parasitics and 2 only some"):
+        ctrl_flow.sta_figures(log)
+
+
+def test_the_false_path_to_pre_may_stay_unconstrained():
+    log = sta_log() + "Warning: There is 1 unconstrained endpoint.\n  pre\n"
+    assert ctrl_flow.sta_figures(log)["setup_slack"] == pytest.approx(4.95)
+
+
+def test_an_unconstrained_output_fails():
+    log = "Warning: There are 2 unconstrained endpoints.\n  en\n  pre\nStartpoint: dec\n" + sta_log()
+    with pytest.raises(FlowError, match="unconstrained endpoints: en$"):
+        ctrl_flow.sta_figures(log)
 
 
 def test_counts_the_routing_violations_that_the_router_reports():

@@ -94,6 +94,6 @@ KLayout's minimal deck on 6_final.gds (`flow/run.sh build/flow drc`, run by hand
 
 ## Limits
 
-- Both corners use the one SPEF that the flow extracts with its nominal OpenRCX rules, not minimum and maximum RC. Wire delay is a few picoseconds a net in this block.
+- Both corners use the one SPEF that the flow extracts with its nominal OpenRCX rules, not minimum and maximum RC. Wire delay is a few picoseconds a net in this block: with every resistance and capacitance of that SPEF scaled by 1.11 at the slow corner and by 0.89 at the fast one (by hand, on the run above), the setup slack was 4.998 ns and the hold slack 0.101 ns.
 - The kit's slow Liberty is at 125 C and its fast one at -40 C, while the analog corners are ss_cold at -40 C and ff_hot at 85 C. The dec and en numbers take the comparator and clkgen at their own worst corners.
 - The pins are placed by the flow, with no side assigned, since the top is not drawn yet.

@@ -1,15 +1,12 @@
 # Supply grid of the controller
-#
-# The stock grid's TopMetal rings and 75.6 um stripes don't fit a block of a
-# few dozen cells. The macro's own rails reach the controller on TopMetal1, so
-# the grid is the cells' Metal1 rails and TopMetal1 stripes over them.
 
 # Global connections
 add_global_connection -net {VDD} -pin_pattern {^VDD$} -power
 add_global_connection -net {VSS} -pin_pattern {^VSS$} -ground
 global_connect
 
-# Core grid
+# Cell rails and TopMetal1 stripes, which are also the pins. The stock grid's
+# TopMetal rings and 75.6 um stripes don't fit a block of a few dozen cells.
 set_voltage_domain -name {CORE} -power {VDD} -ground {VSS}
 define_pdn_grid -name {grid} -voltage_domains {CORE} -pins {TopMetal1}
 add_pdn_stripe -grid {grid} -layer {Metal1} -width {0.44} -pitch {7.56} -offset {0} -followpins

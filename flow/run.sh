@@ -1,7 +1,5 @@
 #!/bin/bash
 # Controller through the OpenROAD flow
-#
-# Usage: flow/run.sh [WORK_HOME]   (default build/flow)
 
 set -eu
 root=$(cd "$(dirname "$0")/.." && pwd)

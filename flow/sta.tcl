@@ -1,7 +1,6 @@
 # Routed controller timing at one corner
-#
-# Reads TAIGA_LIBERTY, TAIGA_NETLIST, TAIGA_SPEF and TAIGA_SDC from the environment.
 
+# Check the inputs
 foreach name {TAIGA_LIBERTY TAIGA_NETLIST TAIGA_SPEF TAIGA_SDC} {
     if {![info exists ::env($name)] || ![file readable $::env($name)]} {
         puts "error: $name is not set or not readable"

@@ -23,6 +23,7 @@ ROUTER_TOTAL = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.?\
 SLACK_LIMIT_NS = 1e3
 UNANNOTATED = re.compile(r"^Found (\d+) (partially )?unannotated drivers\.\s*$")
 UNCONSTRAINED = re.compile(r"^Warning: There (?:is|are) \d+ unconstrained endpoints?\.\s*$")
+REJECTED = re.compile(r"^Error\b|^Warning\b.* not found", re.I)
 # pre is a false path in the SDC
 FREE_ENDPOINTS = {"pre"}
 
@@ -32,8 +33,11 @@ class FlowError(RuntimeError):
 
 
 def check_coverage(log):
-    """Every driver carries parasitics from the SPEF, and only the free endpoints are unconstrained."""
+    """Every command was taken, every driver carries parasitics from the SPEF, and only the free endpoints are unconstrained."""
     lines = log.splitlines()
+    rejected = [line for line in lines if REJECTED.search(line)]
+    if rejected:
+        raise FlowError(f"OpenSTA rejected a command: {rejected[0].strip()}")
     counts = {bool(match[2]): int(match[1]) for line in lines if (match := UNANNOTATED.match(line))}
     if set(counts) != {False, True}:
         raise FlowError("OpenSTA printed no parasitic annotation report")

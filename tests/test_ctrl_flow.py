@@ -86,6 +86,13 @@ def test_drivers_without_parasitics_fail():
         ctrl_flow.sta_figures(log)
 
 
+@pytest.mark.parametrize("line", ["Warning 366: constraint.sdc line 31, port 'enx' not found.",
+                                  "Error: constraint.sdc, 12 invalid command name \"set_lod\""])
+def test_a_rejected_constraint_fails(line):
+    with pytest.raises(FlowError, match="rejected a command"):
+        ctrl_flow.sta_figures(line + "\n" + sta_log())
+
+
 def test_the_false_path_to_pre_may_stay_unconstrained():
     log = sta_log() + "Warning: There is 1 unconstrained endpoint.\n  pre\n"
     assert ctrl_flow.sta_figures(log)["setup_slack"] == pytest.approx(4.95)

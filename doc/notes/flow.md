@@ -67,7 +67,7 @@ The ctrl_flow bench (`python3 -m taiga.ctrl_flow`, in signoff/taiga_pump.toml) r
 | hold_slack_ns | worst hold slack over both corners | controller_hold, at least 0 |
 | violations | routing violations plus the five timing and electrical counts | controller_route, at most 0 |
 
-The bench exits non-zero and prints no figure when the flow or OpenSTA stops, when a report or a figure is missing or can't be read, when a slack is infinite (nothing was timed), when a driver has no parasitics from the SPEF, when an endpoint other than pre is unconstrained, or when the router's report and its log disagree on the violation count. Its tests are in tests/test_ctrl_flow.py.
+The bench exits non-zero and prints no figure when the flow or OpenSTA stops, when OpenSTA rejects a command or finds no object for a constraint, when a report or a figure is missing or can't be read, when a slack is infinite (nothing was timed), when a driver has no parasitics from the SPEF, when an endpoint other than pre is unconstrained, or when the router's report and its log disagree on the violation count. Its tests are in tests/test_ctrl_flow.py.
 
 ## Results
 

@@ -71,7 +71,7 @@ The bench exits non-zero and prints no figure when the flow or OpenSTA stops, wh
 
 ## Results
 
-The figures come from `signoff sim signoff/taiga_pump.toml ctrl_flow -j 2 --out build/sim_flow` on commit ac49cd5. The bench has no SPICE corner and runs under the name tt. It took 47.5 s of wall time, 46 s of it in the flow, with two OpenROAD threads. `make flow` on the same settings gave the same netlist and layout.
+The figures come from `signoff sim signoff/taiga_pump.toml ctrl_flow -j 2 --out build/sim_flow` on commit 64b1c0f. The bench has no SPICE corner and runs under the name tt. It took 44.7 s of wall time, 44 s of it in the flow, with two OpenROAD threads (47.5 s on commit ac49cd5, with the same figures). `make flow` on the same settings gave the same netlist and layout.
 
 | Figure | slow (1.08 V, 125 C) | fast (1.32 V, -40 C) |
 |---|---|---|

@@ -29,7 +29,7 @@ flow/config.mk holds the design's settings. Everything else is the platform's de
 | HOLD_SLACK_MARGIN | 0.1 ns | the routed parasitics differ from the estimates that the repair sees |
 | FILL_CELLS | sg13g2_fill_1, sg13g2_fill_2 | fillers go in after routing, and decap cells carry Metal1 that the router never saw |
 
-The supply grid is the cells' Metal1 rails under three 2.2 um TopMetal1 stripes at a 15 um pitch, which are also the block's VDD and VSS pins. The analog macro's rails reach the controller on TopMetal1.
+The supply grid is the cells' Metal1 rails under five 2.2 um TopMetal1 stripes, VSS and VDD in turn every 7.5 um (each net at a 15 um pitch), which are also the block's VDD and VSS pins. The analog macro's rails reach the controller on TopMetal1.
 
 The flow repairs timing after clock tree synthesis in the stock way. The port delays of the SDC count from the CLK pin's own edge, not from the mean arrival at the controller's registers, because clkgen and the comparator take CLK from the same top-level net and not from the controller's tree (see below). The SDC therefore doesn't need to be read again once the tree is built, and SKIP_CTS_REPAIR_TIMING with a POST_CTS_TCL is not used.
 

@@ -6,7 +6,7 @@ CONFIG := signoff/taiga_pump.toml
 LAYOUTS := cp_core cp_drv clkgen
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists layout ctrl deps test signoff crossings long-windows clean
+.PHONY: all netlists layout ctrl model deps test signoff crossings long-windows trim-yield ripple clean
 
 all: netlists layout ctrl
 
@@ -33,6 +33,20 @@ build/ctrl/taiga_ctrl.spice: rtl/taiga_ctrl.sv rtl/synth.ys rtl/synth.tcl taiga/
 	TMPDIR=/tmp yosys -q -s rtl/synth.ys
 	$(PYTHON) -m taiga.spice_netlist build/ctrl/taiga_ctrl.json $@
 
+# Real-number model around the controller, in Verilator
+MODEL_DIR ?= build/model
+MODEL_SOURCES := rtl/taiga_ctrl.sv model/taiga_pump_model.sv model/taiga_model_tb.sv
+VERILATOR_FLAGS := --binary --timing --no-sched-zero-delay --timescale 1ns/1ps -O3 -j 2 --top-module taiga_model_tb
+
+model: $(MODEL_DIR)/Vtaiga_model_tb
+
+$(MODEL_DIR)/Vtaiga_model_tb: $(MODEL_SOURCES)
+	mkdir -p $(MODEL_DIR)
+	verilator $(VERILATOR_FLAGS) -Mdir $(MODEL_DIR) $(MODEL_SOURCES) > $(MODEL_DIR)/verilator.log 2>&1 \
+		|| { cat $(MODEL_DIR)/verilator.log; exit 1; }
+	@grep -h "^- V e r i l a t i o n" $(MODEL_DIR)/verilator.log
+	@test -x $@
+
 deps:
 	bash .ci/deps
 
@@ -57,6 +71,14 @@ crossings: deps all build/outside_ci.toml
 # Compare the first regulated interval with ten or more at no load and at 20 uA, tt, outside CI
 long-windows: deps all build/outside_ci.toml
 	signoff sim build/outside_ci.toml valley_long --corner tt --at iload=0,20u -j 2 --out build/long_windows
+
+# Trim-yield study and ripple records on the model, outside CI
+PARTS ?= 10000
+trim-yield: model
+	$(PYTHON) -m taiga.model_study trim-yield --parts $(PARTS) --model $(MODEL_DIR)/Vtaiga_model_tb --out build/trim_yield
+
+ripple: model
+	$(PYTHON) -m taiga.model_study ripple --us 1000 --model $(MODEL_DIR)/Vtaiga_model_tb --out build/ripple
 
 clean:
 	rm -rf build

@@ -210,6 +210,10 @@ module taiga_model_tb;
             run_bursts(1);
         $fclose(record);
         record = 0;
+        if (timed_out) begin
+            emit("timeout", 1);
+            return;
+        end
         emit("valley_v", valley);
         emit("peak_v", peak);
         emit("ripple_mv", 1e3 * (peak - valley));

@@ -15,7 +15,7 @@ STOP_US = 1
 TRANSISTOR_VALLEYS = {
     0.0: (2.4995, "valley_long at no load, make long-windows, schematic (design note \"Closed-loop benches\")"),
     20e-6: (2.49787, "valley_long at 20 uA, make long-windows, schematic (design note \"Closed-loop benches\")"),
-    200e-6: (2.4856, "reg200, signoff sim reg200 --corner tt on commit ae00ecf, extracted core"),
+    200e-6: (2.48831, "reg200 at BURST2 low, signoff sim reg200 --corner tt on commit ae00ecf, extracted core"),
 }
 
 

@@ -1,0 +1,110 @@
+# Real-number model
+
+The real-number model (model/taiga_pump_model.sv) stands in for the pump, the 500 pF decoupling capacitor, the divider, the comparator and the load, and wraps the controller rtl/taiga_ctrl.sv unchanged. It runs in Verilator 5.046 with `--timing`. You use it for runs that are too long for the transistors: the controller bench ctrl_tb, the trim-yield study and the long ripple records.
+
+## Equations
+
+The pump follows the equivalent circuit of "Charge Pumps for Ultra-Low-Power Applications: Analysis, Design and New Solutions", Section II (equations 3 to 5). Its open-circuit output is (1 + N_eff) VDD, and its output resistance R_CP is the root-sum-square of the slow-switching limit N_eff / (f C_CP) and the fast-switching limit R_FSL, with f = 50 MHz. Every enabled cycle delivers
+
+    Q = ((1 + N_eff) VDD - VOUT) / (f R_CP)
+
+in two equal transfers, one for each branch, and draws (1 + N_eff) Q + Q_loss from the supply.
+
+The output node is 500.3 pF (the decap and the 0.3 pF photodiode). Between transfers it discharges into the load current and the divider resistance R_div. While PRE is high and VOUT lies below VDD, the precharge switch charges it from VDD through 300 Ohm, an estimate from the precharge draw of about 1 mA (pump design note, "Precharge and start-up").
+
+The divider ratio is ratio(code) = (169 - code)/425 x (1 + e), where e is the relative ratio mismatch of the part. The comparator asks for a cycle (DEC high) when VOUT ratio(code) < VREF + V_os, so a positive offset V_os raises VOUT by V_os / ratio.
+
+| Parameter | Unit | Source |
+|---|---|---|
+| N_eff, C_CP, R_FSL (or R_CP), Q_loss | 1, F, Ohm, C | the open-loop fit; first-cut values in tests/cases/rnm_first_cut.json until the fit is called |
+| R_div | Ohm | 2.5 V over the divider current of the divider design note (397, 563 and 270 kOhm at tt, ss_cold and ff_hot) |
+| t_edge | ns | CLK rise to CKA rise of the extracted clkgen (2.15, 3.01, 1.80 ns) |
+| t_ckc | ns | CLK fall to CKC rise (0.16, 0.24, 0.12 ns, clkgen design note) |
+| t_resolve | ns | latch decision time (0.53, 1.06, 0.36 ns, salatch design note) |
+
+The first-cut file holds N_eff 2.0, C_CP 27 pF, R_FSL 1.2 kOhm and Q_loss 1 pC at every corner, so R_CP is 1.91 kOhm. They are round values, not a fit, and with them the three corners differ only in supply, divider current and clock timing.
+
+## Timing and time step
+
+The model is driven by events on CLK, with the delays of the transistor design:
+
+| Event | Time | Action |
+|---|---|---|
+| CLK rises | t | clkgen's latch closes on EN, and an enabled cycle starts phase A |
+| phase A transfer | t + t_edge | half of Q |
+| CLK falls | t + 10 ns | phase B of an enabled cycle starts |
+| comparator sample | t + 10 ns + t_ckc | DEC is decided on VOUT at this instant |
+| DEC changes | t + 10 ns + t_ckc + t_resolve | the SR latch holds it until the next sample |
+| phase B transfer | t + 10 ns + t_edge | the other half of Q |
+
+The decision of a falling edge reaches the controller's combinational EN in the same CLK low phase and is taken by clkgen's latch at the next rising edge. The sample sees the phase A charge of its own cycle but not the phase B charge.
+
+There is no fixed time step. VOUT is updated at every event, and between events the linear decay into the load, divider and precharge switch is solved exactly (an exponential with the node's own time constant). The time resolution is 1 ps. A pump transfer is instantaneous at its plate edge.
+
+Not modelled: the tap lag and the divider's own capacitance, the preamplifier delay and the latch's kickback on TAP, the recovery of the flying capacitors between bursts (every cycle delivers the steady-state charge), offset drift and any change of the pump parameters with temperature, supply ripple, and the clock generator's dead times.
+
+## Building and running
+
+`make model` builds build/model/Vtaiga_model_tb. The testbench (model/taiga_model_tb.sv) reads a jobs file of one run a line and writes a results file of `name figure value` lines, closed by `end jobs N`. taiga/rnm.py writes the jobs, runs the binary and reads the results, and stops with an error on a garbled line, a job without figures, a time-out or a missing end line.
+
+| Kind | Run | Figures |
+|---|---|---|
+| 0 | regulation from the code's threshold after reset and precharge, over a window of whole bursts after settling bursts | valley, peak, ripple, interval between bursts, shortest and longest burst, bursts longer than the minimum, stale cycles |
+| 1 | a ripple record of every transfer for a number of microseconds | as kind 0, and the record |
+| 2 | reset from power-up, start-up, then a reset asserted inside a burst | en, pre and pump cycles during reset and precharge, precharge length, cycles to the next burst |
+| 3 | CLK held low, then high, from regulation | transfers while stopped, VOUT slope, cycles to the next burst |
+
+A cycle past the minimum burst is stale when the decision that enabled it was sampled before the first transfer of the cycle ahead of it, so that it could not see that charge.
+
+## Controller bench
+
+ctrl_tb (`signoff sim signoff/taiga_pump.toml ctrl_tb`) is a command bench at tt. The function `fitted_pump` in taiga/ctrl_tb.py is where the bench takes its pump parameters from its own open-loop points and fit on clkgen, cp_drv and cp_core. Until that is called it reads the first-cut file and simulates no transistor, and signoff then refuses its figure, because the command never read the netlist. The bench builds the model in its run folder, runs six jobs and prints one line for each check, then `failures = N`.
+
+| Check | Figure | Tolerance |
+|---|---|---|
+| regulation at no load, 20 and 200 uA, code 16, BURST2 low | valley against the transistors at tt | within 0.5% |
+| bursts at 200 uA, BURST2 low | shortest burst, stale cycles | 1, 0 |
+| bursts at 200 uA, BURST2 high | shortest and longest burst, stale cycles | 2 and 2, 0 |
+| reset from power-up and inside a burst | edges with en high or pre low while rst_n is low, pump cycles started in reset or precharge | 0 |
+| precharge after each release | rising edges from release to the fall of pre | 32 |
+| restart after the reset inside a burst | cycles from the end of precharge to the first pump cycle | 1 to 2 |
+| CLK held low and held high for 1 us | pump transfers | 0 |
+| the same | VOUT slope against (200 uA + VOUT / R_div) / 500.3 pF | within 1% |
+| restart of CLK | cycles to the first pump cycle | 1 to 2 |
+
+The transistor valleys are 2.4995 V at no load and 2.49787 V at 20 uA (make long-windows at tt, schematic, design note "Closed-loop benches"), and 2.48831 V at 200 uA with BURST2 low (`signoff sim signoff/taiga_pump.toml reg200 --corner tt` on commit ae00ecf, extracted core, 11 bursts, on the third attempt at reltol 5e-4). That reg200 run gave 34.3 mV of ripple against the model's 37.6 mV. The 0.5% tolerance is half of the 1.0% that the error budget gives the valley against the threshold (latency, tap lag and kickback), most of which the model leaves out.
+
+At 200 uA with BURST2 low, the first-cut pump delivers 11.7 mV in the half-cycle before the sample against 8.3 mV of droop in a cycle, so some bursts take a second cycle, which a fresh decision asks for. The transistors show the same pattern of one- and two-cycle bursts. The bench therefore holds the controller's rule (bursts of exactly the minimum unless a fresh decision asks for more) and checks for stale cycles, not for a burst length of exactly one.
+
+## Trim-yield study
+
+`make trim-yield` (PARTS=10000 by default) draws for every part a comparator offset and a divider ratio error, with fixed seeds (1, 2 and 3 for tt, ss_cold and ff_hot):
+
+| Draw | Sigma | Source |
+|---|---|---|
+| comparator offset at the preamp input | 3.2 mV | 9.5 mV at three sigma at tt in the CI run of f358cae (README), above the 2.18 to 2.60 mV of the salatch design note at the three corners |
+| divider ratio, relative | 0.227% | the largest three-sigma spread of the divider design note, 0.68% at ss_cold |
+
+Each part is trimmed by taiga/trim.py, which takes the valley at codes 8 and 24 at 1.2 V and 200 uA, and is then run at its chosen code at 0, 20 and 200 uA and at 1.08, 1.2 and 1.32 V (BURST2 low). The error of a point is its valley against 2.5 V, and a part yields within a bar when all nine points do. All parts of a corner run in one Verilator run for the trim points and one for the trimmed points. The parts, and each part's code and worst errors, are written to build/trim_yield/.
+
+Results of `make trim-yield` on commit fd8e983 with the first-cut pump parameters (model, not transistors):
+
+| Corner | Codes | Error after trim, range | Mean + 3 sigma of the highest point | Mean - 3 sigma of the lowest point | Yield within 1% | Yield within 2% | Time |
+|---|---|---|---|---|---|---|---|
+| tt | 14 to 19 | -0.399 to +0.842% | +1.072% | -0.574% | 100% | 100% | 23 s |
+| ss_cold | 14 to 19 | -0.466 to +0.853% | +1.077% | -0.608% | 100% | 100% | 29 s |
+| ff_hot | 15 to 19 | -0.446 to +0.844% | +1.066% | -0.610% | 100% | 100% | 26 s |
+
+The 30,000 parts took 78 s. The highest points are at no load, whose valley lies about 12 mV above the 200 uA valley that the trim centres. The three-sigma figures exceed the largest part because the worst error of a part is not normally distributed. The yields hold offset and mismatch only: the model has no offset drift or temperature dependence, so they say nothing of the trimmed-error rows on the transistors.
+
+## Ripple records
+
+`make ripple` writes 1 ms records at 200 uA, in both BURST2 modes at each corner, to build/ripple/ (one line for each transfer: time, VOUT before and after it), and prints the ripple. Results on commit fd8e983, first-cut parameters (model):
+
+| Corner | BURST2 low, mV | Bursts, cycles | BURST2 high, mV | Bursts, cycles |
+|---|---|---|---|---|
+| tt | 38.5 | 1 to 2 | 41.4 | 2 |
+| ss_cold (1.08 V) | 26.9 | 2 to 3 | 26.9 | 2 to 3 |
+| ff_hot (1.32 V) | 32.2 | 1 | 56.5 | 2 |
+
+No record holds a stale cycle. At ss_cold a half-cycle delivers less than a cycle of droop, so every burst takes at least two cycles and the two modes run alike. The six records took 1.2 s.

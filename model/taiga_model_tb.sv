@@ -121,10 +121,12 @@ module taiga_model_tb;
 
     task automatic run_bursts(int count);
         int minimum;
+        real decided;
         minimum = burst2 ? 2 : 1;
         bursts = 0;
         while (bursts < count && !timed_out) begin
             @(posedge clk);
+            decided = t_sample;
             #1;
             cycles += 1;
             if (cycles > max_cycles)
@@ -133,7 +135,7 @@ module taiga_model_tb;
                 length += 1;
                 if (length == 1)
                     bursts += 1;
-                else if (length > minimum && t_sample < t_phase_a)
+                else if (length > minimum && decided < t_phase_a)
                     stale += 1;
             end else if (length > 0) begin
                 if (length < shortest) shortest = length;

@@ -43,7 +43,7 @@ module taiga_pump_model (
     output real        q_out,
     output real        q_in,
     output real        t_phase_a,
-    output real        t_sample
+    output real        t_sample    // when the decision now on DEC was sampled
 );
 
     localparam real F_CLK = 50e6;
@@ -140,12 +140,14 @@ module taiga_pump_model (
 
     // Comparator samples when CKC rises after the falling edge, and the SR latch holds DEC
     always @(negedge clk) begin
+        real sampled;
         #(t_ckc);
         advance();
         decision = vout * ratio() < vref + offset;
-        t_sample = $realtime;
+        sampled = $realtime;
         #(t_resolve);
         dec = decision;
+        t_sample = sampled;
     end
 
 endmodule

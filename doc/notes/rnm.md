@@ -76,6 +76,8 @@ The transistor valleys are 2.4995 V at no load and 2.49787 V at 20 uA (make long
 
 At 200 uA with BURST2 low, the first-cut pump delivers 11.7 mV in the half-cycle before the sample against 8.3 mV of droop in a cycle, so some bursts take a second cycle, which a fresh decision asks for. The transistors show the same pattern of one- and two-cycle bursts. The bench therefore holds the controller's rule (bursts of exactly the minimum unless a fresh decision asks for more) and checks for stale cycles, not for a burst length of exactly one.
 
+Two deliberate slips, each applied to a scratch copy of commit 45b9956 and not kept, show what the burst checks catch. With the comparator of the model moved to the CLK rising edge, the bench counted 23 stale cycles with BURST2 low and 3 with it high, and bursts of 2 to 3 cycles (failures = 4). With the controller's first-cycle flag set by every decision (`first <= en & dec`), so that the minimum count restarts inside a burst, BURST2 high gave bursts of 3 cycles (failures = 1).
+
 ## Trim-yield study
 
 `make trim-yield` (PARTS=10000 by default) draws for every part a comparator offset and a divider ratio error, with fixed seeds (1, 2 and 3 for tt, ss_cold and ff_hot):
@@ -87,19 +89,19 @@ At 200 uA with BURST2 low, the first-cut pump delivers 11.7 mV in the half-cycle
 
 Each part is trimmed by taiga/trim.py, which takes the valley at codes 8 and 24 at 1.2 V and 200 uA, and is then run at its chosen code at 0, 20 and 200 uA and at 1.08, 1.2 and 1.32 V (BURST2 low). The error of a point is its valley against 2.5 V, and a part yields within a bar when all nine points do. All parts of a corner run in one Verilator run for the trim points and one for the trimmed points. The parts, and each part's code and worst errors, are written to build/trim_yield/.
 
-Results of `make trim-yield` on commit fd8e983 with the first-cut pump parameters (model, not transistors):
+Results of `make trim-yield` on commit 45b9956 with the first-cut pump parameters (model, not transistors):
 
 | Corner | Codes | Error after trim, range | Mean + 3 sigma of the highest point | Mean - 3 sigma of the lowest point | Yield within 1% | Yield within 2% | Time |
 |---|---|---|---|---|---|---|---|
-| tt | 14 to 19 | -0.399 to +0.842% | +1.072% | -0.574% | 100% | 100% | 23 s |
-| ss_cold | 14 to 19 | -0.466 to +0.853% | +1.077% | -0.608% | 100% | 100% | 29 s |
-| ff_hot | 15 to 19 | -0.446 to +0.844% | +1.066% | -0.610% | 100% | 100% | 26 s |
+| tt | 14 to 19 | -0.399 to +0.842% | +1.072% | -0.574% | 100% | 100% | 30 s |
+| ss_cold | 14 to 19 | -0.466 to +0.853% | +1.077% | -0.608% | 100% | 100% | 33 s |
+| ff_hot | 15 to 19 | -0.446 to +0.844% | +1.066% | -0.610% | 100% | 100% | 22 s |
 
-The 30,000 parts took 78 s. The highest points are at no load, whose valley lies about 12 mV above the 200 uA valley that the trim centres. The three-sigma figures exceed the largest part because the worst error of a part is not normally distributed. The yields hold offset and mismatch only: the model has no offset drift or temperature dependence, so they say nothing of the trimmed-error rows on the transistors.
+The 30,000 parts took 91 s with the model build, on a machine shared with other simulations. A run of 200 parts a corner (`make trim-yield PARTS=200`) gives 100% at both bars at every corner in 2 s. The highest points are at no load, whose valley lies about 12 mV above the 200 uA valley that the trim centres. The three-sigma figures exceed the largest part because the worst error of a part is not normally distributed. The yields hold offset and mismatch only: the model has no offset drift or temperature dependence, so they say nothing of the trimmed-error rows on the transistors.
 
 ## Ripple records
 
-`make ripple` writes 1 ms records at 200 uA, in both BURST2 modes at each corner, to build/ripple/ (one line for each transfer: time, VOUT before and after it), and prints the ripple. Results on commit fd8e983, first-cut parameters (model):
+`make ripple` writes 1 ms records at 200 uA, in both BURST2 modes at each corner, to build/ripple/ (one line for each transfer: time, VOUT before and after it), and prints the ripple. Results on commit 45b9956, first-cut parameters (model):
 
 | Corner | BURST2 low, mV | Bursts, cycles | BURST2 high, mV | Bursts, cycles |
 |---|---|---|---|---|
@@ -107,4 +109,4 @@ The 30,000 parts took 78 s. The highest points are at no load, whose valley lies
 | ss_cold (1.08 V) | 26.9 | 2 to 3 | 26.9 | 2 to 3 |
 | ff_hot (1.32 V) | 32.2 | 1 | 56.5 | 2 |
 
-No record holds a stale cycle. At ss_cold a half-cycle delivers less than a cycle of droop, so every burst takes at least two cycles and the two modes run alike. The six records took 1.2 s.
+No record holds a stale cycle. At ss_cold a half-cycle delivers less than a cycle of droop, so every burst takes at least two cycles and the two modes run alike. The six records took 1.5 s.

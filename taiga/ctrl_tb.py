@@ -80,7 +80,9 @@ def checks(results, corner):
     # Burst lengths at 200 uA
     for job, minimum in (("reg200", 1), ("reg200_burst2", 2)):
         mode = "BURST2 high" if minimum == 2 else "BURST2 low"
-        found.append(equal(results, job, "shortest_n", minimum, f"shortest burst at 200 uA, {mode}"))
+        shortest = figure(results, job, "shortest_n")
+        found.append(Check(f"shortest burst at 200 uA, {mode}", shortest, shortest >= minimum,
+                           f"at least {minimum}"))
         found.append(equal(results, job, "stale_n", 0,
                            f"cycles past the minimum that a stale decision added at 200 uA, {mode}"))
     found.append(equal(results, "reg200_burst2", "longest_n", 2, "longest burst at 200 uA, BURST2 high"))

@@ -176,6 +176,8 @@ def test_bench_checks_pass_on_good_figures():
     ("stop", "stop_high_slope_v_per_us", 2.0),
     ("reg200", "valley_v", 1.01),
     ("reset", "powerup_precharge_cycles", 31 / 32),
+    ("reg200_burst2", "shortest_n", 0.5),
+    ("reg200_burst2", "longest_n", 1.5),
 ])
 def test_bench_checks_catch_a_wrong_figure(job, name, factor):
     corner, results = passing_results()

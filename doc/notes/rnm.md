@@ -63,7 +63,7 @@ ctrl_tb (`signoff sim signoff/taiga_pump.toml ctrl_tb`) is a command bench at tt
 | Check | Figure | Tolerance |
 |---|---|---|
 | regulation at no load, 20 and 200 uA, code 16, BURST2 low | valley against the transistors at tt | within 0.5% |
-| bursts at 200 uA, BURST2 low | shortest burst, stale cycles | 1, 0 |
+| bursts at 200 uA, BURST2 low | shortest burst, stale cycles | at least 1, 0 |
 | bursts at 200 uA, BURST2 high | shortest and longest burst, stale cycles | 2 and 2, 0 |
 | reset from power-up and inside a burst | edges with en high or pre low while rst_n is low, pump cycles started in reset or precharge | 0 |
 | precharge after each release | rising edges from release to the fall of pre | 32 |
@@ -72,11 +72,11 @@ ctrl_tb (`signoff sim signoff/taiga_pump.toml ctrl_tb`) is a command bench at tt
 | the same | VOUT slope against (200 uA + VOUT / R_div) / 500.3 pF | within 1% |
 | restart of CLK | cycles to the first pump cycle | 1 to 2 |
 
-The transistor valleys are 2.4995 V at no load and 2.49787 V at 20 uA (make long-windows at tt, schematic, design note "Closed-loop benches"), and 2.48831 V at 200 uA with BURST2 low (`signoff sim signoff/taiga_pump.toml reg200 --corner tt` on commit ae00ecf, extracted core, 11 bursts, on the third attempt at reltol 5e-4). That reg200 run gave 34.3 mV of ripple against the model's 37.6 mV. The 0.5% tolerance is half of the 1.0% that the error budget gives the valley against the threshold (latency, tap lag and kickback), most of which the model leaves out.
+The transistor valleys are 2.4995 V at no load and 2.49787 V at 20 uA (make long-windows at tt, schematic, design note "Closed-loop benches"), and 2.48831 V at 200 uA with BURST2 low (`signoff sim signoff/taiga_pump.toml reg200 --corner tt` on commit ae00ecf, extracted core, 11 bursts, on the third attempt at reltol 5e-4). That reg200 run gave 34.3 mV of ripple against the model's 37.6 mV, and 36.2 mV with BURST2 high (valley 2.4884 V) against the model's 41.3 mV. The 0.5% tolerance is half of the 1.0% that the error budget gives the valley against the threshold (latency, tap lag and kickback), most of which the model leaves out.
 
-At 200 uA with BURST2 low, the first-cut pump delivers 11.7 mV in the half-cycle before the sample against 8.3 mV of droop in a cycle, so some bursts take a second cycle, which a fresh decision asks for. The transistors show the same pattern of one- and two-cycle bursts. The bench therefore holds the controller's rule (bursts of exactly the minimum unless a fresh decision asks for more) and checks for stale cycles, not for a burst length of exactly one.
+At 200 uA with BURST2 low, the first-cut pump delivers 11.7 mV in the half-cycle before the sample against 8.3 mV of droop in a cycle, so 13 of 20 bursts take a second cycle, which a fresh decision asks for. On the transistors every burst takes two cycles at tt with BURST2 low (the reg200 run above, 11 bursts, and 17 bursts of two cycles with BURST2 high in the same run). The length of a BURST2-low burst therefore depends on the pump, not on the controller, so the bench holds the controller's rule (bursts of exactly the minimum unless a fresh decision asks for more). It checks that no cycle comes from a stale decision and that no burst is shorter than the minimum, and with BURST2 high, where the charge of one and a half cycles always lifts VOUT above the threshold before the second sample, that every burst is exactly two cycles.
 
-Two deliberate slips, each applied to a scratch copy of commit 45b9956 and not kept, show what the burst checks catch. With the comparator of the model moved to the CLK rising edge, the bench counted 23 stale cycles with BURST2 low and 3 with it high, and bursts of 2 to 3 cycles (failures = 4). With the controller's first-cycle flag set by every decision (`first <= en & dec`), so that the minimum count restarts inside a burst, BURST2 high gave bursts of 3 cycles (failures = 1).
+Two deliberate slips, each applied to a scratch copy of commit beca7de and not kept, show what the burst checks catch. With the comparator of the model moved to the CLK rising edge, the bench counted 23 stale cycles with BURST2 low and 3 with it high, and BURST2 high gave bursts of 3 cycles (failures = 3). With the controller's first-cycle flag set by every decision (`first <= en & dec`), so that the minimum count restarts inside a burst, BURST2 high gave bursts of 3 cycles (failures = 1).
 
 ## Trim-yield study
 

@@ -57,7 +57,25 @@ def branch_elements(lines, top, bottom):
     return found
 
 
-def deck(header, lines):
+def drawn_elements(lines, top, bottom):
+    """MIM capacitors with a plate on the branch's plate drive, as (name, other plate first, rest).
+
+    The plate drive is a port, so it keeps its name in any extraction, and a unit whose top plate
+    reaches no pumped node still counts as drawn."""
+    found = []
+    for line in lines:
+        element = terminals(line)
+        if element and element[0][0].upper() == "X":
+            name, nets, rest = element
+            on_drive = [net.lower() == bottom.lower() for net in nets]
+            if any(on_drive) and not all(on_drive):
+                found.append((name, not on_drive[0], rest))
+    if not found:
+        raise ValueError(f"no cap_cmim on {bottom}")
+    return found
+
+
+def deck(header, lines, elements=branch_elements):
     """An AC deck that drives each branch's top plate with its bottom plate grounded."""
     out = ["Pump core branch capacitance", f".include {header}"]
     names = []
@@ -66,7 +84,7 @@ def deck(header, lines):
             net = f"t{stage}{side}"
             names.append(net)
             out.append(f"v{net} {net} 0 dc 0 ac 1")
-            for index, (name, top_first, rest) in enumerate(branch_elements(lines, top, bottom)):
+            for index, (name, top_first, rest) in enumerate(elements(lines, top, bottom)):
                 nodes = f"{net} 0" if top_first else f"0 {net}"
                 out.append(f"{name[0]}{net}_{index} {nodes} {' '.join(rest)}")
     out.append(".control")

@@ -41,3 +41,20 @@ def test_missing_unit_is_an_error():
 def test_missing_cell_is_an_error():
     with pytest.raises(ValueError, match="no subcircuit cp_core"):
         branches.subcircuit("* empty\n", "cp_core")
+
+
+def test_drawn_units_count_an_open_top_plate():
+    print("reading the units on each plate drive")
+    opened = [line.replace("X1 X1 PLA1", "X1 net_53_6_c1 PLA1") if line.startswith("X1 ") else line for line in lines()]
+    assert [name for name, _, _ in branches.drawn_elements(opened, "X1", "PLA1")] == ["X0", "X1"]
+    assert [name for name, _, _ in branches.branch_elements(opened, "X1", "PLA1")] == ["X0", "C0"]
+    text, _ = branches.deck(Path("header.spice"), opened, branches.drawn_elements)
+    assert "Xt1a_1 t1a 0 cap_cmim w=25.82u l=25.82u" in text
+    assert "Ct1a" not in text
+
+
+def test_drawn_units_take_the_bottom_plate_in_either_order():
+    swapped = ["X9 PLB2 Y2 cap_cmim w=25.82u l=25.82u" if line.startswith("X5 ") else line for line in lines()]
+    assert branches.drawn_elements(swapped, "Y2", "PLB2") == [("X9", False, ["cap_cmim", "w=25.82u", "l=25.82u"])]
+    with pytest.raises(ValueError, match="no cap_cmim on PLA2"):
+        branches.drawn_elements([line for line in lines() if not line.startswith("X4 ")], "X2", "PLA2")

@@ -551,6 +551,17 @@ foreach net {PRE PLA1 PLB1 PLA2 PLB2 GA GAN GB GBN PREB} {
     incr number
 }
 
+# Label every inner net at the left end of its track. A layout that fails
+# LVS keeps these names in extraction, so a bench's .ic still reaches them.
+foreach net [lsort [array names track]] {
+    if {$net in $fullNets || $net eq "VOUT"} continue
+    lassign $track($net) t1 t2
+    set a [lindex $span($net) 0]
+    box values ${a}um ${t1}um [expr {$a + 0.4}]um ${t2}um
+    label [string tolower $net] c metal3
+    select clear
+}
+
 puts "cp_core: [format %.2f $width] x [format %.2f $yCapTop] um"
 select top cell
 gds write cp_core

@@ -17,6 +17,7 @@ CHECK_HZ = 50e6
 FIRST_EDGE_S = 0.3e-9
 STEP_S = 1e-9
 STEP_LIMIT_S = 100e-12
+SETTLED_PCT = 1.0
 
 
 @dataclasses.dataclass(frozen=True)
@@ -84,7 +85,12 @@ def deck_text(frequency, header, netlist, watched, cycles, extra=""):
     # Average each point over whole cycles, and take every node's peak there
     for index, level in enumerate(steps):
         window = f"from={at(level.begin):.6e} to={at(level.end):.6e}"
+        middle = at(0.5 * (level.begin + level.end))
         lines += [f"meas tran iout_{index} avg i(vhold) {window}",
+                  f"meas tran early_{index} avg i(vhold) from={at(level.begin):.6e} to={middle:.6e}",
+                  f"meas tran late_{index} avg i(vhold) from={middle:.6e} to={at(level.end):.6e}",
+                  f"echo \"early_{index} = $&early_{index}\"",
+                  f"echo \"late_{index} = $&late_{index}\"",
                   f"meas tran isup_{index} avg i(vsup) {window}",
                   f"meas tran vdd_{index} avg v(vdd) {window}",
                   f"echo \"iout_{index} = $&iout_{index}\"",
@@ -110,11 +116,19 @@ def points_at(frequency, header, netlist, folder, watched, cycles, minutes=30):
     found = []
     for index, level in enumerate(levels(cycles)):
         peaks = [f"peak_{index}_{number}" for number in range(len(watched))]
-        values = ngspice.figures(log, [f"iout_{index}", f"isup_{index}", f"vdd_{index}", *peaks])
+        values = ngspice.figures(log, [f"iout_{index}", f"early_{index}", f"late_{index}", f"isup_{index}",
+                                       f"vdd_{index}", *peaks])
         highest = max(range(len(watched)), key=lambda number: values[peaks[number]])
-        point = equivalent.Point(level.vout, frequency, values[f"vdd_{index}"], values[f"iout_{index}"],
-                                 -values[f"isup_{index}"], values[peaks[highest]])
-        found.append((equivalent.check(point), watched[highest]))
+        point = equivalent.check(equivalent.Point(level.vout, frequency, values[f"vdd_{index}"],
+                                                  values[f"iout_{index}"], -values[f"isup_{index}"],
+                                                  values[peaks[highest]]))
+
+        # Refuse a point whose output current still moves across its window
+        drift = 100 * (values[f"late_{index}"] - values[f"early_{index}"]) / point.iout
+        if not abs(drift) <= SETTLED_PCT:
+            raise equivalent.PointError(f"point {point.name} has not settled: its output current moved "
+                                        f"{drift:+.2f}% across the averaging window")
+        found.append((point, watched[highest]))
     return found
 
 

@@ -1,6 +1,7 @@
 # Equivalent model fit and model_check bench
 import dataclasses
 import math
+import re
 from pathlib import Path
 
 import pytest
@@ -80,10 +81,12 @@ def test_resistance_falling_with_a_slower_clock_fails():
         equivalent.fit(swapped)
 
 
-def fake_log(peaks, drop=None, garble=None):
+def fake_log(peaks, drop=None, garble=None, drift=0.0):
     lines = []
     for index, level in enumerate(model_check.levels(model_check.Cycles())):
-        values = {f"iout_{index}": 400e-6 - 100e-6 * index, f"isup_{index}": -1.3e-3, f"vdd_{index}": 1.199}
+        iout = 400e-6 - 100e-6 * index
+        values = {f"iout_{index}": iout, f"early_{index}": iout * (1 - drift / 200),
+                  f"late_{index}": iout * (1 + drift / 200), f"isup_{index}": -1.3e-3, f"vdd_{index}": 1.199}
         values |= {f"peak_{index}_{number}": peak for number, peak in enumerate(peaks)}
         for name, value in values.items():
             if name == drop:
@@ -125,6 +128,15 @@ def test_missing_or_garbled_measurement_fails(bench, tmp_path):
     bench.log = fake_log([3.0], garble="vdd_1")
     with pytest.raises(ngspice.SimulationError, match="no finite value for vdd_1"):
         points(bench, tmp_path, ["vout"])
+
+
+@pytest.mark.parametrize("drift", [1.5, -1.5])
+def test_unsettled_point_fails(bench, tmp_path, drift):
+    bench.log = fake_log([3.0], drift=drift)
+    with pytest.raises(equivalent.PointError, match="point 2.00 V at 50 MHz has not settled: .*" + re.escape(f"moved {drift:+.2f}% across")):
+        points(bench, tmp_path, ["vout"])
+    bench.log = fake_log([3.0], drift=drift / 2)
+    assert len(points(bench, tmp_path, ["vout"])) == 4
 
 
 def test_output_current_into_the_pump_fails_with_the_point_named(bench, tmp_path):

@@ -74,6 +74,30 @@ class Model:
         """The input loss as the conductance that draws the same current at this frequency."""
         return self.q_loss * frequency / vdd
 
+    def c_cp_exact(self, fast, slow, stages=GAIN_STAGES):
+        """C_CP from the model's R_CP at two frequencies through the exact output resistance.
+
+        R_CP = (R/delta) x (N coth x + csch x) with x = 1/(f tau) and tau = R C (1 + alpha_T)/delta.
+        The root-sum-square form reads up to 7% off where the two limits are alike, which biases
+        C_CP; the exact form takes x at the fast clock from the ratio of the two resistances."""
+        ratio = self.r_cp(slow) / self.r_cp(fast)
+        stretch = fast / slow
+        shape = lambda x: x * (stages / math.tanh(x) + 1 / math.sinh(x))
+        low, high = 1e-3, 50.0
+        if not shape(stretch * low) / shape(low) < ratio < shape(stretch * high) / shape(high):
+            raise FitError(f"R_CP rises by {ratio:.4f} from {fast / 1e6:g} to {slow / 1e6:g} MHz, "
+                           "which the exact output resistance can't give")
+        for _ in range(100):
+            middle = 0.5 * (low + high)
+            if shape(stretch * middle) / shape(middle) < ratio:
+                low = middle
+            else:
+                high = middle
+        x = 0.5 * (low + high)
+        per_delta = self.r_cp(fast) / shape(x)
+        tau = 1 / (fast * x)
+        return self.n_eff / stages * tau / per_delta
+
 
 def solve(rows, values):
     """Least-squares solution of rows x = values, by the normal equations."""

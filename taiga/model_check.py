@@ -24,9 +24,13 @@ SETTLED_PCT = 1.0
 class Cycles:
     """Whole clock cycles of settling before the first point, settling after each step, and averaging."""
 
-    first: int = 8
-    settle: int = 5
-    average: int = 4
+    first: int
+    settle: int
+    average: int
+
+
+# The 25 MHz points settle within 0.1% two cycles after a step, the 50 MHz points within four
+CYCLES = {50e6: Cycles(8, 5, 4), 25e6: Cycles(4, 3, 4)}
 
 
 @dataclasses.dataclass(frozen=True)
@@ -146,6 +150,7 @@ def report(model, points, highest, drawn):
     iin = model.iin(check.vout, check.frequency, check.vdd)
     error = 100 * (iout - check.iout) / check.iout
     c_drawn = equivalent.drawn_c_cp(model.n_eff, drawn)
+    c_exact = model.c_cp_exact(*FREQUENCIES)
 
     # Show every point against the model
     for point in points:
@@ -165,8 +170,9 @@ def report(model, points, highest, drawn):
     print(f"r_cp_kohm = {model.r_cp(CHECK_HZ) / 1e3:.5f}")
     print(f"q_loss_pc = {model.q_loss * 1e12:.5f}")
     print(f"g_in_us = {model.g_in(CHECK_HZ, check.vdd) * 1e6:.4f}")
+    print(f"c_cp_exact_pf = {c_exact * 1e12:.4f}")
     print(f"c_cp_drawn_pf = {c_drawn * 1e12:.4f}")
-    print(f"c_cp_error_pct = {100 * (model.c_cp - c_drawn) / c_drawn:.3f}")
+    print(f"c_cp_error_pct = {100 * (c_exact - c_drawn) / c_drawn:.3f}")
     print(f"vnode_max_v = {highest[0].vmax:.4f}")
     print(f"highest node: {highest[1]} at {highest[0].name}")
     print(f"iout_2v5_ua = {check.iout * 1e6:.3f}")
@@ -185,7 +191,7 @@ def run(cycles, jobs=2):
 
     # Simulate both frequencies, two at once at most
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = [pool.submit(points_at, frequency, header, netlist, folder, watched, cycles)
+        futures = [pool.submit(points_at, frequency, header, netlist, folder, watched, cycles[frequency])
                    for frequency in FREQUENCIES]
         measured = [item for future in futures for item in future.result()]
     drawn = drawn_branches(header, netlist_text, folder)
@@ -201,7 +207,7 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once")
     args = parser.parse_args(argv)
     try:
-        error = run(Cycles(), args.jobs)
+        error = run(CYCLES, args.jobs)
     except (OSError, ValueError, ngspice.SimulationError) as failure:
         print(f"model check failed: {failure}", file=sys.stderr)
         return 1

@@ -83,7 +83,7 @@ def test_resistance_falling_with_a_slower_clock_fails():
 
 def fake_log(peaks, drop=None, garble=None, drift=0.0):
     lines = []
-    for index, level in enumerate(model_check.levels(model_check.Cycles())):
+    for index, level in enumerate(model_check.levels(model_check.CYCLES[50e6])):
         iout = 400e-6 - 100e-6 * index
         values = {f"iout_{index}": iout, f"early_{index}": iout * (1 - drift / 200),
                   f"late_{index}": iout * (1 + drift / 200), f"isup_{index}": -1.3e-3, f"vdd_{index}": 1.199}
@@ -108,7 +108,8 @@ def bench(tmp_path, monkeypatch):
 
 
 def points(bench, tmp_path, watched):
-    return model_check.points_at(50e6, bench.header, tmp_path / "cells.spice", tmp_path, watched, model_check.Cycles())
+    return model_check.points_at(50e6, bench.header, tmp_path / "cells.spice", tmp_path, watched,
+                                 model_check.CYCLES[50e6])
 
 
 @pytest.mark.parametrize("peaks, node", [([2.9, 3.1], "xcore.x2"), ([3.1, 2.9], "xcore.x1")])
@@ -169,5 +170,24 @@ def test_report_prints_the_held_out_error_as_a_magnitude(capsys, scale, signed):
     assert f"error_signed_pct = {signed:.3f}" in out
     assert "error_pct = 5.000" in out
     assert "vnode_max_v = 3.1500" in out and "highest node: xcore.x2 at 2.50 V at 50 MHz" in out
-    assert f"c_cp_error_pct = {100 * (27 / (1.93 * 2 * 12 * 16 / 28) - 1):.3f}" in out
+    exact = model.c_cp_exact(50e6, 25e6)
+    assert f"c_cp_error_pct = {100 * (exact / (model.n_eff * 2 * 12e-12 * 16 / 28) - 1):.3f}" in out
     assert f"r_cp_kohm = {PUMP.r_cp(50e6) / 1e3:.5f}" in out and "q_loss_pc = 0.90000" in out and "g_in_us = " in out
+
+
+def test_exact_c_cp_recovers_the_pump_behind_two_resistances():
+    print("fitting the exact output resistance at 50 and 25 MHz")
+    per_delta, c_prime, n_eff = 450.0, 27e-12, 1.9
+    exact = {f: per_delta * (x := 1 / (f * per_delta * c_prime)) * (2 / math.tanh(x) + 1 / math.sinh(x))
+             for f in (50e6, 25e6)}
+    slow = math.sqrt((exact[25e6] ** 2 - exact[50e6] ** 2) / 3)
+    model = equivalent.Model(n_eff, n_eff / (50e6 * slow), math.sqrt(exact[50e6] ** 2 - slow ** 2), 0.0)
+    assert model.r_cp(25e6) == pytest.approx(exact[25e6])
+    assert model.c_cp_exact(50e6, 25e6) == pytest.approx(n_eff / 2 * c_prime, rel=1e-6)
+    assert model.c_cp > 1.02 * model.c_cp_exact(50e6, 25e6)
+
+
+def test_exact_c_cp_refuses_a_resistance_that_falls_with_the_clock():
+    model = equivalent.Model(2.0, 28e-12, 1.2e3, 0.0)
+    with pytest.raises(equivalent.FitError, match="can't give"):
+        model.c_cp_exact(25e6, 50e6)

@@ -6,7 +6,7 @@ CONFIG := signoff/taiga_pump.toml
 LAYOUTS := cp_core cp_drv clkgen
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists layout ctrl flow model deps test signoff crossings long-windows trim-yield ripple clean
+.PHONY: all netlists layout ctrl flow model deps test signoff crossings long-windows model-parameters trim-yield ripple clean
 
 all: netlists layout ctrl
 
@@ -77,13 +77,22 @@ crossings: deps all build/outside_ci.toml
 long-windows: deps all build/outside_ci.toml
 	signoff sim build/outside_ci.toml valley_long --corner tt --at iload=0,20u -j 2 --out build/long_windows
 
+# Fit the pump at each corner with model_check, outside CI, for the model's studies
+build/model/parameters.json: | deps all
+	signoff sim $(CONFIG) model_check --corner tt,ss_cold,ff_hot -j 3 --out build/model_parameters
+	$(PYTHON) -m taiga.model_study parameters --runs build/model_parameters --out $@
+
+model-parameters: build/model/parameters.json
+
 # Trim-yield study and ripple records on the model, outside CI
 PARTS ?= 10000
-trim-yield: model
-	$(PYTHON) -m taiga.model_study trim-yield --parts $(PARTS) --model $(MODEL_DIR)/Vtaiga_model_tb --out build/trim_yield
+trim-yield: model build/model/parameters.json
+	$(PYTHON) -m taiga.model_study trim-yield --parts $(PARTS) --model $(MODEL_DIR)/Vtaiga_model_tb \
+		--pump build/model/parameters.json --out build/trim_yield
 
-ripple: model
-	$(PYTHON) -m taiga.model_study ripple --us 1000 --model $(MODEL_DIR)/Vtaiga_model_tb --out build/ripple
+ripple: model build/model/parameters.json
+	$(PYTHON) -m taiga.model_study ripple --us 1000 --model $(MODEL_DIR)/Vtaiga_model_tb \
+		--pump build/model/parameters.json --out build/ripple
 
 clean:
 	rm -rf build

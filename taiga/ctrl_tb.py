@@ -2,7 +2,7 @@
 import dataclasses
 import sys
 
-from . import closed_loop, ngspice, rnm
+from . import closed_loop, model_check, ngspice, rnm
 
 CORNER = "tt"
 VALLEY_TOLERANCE_PCT = 0.5
@@ -20,13 +20,12 @@ TRANSISTOR_VALLEYS = {
 
 
 def fitted_pump(corner, header, netlist, folder):
-    """Pump parameters of the corner from this run's own open-loop points and fit.
-
-    The fit is not in the project yet, so this reads the round first-cut values instead and simulates nothing."""
-    del header, netlist, folder
-    print(f"pump parameters at {corner}: first-cut values from {rnm.FIRST_CUT.relative_to(rnm.ROOT)}, "
-          "not fitted in this run", flush=True)
-    return rnm.first_cut(corner)
+    """Pump parameters of the corner from this run's own open-loop points and fit."""
+    points = [point for point, _ in model_check.measure(header, netlist, folder)]
+    model = model_check.fitted(points)
+    print(f"pump parameters at {corner}: fitted on {len(points)} open-loop points of this run", flush=True)
+    return rnm.pump_parameters({"N_eff": model.n_eff, "C_CP": model.c_cp, "R_FSL": model.r_fsl,
+                                "Q_loss": model.q_loss})
 
 
 def jobs(corner, pump):
@@ -127,7 +126,7 @@ def main():
         binary = rnm.build(folder / "model")
         results = rnm.run(binary, jobs(corner, pump), folder, "ctrl_tb")
         found = checks(results, corner)
-    except (rnm.ModelError, ngspice.SimulationError) as error:
+    except (rnm.ModelError, ngspice.SimulationError, ValueError, OSError) as error:
         print(f"ctrl_tb: error: {error}", flush=True)
         print("failures = 1")
         return 1

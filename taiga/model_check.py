@@ -183,28 +183,33 @@ def report(model, points, highest, drawn):
     return error
 
 
-def run(cycles, jobs=2):
-    header, netlist, folder = closed_loop.environment()
-    netlist_text = netlist.read_text()
-    watched = watched_nodes(netlist_text, CIRCUIT.read_text())
+def measure(header, netlist, folder, cycles=CYCLES, jobs=1):
+    """The open-loop points at both frequencies, each with the node that peaked highest."""
+    watched = watched_nodes(netlist.read_text(), CIRCUIT.read_text())
     print(f"watching {len(watched)} nodes of cp_core", flush=True)
-
-    # Simulate both frequencies, two at once at most
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = [pool.submit(points_at, frequency, header, netlist, folder, watched, cycles[frequency])
                    for frequency in FREQUENCIES]
-        measured = [item for future in futures for item in future.result()]
-    drawn = drawn_branches(header, netlist_text, folder)
+        return [item for future in futures for item in future.result()]
+
+
+def fitted(points):
+    return equivalent.fit([point for point in points if point.vout in FIT_V])
+
+
+def run(cycles, jobs=1):
+    header, netlist, folder = closed_loop.environment()
+    measured = measure(header, netlist, folder, cycles, jobs)
+    drawn = drawn_branches(header, netlist.read_text(), folder)
 
     points = [point for point, _ in measured]
     highest = max(measured, key=lambda item: item[0].vmax)
-    model = equivalent.fit([point for point in points if point.vout in FIT_V])
-    return report(model, points, highest, drawn)
+    return report(fitted(points), points, highest, drawn)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m taiga.model_check")
-    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once")
+    parser.add_argument("--jobs", type=int, default=1, help="ngspice runs at once")
     args = parser.parse_args(argv)
     try:
         error = run(CYCLES, args.jobs)

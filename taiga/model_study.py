@@ -1,12 +1,13 @@
 # Trim-yield study and ripple records on the real-number model
 import argparse
 import dataclasses
+import json
 import statistics
 import sys
 import time
 from pathlib import Path
 
-from . import rnm, trim
+from . import ngspice, rnm, trim
 
 # Comparator offset sigma at the preamp input: the 9.5 mV three-sigma figure at tt of the CI run of f358cae
 # (README), above the 2.18 to 2.60 mV sigmas of the salatch design note at the three corners.
@@ -55,9 +56,31 @@ def write_parts(path, parts):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def study_corner(binary, corner_name, count, folder):
+FITTED = {"N_eff": ("n_eff", 1.0), "C_CP": ("c_cp_pf", 1e-12), "R_FSL": ("r_fsl_kohm", 1e3),
+          "Q_loss": ("q_loss_pc", 1e-12)}
+
+
+def parameters(arguments):
+    """Collect the pump parameters that model_check fitted at each corner into one file."""
+    table = {}
+    for corner_name in arguments.corners.split(","):
+        log = Path(arguments.runs) / "spec/model_check" / corner_name / "command.log"
+        try:
+            printed = ngspice.figures(log.read_text(), [name for name, _ in FITTED.values()])
+        except (OSError, ngspice.SimulationError) as error:
+            raise rnm.ModelError(f"no fitted parameters for {corner_name} in {log}: {error}") from None
+        table[corner_name] = rnm.pump_parameters({key: printed[name] * scale
+                                                  for key, (name, scale) in FITTED.items()})
+        print(f"{corner_name}: " + ", ".join(f"{key} {value:.4g}" for key, value in table[corner_name].items()),
+              flush=True)
+    Path(arguments.out).write_text(json.dumps(table, indent=1) + "\n")
+    print(f"wrote {arguments.out}", flush=True)
+    return 0
+
+
+def study_corner(binary, corner_name, count, folder, pumps):
     corner = rnm.CORNERS[corner_name]
-    pump = rnm.first_cut(corner_name)
+    pump = rnm.from_file(corner_name, pumps)
     parts = rnm.parts(count, SEEDS[corner_name], OFFSET_SIGMA_V, RATIO_SIGMA)
     write_parts(folder / f"{corner_name}_parts.txt", parts)
     print(f"{corner_name}: {count} parts, seed {SEEDS[corner_name]}, offset sigma {OFFSET_SIGMA_V * 1e3:g} mV, "
@@ -95,10 +118,10 @@ def trim_yield(arguments):
     binary = Path(arguments.model)
     folder = Path(arguments.out)
     folder.mkdir(parents=True, exist_ok=True)
-    print("pump parameters: first-cut values from tests/cases/rnm_first_cut.json, not fitted", flush=True)
+    print(f"pump parameters from {arguments.pump}", flush=True)
     for corner_name in arguments.corners.split(","):
         start = time.monotonic()
-        outcomes = study_corner(binary, corner_name, arguments.parts, folder)
+        outcomes = study_corner(binary, corner_name, arguments.parts, folder, arguments.pump)
         highs = [each.high_pct for each in outcomes]
         lows = [each.low_pct for each in outcomes]
         codes = [each.code for each in outcomes]
@@ -134,8 +157,9 @@ def ripple(arguments):
     binary = Path(arguments.model)
     folder = Path(arguments.out)
     folder.mkdir(parents=True, exist_ok=True)
-    print("pump parameters: first-cut values from tests/cases/rnm_first_cut.json, not fitted", flush=True)
-    jobs = [rnm.Job(f"ripple_{name}_burst2_{mode}", 1, rnm.CORNERS[name], rnm.first_cut(name), burst2=mode,
+    print(f"pump parameters from {arguments.pump}", flush=True)
+    jobs = [rnm.Job(f"ripple_{name}_burst2_{mode}", 1, rnm.CORNERS[name], rnm.from_file(name, arguments.pump),
+                    burst2=mode,
                     iload=200e-6, settle=5, window=arguments.us)
             for name in arguments.corners.split(",") for mode in (0, 1)]
     start = time.monotonic()
@@ -162,13 +186,20 @@ def main():
     study.add_argument("--corners", default="tt,ss_cold,ff_hot")
     study.add_argument("--model", required=True)
     study.add_argument("--out", required=True)
+    study.add_argument("--pump", required=True, help="pump parameters of each corner, from the parameters command")
     study.set_defaults(run=trim_yield)
     records = commands.add_parser("ripple")
     records.add_argument("--us", type=int, default=1000)
     records.add_argument("--corners", default="tt,ss_cold,ff_hot")
     records.add_argument("--model", required=True)
     records.add_argument("--out", required=True)
+    records.add_argument("--pump", required=True, help="pump parameters of each corner, from the parameters command")
     records.set_defaults(run=ripple)
+    fits = commands.add_parser("parameters")
+    fits.add_argument("--runs", required=True, help="the output folder of model_check's signoff sim run")
+    fits.add_argument("--corners", default="tt,ss_cold,ff_hot")
+    fits.add_argument("--out", required=True)
+    fits.set_defaults(run=parameters)
     arguments = parser.parse_args()
     try:
         return arguments.run(arguments)

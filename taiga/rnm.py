@@ -75,6 +75,11 @@ def pump_parameters(values):
 
 def first_cut(corner, path=FIRST_CUT):
     """Round first-cut pump parameters of a corner, written by hand, not fitted."""
+    return from_file(corner, path)
+
+
+def from_file(corner, path):
+    """Pump parameters of a corner from a JSON table of corners."""
     try:
         table = json.loads(Path(path).read_text())
     except (OSError, ValueError) as error:

@@ -219,3 +219,29 @@ def test_model_stops_on_a_garbled_job(model, tmp_path):
                    capture_output=True, text=True)
     with pytest.raises(rnm.ModelError):
         rnm.read_results(tmp_path / "out.txt", ["reg0"])
+
+
+# Fitted parameters collected from model_check runs
+
+def write_fit_log(folder, corner, lines):
+    log = folder / "spec/model_check" / corner / "command.log"
+    log.parent.mkdir(parents=True)
+    log.write_text("\n".join(lines) + "\n")
+
+
+def test_parameters_file_takes_each_corner_in_si_units(tmp_path):
+    write_fit_log(tmp_path, "tt", ["n_eff = 2.1", "c_cp_pf = 26.5", "r_fsl_kohm = 1.2", "q_loss_pc = 8.5"])
+    write_fit_log(tmp_path, "ff_hot", ["n_eff = 1.9", "c_cp_pf = 30", "r_fsl_kohm = 0.9", "q_loss_pc = 9"])
+    out = tmp_path / "parameters.json"
+    arguments = argparse.Namespace(runs=str(tmp_path), corners="tt,ff_hot", out=str(out))
+    assert model_study.parameters(arguments) == 0
+    tt = rnm.from_file("tt", out)
+    assert tt["C_CP"] == pytest.approx(26.5e-12) and tt["R_FSL"] == pytest.approx(1200)
+    assert tt["Q_loss"] == pytest.approx(8.5e-12) and rnm.from_file("ff_hot", out)["N_eff"] == pytest.approx(1.9)
+
+
+def test_parameters_file_refuses_a_log_without_a_parameter(tmp_path):
+    write_fit_log(tmp_path, "tt", ["n_eff = 2.1", "c_cp_pf = 26.5", "q_loss_pc = 8.5"])
+    arguments = argparse.Namespace(runs=str(tmp_path), corners="tt", out=str(tmp_path / "p.json"))
+    with pytest.raises(rnm.ModelError, match="r_fsl_kohm"):
+        model_study.parameters(arguments)

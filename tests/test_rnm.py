@@ -1,4 +1,5 @@
 # Real-number model tests
+import argparse
 import json
 import math
 import shutil

@@ -26,7 +26,7 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
      - A sample taken at the edge that starts a burst cycle sees none of that cycle's charge, and a retriggered minimum count makes a two-cycle burst three cycles long.
      - breaks ripple with BURST2 high
      - The comparator samples at the CLK falling edge, half a cycle before the first transfer that it starts. The controller's minimum count starts only from idle. Note that at 200 uA the sample in the first cycle of a burst sees only that cycle's first transfer, so ``reg200`` at tt shows two-cycle bursts with BURST2 low as well (ripple 34 mV in the CI run of 48e2fbd).
-     - ``ctrl_reset`` checks exact one- and two-cycle bursts and no retrigger; ``reg200`` prints the burst lengths (``burst_longest``, ``burst_shortest``); row ripple at both BURST2 settings.
+     - ``ctrl_reset`` checks exact one- and two-cycle bursts and no retrigger; ``ctrl_tb`` checks on the model that no cycle comes from a stale decision, that no burst is shorter than the minimum and that every BURST2-high burst is two cycles (a comparator moved to the rising edge and a retriggered minimum count, each tried on a scratch copy, fail it); ``reg200`` prints the burst lengths (``burst_longest``, ``burst_shortest``); row ripple at both BURST2 settings.
    * - 4
      - The controls draw 8 to 10% of the input at ff_hot, not 5%, which leaves about 47% efficiency before any other loss.
      - degrades efficiency margin
@@ -96,12 +96,22 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
      - With ten-burst windows, the reset bench, the every-node watch and a second configuration, CI passes the 45 minutes aimed at.
      - breaks the CI time
      - The two configurations run side by side in ``.ci/run``. The ripple and burst-count rows are split by BURST2, so that reg200 runs six times (it ran nine times in the CI run of f358cae, before the burst-count row was split), and no-load figures keep one interval. Runs that ngspice stops on a time step too small still run again, which costs time; a capacitance on the supply pin moved the stops but did not remove them (design note "Closed-loop benches"). The cost of the extracted core was measured on reg200 at tt before the whole run (README, "Simulation cost").
-     - CI wall time and the time of each bench in the README. The 45 minutes are not met and stand in signoff/pending (ci_time).
+     - CI wall time and the time of each bench in the README. The 45 minutes are not met after three recorded attempts and stand in signoff/pending (ci_time), with the profile of a closed-loop run in the README.
    * - 15
      - The open-loop bench of the drawn-core configuration runs clkgen, and in kind analog an undrawn cell fails the row.
      - the row can never pass
      - clkgen is drawn too (layout/clkgen.tcl), with its phase outputs as mirrored stages.
      - signoff/taiga_core.toml: DRC, LVS, core_output_resistance (2.10 kOhm at ss_cold in the CI run of f358cae, 2.14 kOhm after the later clkgen and selector changes, extracted) and branch_match.
+   * - 16
+     - At one clock frequency C_CP and the fast-switching resistance can't be separated, N_eff absorbs the curvature, a per-cycle loss taken as a continuous G_IN predicts 554 uW at no load against 57 uW, and a stage-2 unit dropped moves R_CP by 3 to 4% only.
+     - model parameters wrong, model fault not caught
+     - ``model_check`` holds VOUT at 2.0, 2.25, 2.5 and 2.7 V at 50 and at 25 MHz and fits on 2.0, 2.25 and 2.7 V, so the two frequencies split R_CP into N_eff/(f C_CP) and R_FSL. The input loss is a charge per active cycle (Q_loss). A project row compares the fitted C_CP, through the exact output resistance of the reference paper's equation 2a, with the C_CP of the capacitance drawn on the plate drives. The planted fault opens a whole stage-1 unit.
+     - Row model_agreement (error at 2.5 V 2.9 to 4.0%) and project rows model_c_cp (-6.2 to +4.0%) and node_maximum_model_points (3.21 V at ff_hot), single runs of ``model_check`` on 4d13c0b at the three corners, extracted. Fault cp_core_stage1_unit_open: model_c_cp -13.1% at tt and -15.7% at ff_hot on a patched copy (design note "Equivalent model of the pump").
+   * - 17
+     - ctrl_tb must take its parameters from simulations of the same corner in the same run, but benches share no results and run in one pool.
+     - breaks "the model takes its parameters from block simulations that CI makes"
+     - ``ctrl_tb`` is a command bench with no corners that lists clkgen, cp_drv and cp_core, runs the open-loop points of ``model_check`` on them at tt through the run's own header and netlist, fits them, and only then runs the model in Verilator.
+     - Row controller_bench: failures = 0 with N_eff 2.004, C_CP 28.17 pF, R_FSL 1.261 kOhm and Q_loss 8.52 pC fitted in the same run (``signoff sim signoff/taiga_pump.toml ctrl_tb`` on 687441a).
    * - 18
      - Magic's cap_cmim generator caps a side at 30 um and the maximal deck one MIM at 5625 um2, so a 51.6 um unit would be drawn at a third of its size and the 100 pF decoupling capacitor fails MIM.g.
      - breaks LVS and DRC

@@ -78,19 +78,21 @@ ngspice stops some closed-loop runs with a time step too small, at a clock edge,
 
 ## Using it
 
-You need a machine of the project's kind, with ngspice, xschem, Magic, Yosys, Icarus Verilog and the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off tool `signoff` on the path. `signoff` is the project's sign-off and is required: only a run whose last line reads `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed only on items that stand in `signoff/pending`.
+You need a machine of the project's kind, with ngspice, xschem, Magic, Yosys, Icarus Verilog, Verilator, OpenROAD with OpenSTA and KLayout, the OpenROAD flow scripts under `$FLOW_HOME` and the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off tool `signoff` on the path. `signoff` is the project's sign-off and is required: only a run whose last line reads `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed only on items that stand in `signoff/pending`.
 
 Run the sign-off, which installs what is missing, builds every netlist and layout from source and simulates every bench at every corner:
 
     make signoff
 
-Run the tests (trim procedure, first-valley search, deck runner, node lists of the highest-node watch, ngspice output reading and the controller netlist writer):
+Run the tests (trim procedure, first-valley search, deck runner, node lists of the highest-node watch, ngspice output reading, the controller netlist writer, the equivalent-model fit, the real-number model and its studies, and the flow bench's report reading):
 
     make test
 
 `.ci/run` runs both. To run one bench at one corner while you design, use `signoff sim signoff/taiga_pump.toml BENCH --corner tt`.
 
-Two runs stay outside CI, and their results are recorded in the design notes. `make crossings` runs the shortest bench of each block where the specification's ranges cross (design note "Crossed corners"). `make long-windows` compares the first regulated interval with ten or more at no load and at 20 uA (design note "Closed-loop benches").
+The datasheet is doc/datasheet.md. The model's studies stay outside CI: `make model-parameters` fits the pump at each corner with model_check, and `make trim-yield` and `make ripple` run the trim-yield study (10,000 parts a corner) and the 1 ms ripple records on the real-number model with those parameters (design note "Real-number model"). `make flow` runs the controller through the OpenROAD flow into build/flow, as the ctrl_flow bench does. `python3 doc/plots/datasheet.py` redraws the datasheet's curves from those runs (it needs matplotlib).
+
+Two more runs stay outside CI, and their results are recorded in the design notes. `make crossings` runs the shortest bench of each block where the specification's ranges cross (design note "Crossed corners"). `make long-windows` compares the first regulated interval with ten or more at no load and at 20 uA (design note "Closed-loop benches").
 
 The leaf schematics are drawn and edited in xschem (`xschem --rcfile xschem/xschemrc xschem/cp_core.sch`). The drawn cells come from their Magic scripts (`make layout` writes build/layout/CELL.gds), and `signoff extract signoff/taiga_core.toml CELL` runs the LVS match of one cell in seconds while you draw. `$PYTHON_EXE doc/plots/layout.py cp_core cp_drv clkgen` redraws the layout pictures.
 
@@ -128,10 +130,12 @@ Cost of the extracted core, measured before the whole run on reg200 at tt (1.7 u
 | layout/ | one Magic script for each drawn cell (cp_core, cp_drv, clkgen) |
 | spice/ | the top, taiga_pump, as hand-written SPICE |
 | rtl/ | the controller in SystemVerilog, its synthesis script and its reset testbench |
+| model/ | the real-number model of the pump, divider, comparator and load around the controller, and its Verilator testbench |
+| flow/ | the controller's OpenROAD flow settings, constraints, supply grid and timing script |
 | benches/ | one ngspice deck or script for each bench |
-| taiga/ | the trim procedure, the closed-loop runs of the trim benches, the deck runner that runs a stopped simulation again, the branch-capacitance bench and the controller netlist writer |
+| taiga/ | the trim procedure, the closed-loop runs of the trim benches, the deck runner that runs a stopped simulation again, the branch-capacitance bench, the controller netlist writer, the equivalent model and model_check, the real-number model's runner, ctrl_tb and studies, and the flow bench |
 | signoff/ | the sign-off configurations (taiga_pump for the macro, taiga_core for the drawn core), the locked limits and the list of open items |
 | tests/ | unit tests, their inputs in tests/cases/, and planted faults in tests/faults/ |
-| doc/ | the design review table, the design notes of each block and of the drawn core, and layout pictures in doc/plots/ with the script that makes them |
+| doc/ | the datasheet, the design review table, the design notes of each block, of the drawn core, the models and the flow, and the pictures in doc/plots/ with the scripts that make them |
 
 Built files go to build/ and stay out of git.

@@ -57,5 +57,5 @@ The synthesised netlist was also simulated once in ngspice at tt with the kit's 
 
 ## Open items
 
-- The flow bench (OpenROAD, slack at the slow and fast corners) and the Verilator bench around the model are not written yet.
+- The flow bench (`ctrl_flow`, design note "Controller flow") and the Verilator bench around the model (`ctrl_tb`, design note "Real-number model") time and check the controller. The closed-loop benches still simulate the netlist that Yosys writes for them, not the routed one, whose hold cells delay en by about 2 ns at the slow corner (open item routed_controller_delay).
 - The transistor-level check is a scratch deck, not a signoff bench.

@@ -16,13 +16,21 @@ The divider ratio is ratio(code) = (169 - code)/425 x (1 + e), where e is the re
 
 | Parameter | Unit | Source |
 |---|---|---|
-| N_eff, C_CP, R_FSL (or R_CP), Q_loss | 1, F, Ohm, C | the open-loop fit; first-cut values in tests/cases/rnm_first_cut.json until the fit is called |
+| N_eff, C_CP, R_FSL (or R_CP), Q_loss | 1, F, Ohm, C | the open-loop fit of taiga/equivalent.py (design note "Equivalent model of the pump"): ctrl_tb fits its own, and `make model-parameters` writes build/model/parameters.json from model_check at each corner for the studies |
 | R_div | Ohm | 2.5 V over the divider current of the divider design note (397, 563 and 270 kOhm at tt, ss_cold and ff_hot) |
 | t_edge | ns | CLK rise to CKA rise of the extracted clkgen (2.15, 3.01, 1.80 ns) |
 | t_ckc | ns | CLK fall to CKC rise (0.16, 0.24, 0.12 ns, clkgen design note) |
 | t_resolve | ns | latch decision time (0.53, 1.06, 0.36 ns, salatch design note) |
 
-The first-cut file holds N_eff 2.0, C_CP 27 pF, R_FSL 1.2 kOhm and Q_loss 1 pC at every corner, so R_CP is 1.91 kOhm. They are round values, not a fit, and with them the three corners differ only in supply, divider current and clock timing.
+tests/cases/rnm_first_cut.json holds round values (N_eff 2.0, C_CP 27 pF, R_FSL 1.2 kOhm, Q_loss 1 pC) for the unit tests only. The fitted values differ by corner:
+
+| Corner | N_eff | C_CP | R_FSL | R_CP at 50 MHz | Q_loss |
+|---|---|---|---|---|---|
+| tt | 2.004 | 28.17 pF | 1.261 kOhm | 1.901 kOhm | 8.52 pC |
+| ss_cold | 1.926 | 26.31 pF | 1.416 kOhm | 2.037 kOhm | 8.61 pC |
+| ff_hot | 2.065 | 30.85 pF | 1.148 kOhm | 1.763 kOhm | 8.43 pC |
+
+These come from model_check at each corner with the three drawn cells extracted (`signoff sim signoff/taiga_pump.toml model_check --corner C`, the same fit as commit 2856df4), collected by `python3 -m taiga.model_study parameters`.
 
 ## Timing and time step
 
@@ -58,7 +66,7 @@ A cycle past the minimum burst is stale when the decision that enabled it was sa
 
 ## Controller bench
 
-ctrl_tb (`signoff sim signoff/taiga_pump.toml ctrl_tb`) is a command bench at tt. The function `fitted_pump` in taiga/ctrl_tb.py is where the bench takes its pump parameters from its own open-loop points and fit on clkgen, cp_drv and cp_core. Until that is called it reads the first-cut file and simulates no transistor, and signoff then refuses its figure, because the command never read the netlist. The bench builds the model in its run folder, runs six jobs and prints one line for each check, then `failures = N`.
+ctrl_tb (`signoff sim signoff/taiga_pump.toml ctrl_tb`) is a command bench at tt. Its function `fitted_pump` runs the open-loop points of model_check on clkgen, cp_drv and cp_core through $SIGNOFF_HEADER and $SIGNOFF_NETLIST and fits them, so the model takes its pump from simulations of the same corner in the same run. On commit 687441a (`signoff sim signoff/taiga_pump.toml ctrl_tb`) it fitted N_eff 2.004, C_CP 28.17 pF, R_FSL 1.261 kOhm and Q_loss 8.52 pC and printed failures = 0. The bench builds the model in its run folder, runs six jobs and prints one line for each check, then `failures = N`.
 
 | Check | Figure | Tolerance |
 |---|---|---|
@@ -74,7 +82,7 @@ ctrl_tb (`signoff sim signoff/taiga_pump.toml ctrl_tb`) is a command bench at tt
 
 The transistor valleys are 2.4995 V at no load and 2.49787 V at 20 uA (make long-windows at tt, schematic, design note "Closed-loop benches"), and 2.48831 V at 200 uA with BURST2 low (`signoff sim signoff/taiga_pump.toml reg200 --corner tt` on commit ae00ecf, extracted core, 11 bursts, on the third attempt at reltol 5e-4). That reg200 run gave 34.3 mV of ripple against the model's 37.6 mV, and 36.2 mV with BURST2 high (valley 2.4884 V) against the model's 41.3 mV. The 0.5% tolerance is half of the 1.0% that the error budget gives the valley against the threshold (latency, tap lag and kickback), most of which the model leaves out.
 
-At 200 uA with BURST2 low, the first-cut pump delivers 11.7 mV in the half-cycle before the sample against 8.3 mV of droop in a cycle, so 13 of 20 bursts take a second cycle, which a fresh decision asks for. On the transistors every burst takes two cycles at tt with BURST2 low (the reg200 run above, 11 bursts, and 17 bursts of two cycles with BURST2 high in the same run). The length of a BURST2-low burst therefore depends on the pump, not on the controller, so the bench holds the controller's rule (bursts of exactly the minimum unless a fresh decision asks for more). It checks that no cycle comes from a stale decision and that no burst is shorter than the minimum, and with BURST2 high, where the charge of one and a half cycles always lifts VOUT above the threshold before the second sample, that every burst is exactly two cycles.
+At 200 uA with BURST2 low, the round first-cut pump delivered 11.7 mV in the half-cycle before the sample against 8.3 mV of droop in a cycle, so 13 of 20 bursts took a second cycle, which a fresh decision asks for; with the fitted pump at tt 11 of 20 do. On the transistors every burst takes two cycles at tt with BURST2 low (the reg200 run above, 11 bursts, and 17 bursts of two cycles with BURST2 high in the same run). The length of a BURST2-low burst therefore depends on the pump, not on the controller, so the bench holds the controller's rule (bursts of exactly the minimum unless a fresh decision asks for more). It checks that no cycle comes from a stale decision and that no burst is shorter than the minimum, and with BURST2 high, where the charge of one and a half cycles always lifts VOUT above the threshold before the second sample, that every burst is exactly two cycles.
 
 Two deliberate slips, each applied to a scratch copy of commit beca7de and not kept, show what the burst checks catch. With the comparator of the model moved to the CLK rising edge, the bench counted 23 stale cycles with BURST2 low and 3 with it high, and BURST2 high gave bursts of 3 cycles (failures = 3). With the controller's first-cycle flag set by every decision (`first <= en & dec`), so that the minimum count restarts inside a burst, BURST2 high gave bursts of 3 cycles (failures = 1).
 
@@ -89,24 +97,24 @@ Two deliberate slips, each applied to a scratch copy of commit beca7de and not k
 
 Each part is trimmed by taiga/trim.py, which takes the valley at codes 8 and 24 at 1.2 V and 200 uA, and is then run at its chosen code at 0, 20 and 200 uA and at 1.08, 1.2 and 1.32 V (BURST2 low). The error of a point is its valley against 2.5 V, and a part yields within a bar when all nine points do. All parts of a corner run in one Verilator run for the trim points and one for the trimmed points. The parts, and each part's code and worst errors, are written to build/trim_yield/.
 
-Results of `make trim-yield` on commit 45b9956 with the first-cut pump parameters (model, not transistors):
+Results of `make trim-yield` with the fitted parameters above (model, not transistors):
 
-| Corner | Codes | Error after trim, range | Mean + 3 sigma of the highest point | Mean - 3 sigma of the lowest point | Yield within 1% | Yield within 2% | Time |
-|---|---|---|---|---|---|---|---|
-| tt | 14 to 19 | -0.399 to +0.842% | +1.072% | -0.574% | 100% | 100% | 30 s |
-| ss_cold | 14 to 19 | -0.466 to +0.853% | +1.077% | -0.608% | 100% | 100% | 33 s |
-| ff_hot | 15 to 19 | -0.446 to +0.844% | +1.066% | -0.610% | 100% | 100% | 22 s |
+| Corner | Codes | Error after trim, range | Mean + 3 sigma of the highest point | Mean - 3 sigma of the lowest point | Yield within 1% | Yield within 2% |
+|---|---|---|---|---|---|---|
+| tt | 14 to 19 | -0.449 to +0.842% | +1.062% | -0.595% | 100% | 100% |
+| ss_cold | 14 to 19 | -0.457 to +0.853% | +1.075% | -0.606% | 100% | 100% |
+| ff_hot | 15 to 20 | -0.451 to +0.838% | +1.057% | -0.598% | 100% | 100% |
 
-The 30,000 parts took 91 s with the model build, on a machine shared with other simulations. A run of 200 parts a corner (`make trim-yield PARTS=200`) gives 100% at both bars at every corner in 2 s. The highest points are at no load, whose valley lies about 12 mV above the 200 uA valley that the trim centres. The three-sigma figures exceed the largest part because the worst error of a part is not normally distributed. The yields hold offset and mismatch only: the model has no offset drift or temperature dependence, so they say nothing of the trimmed-error rows on the transistors.
+With the round first-cut parameters the figures were within 0.07% of these. The 30,000 parts take about 90 s with the model build. A run of 200 parts a corner (`make trim-yield PARTS=200`) gives 100% at both bars at every corner in 2 s. The highest points are at no load, whose valley lies about 12 mV above the 200 uA valley that the trim centres. The three-sigma figures exceed the largest part because the worst error of a part is not normally distributed. The yields hold offset and mismatch only: the model has no offset drift or temperature dependence, so they say nothing of the trimmed-error rows on the transistors.
 
 ## Ripple records
 
-`make ripple` writes 1 ms records at 200 uA, in both BURST2 modes at each corner, to build/ripple/ (one line for each transfer: time, VOUT before and after it), and prints the ripple. Results on commit 45b9956, first-cut parameters (model):
+`make ripple` writes 1 ms records at 200 uA, in both BURST2 modes at each corner, to build/ripple/ (one line for each transfer: time, VOUT before and after it), and prints the ripple. Results with the fitted parameters above (model):
 
 | Corner | BURST2 low, mV | Bursts, cycles | BURST2 high, mV | Bursts, cycles |
 |---|---|---|---|---|
-| tt | 38.5 | 1 to 2 | 41.4 | 2 |
-| ss_cold (1.08 V) | 26.9 | 2 to 3 | 26.9 | 2 to 3 |
-| ff_hot (1.32 V) | 32.2 | 1 | 56.5 | 2 |
+| tt | 38.1 | 1 to 2 | 41.3 | 2 |
+| ss_cold (1.08 V) | 21.9 | 2 to 3 | 21.9 | 2 to 3 |
+| ff_hot (1.32 V) | 39.0 | 1 | 65.0 | 2 |
 
-No record holds a stale cycle. At ss_cold a half-cycle delivers less than a cycle of droop, so every burst takes at least two cycles and the two modes run alike. The six records took 1.5 s.
+No record holds a stale cycle. At ss_cold a half-cycle delivers less than a cycle of droop, so every burst takes at least two cycles and the two modes run alike. The six records take about 1.5 s. The transistors gave 50.9 mV (BURST2 low) and 56.1 mV (high) at ff_hot in the CI run of f358cae, over 1.4 to 1.9 us.

@@ -1,0 +1,100 @@
+# Taiga-pump datasheet
+
+Taiga-pump is a regulated charge-pump macro for IHP SG13G2. It makes the 2.5 V reverse bias of on-chip PIN photodiodes, at up to 200 uA, from the 1.2 V core rail. A two-stage dual-branch cross-coupled charge-transfer-switch pump with cap_cmim flying capacitors (gain 3) charges 500 pF of on-chip decoupling. A preamplifier and StrongARM latch compare a trimmed tap of an rhigh divider with a 0.9 V reference once per 50 MHz cycle, and a synthesised controller runs the pump in bursts of one or two cycles minimum. You trim the output once at test, at 27 C and 1.2 V.
+
+The pump core, its clock buffers and the clock generator are drawn (cp_core 551 x 272 um, cp_drv 274 x 356 um, clkgen 55 x 15 um); the decoupling capacitor, divider, comparator and controller are schematics. The controller's own layout (44 x 44 um) comes from the OpenROAD flow.
+
+![Drawn pump core](plots/cp_core_layout.png)
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| VDD | supply | 1.08 to 1.32 V | core rail, the only supply |
+| VSS | supply | 0 V | ground and substrate |
+| CLK | input | 0 to VDD, 50 MHz | clock of the pump, comparator and controller |
+| RSTN | input | 0 to VDD | low resets the controller and holds the pump off; precharge runs for 32 cycles after release |
+| VREF | input | 0.9 V | reference, fed through a source resistance, decoupled on chip by 2 pF |
+| TRIM[4:0] | input | static | divider tap; code k selects tap 169 - k of 425 units, code 16 gives 2.500 V |
+| BURST2 | input | static | minimum burst of one cycle when low, two when high |
+| VOUT | output | 2.5 V | regulated bias, 0 to 200 uA, with 0.3 pF of photodiode |
+
+## Operating conditions
+
+| Condition | Range |
+|---|---|
+| supply | 1.08 to 1.32 V |
+| temperature | -40 to 85 C |
+| load | 0 to 200 uA |
+| corners of sign-off | tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, res wcs, cap bcs), ff_hot (ff, 1.32 V, 85 C, res bcs, cap wcs) |
+
+No node of the macro exceeds 3.3 V, and the hv devices carry every node above the core rail.
+
+## Figures
+
+The views are: transistors with the three drawn cells extracted ("extracted"), the schematic of the same cells ("schematic"), the fitted equivalent model ("model") and the logic flow ("layout"). "CI f358cae" is `.ci/run` on a clean clone of commit f358cae, "single" is `signoff sim signoff/taiga_pump.toml BENCH --corner C` on the commit named. The README records every run and which rows are still open (signoff/pending).
+
+| Row | Limit | Figure | Corner | View | Run |
+|---|---|---|---|---|---|
+| VOUT at 200 uA, code 16 | 2.35 to 2.65 V | 2.483 to 2.488 V | all | extracted | CI f358cae |
+| VOUT at 200 uA after trim | 2.475 to 2.525 V | 2.503 V | tt | extracted | CI f358cae |
+| Error after trim over load, supply and temperature, 3 sigma | within 2% | -1.12 to +1.53% | 10 samples, all | schematic | CI 0cc6869 |
+| Error before trim, 3 sigma | within 6% | -1.47 to +1.17% | 10 samples, all | extracted | CI f358cae |
+| Trim range at 20 uA | at least +8% and -8% | +10.86% and -9.46% | all | extracted | CI f358cae |
+| Ripple at 200 uA, BURST2 low | at most 100 mV | 27.4 to 50.9 mV | all | extracted | CI f358cae |
+| Ripple at 200 uA, BURST2 high | at most 100 mV | 27.6 to 56.1 mV | all | extracted | CI f358cae |
+| Efficiency at 200 uA | at least 45% | 48.7% (ff_hot) to 52.5% (tt) | all | extracted | single, 8173958 |
+| Start-up from 0 V at 200 uA to 2% of target | at most 6 us | 1.76 us (tt), 2.78 us (ss_cold) | tt, ss_cold | extracted | single, f663113 |
+| No-load supply power | at most 150 uW | 59.2 uW | tt | extracted | single, 8173958 |
+| Output resistance, open loop | at most 3 kOhm | 2.14 kOhm | ss_cold | extracted | single, 8173958 |
+| Highest node, every node of the drawn cells, code 31 | at most 3.3 V | 3.277 V | ff_hot | extracted | CI f358cae |
+| Model against transistors, open-loop IOUT at 2.5 V | within 10% | 2.9 to 4.0% | all | model | single, 4d13c0b |
+| Controller bench around the model | 0 failures | 0 | tt | model | single, 687441a |
+| Controller reset test | 0 failures | 0 | tt | logic (Icarus) | CI f358cae |
+| Controller setup slack, slow and fast, 5% derate | at least 0 | 5.011 ns | slow 1.08 V 125 C | layout | single, 64b1c0f |
+| Controller hold slack | at least 0 | 0.102 ns | fast 1.32 V -40 C | layout | single, 64b1c0f |
+| Controller routing and timing violations | 0 | 0 | both | layout | single, 64b1c0f |
+| Efficiency, stretch | at least 55% at tt | 52.5%, missed | tt | extracted | single, 8173958 |
+| Error after trim, stretch | within 1% | -1.12 to +1.53%, missed | all | schematic | CI 0cc6869 |
+
+The start-up time runs from the release of RSTN. The stretch rows gate nothing. The error after trim was not measured with the drawn core: in CI f358cae one no-load point of trim_mc at ss_cold gave no value (time-step stops, design note "Closed-loop benches").
+
+![Start-up at tt](plots/startup.png)
+
+## Trim procedure
+
+taiga/trim.py trims a part at 27 C, 1.2 V and 200 uA:
+
+1. Force code 8 and code 24, and measure the VOUT valley at each.
+2. Fit VOUT = k / ratio(code) + d on the design ratio table, ratio(code) = (169 - code)/425.
+3. Pick the code whose predicted VOUT lies nearest 2.5 V, and record the predicted residual error.
+
+A code step is 1/(168 - k) of VOUT, 0.60 to 0.72%. On the transistors trim_tt gave 2.5017 V after trim at tt (single, 8173958).
+
+![Trim transfer](plots/trim_transfer.png)
+
+## Equivalent model
+
+The pump (clkgen, cp_drv and cp_core) reduces to VOUT = (1 + N_eff) VDD - R_CP IOUT, with R_CP the root-sum-square of N_eff/(f C_CP) and R_FSL, and an input charge Q_loss for every cycle that the pump runs (design note "Equivalent model of the pump"). model_check fits it on open-loop points at 2.0, 2.25 and 2.7 V at 50 and 25 MHz and compares it with the transistors at 2.5 V. Figures of single runs on 4d13c0b, extracted:
+
+| Corner | N_eff | C_CP | R_FSL | R_CP at 50 MHz | Q_loss | G_IN at 50 MHz | Error at 2.5 V | Fitted C_CP against drawn |
+|---|---|---|---|---|---|---|---|---|
+| tt | 2.004 | 28.17 pF | 1.261 kOhm | 1.901 kOhm | 8.52 pC | 356 uS | -3.96% | -3.1% |
+| ss_cold | 1.926 | 26.31 pF | 1.416 kOhm | 2.037 kOhm | 8.61 pC | 399 uS | -3.57% | +4.0% |
+| ff_hot | 2.065 | 30.85 pF | 1.148 kOhm | 1.763 kOhm | 8.43 pC | 320 uS | -2.93% | -6.2% |
+
+![Model against transistors](plots/model_check.png)
+
+## Studies on the real-number model
+
+The real-number SystemVerilog model (model/) runs the unchanged controller in Verilator with the fitted pump of each corner (design note "Real-number model"). These are not CI rows.
+
+`make trim-yield` trims 10,000 parts a corner (seeds 1, 2 and 3) with comparator offset (sigma 3.2 mV) and divider ratio mismatch (sigma 0.227%) and runs each at 0, 20 and 200 uA and 1.08, 1.2 and 1.32 V. Every part at every corner lies within 1% (error -0.46 to +0.85%). The model has no temperature dependence or offset drift, so these yields do not stand for the trimmed-error rows, which come from the transistors.
+
+![Trim yield](plots/trim_yield.png)
+
+`make ripple` writes 1 ms records at 200 uA. Ripple is 38.1 and 41.3 mV at tt, 21.9 mV at ss_cold and 39.0 and 65.0 mV at ff_hot (BURST2 low and high), with no cycle added by a stale decision.
+
+![Ripple](plots/ripple.png)
+
+The curves come from `python3 doc/plots/datasheet.py`, which reads the runs above from build/ (the start-up curve from the start-up bench at tt on f663113 with a `wrdata` line added, by hand).

@@ -122,6 +122,10 @@ The drawn core's configuration ran beside it and was done in under 6 minutes (op
 
 Cost of the extracted core, measured before the whole run on reg200 at tt (1.7 us with BURST2 low, 2.2 us high) with the previous revision of cp_core's layout: 363 and 594 s with the three cells extracted, against 350 and 501 s with their schematics (without the estimated plate loads), so extraction adds roughly 4 to 19%. The two sets ran at different times with six to eleven simulations on the machine, so the figures are rough.
 
+### Where the time goes
+
+One closed-loop run was profiled (reg200's deck at tt, 0.3 us, drawn cells extracted, ngspice's `rusage all`, runs made by hand in a scratch folder): 85% of the analysis time is the evaluation of the devices (46.6 of 54.6 s), 7% the factorisation and 2% the solution. The macro has 867 transistors (364 in the controller's standard cells, 156 in cp_drv, 134 in the divider's tap tree, 114 in cp_core, 62 in clkgen, 37 in the comparator), 434 resistors and about 1,500 capacitors, and ngspice takes about 8,000 accepted time points a simulated microsecond (160 a clock cycle, 0.3 ns apart even between edges) with 28% more rejected. Three changes that keep every figure were measured on the same deck: the KLU solver in place of Sparse gave the same time (on four trim decks that stopped on a time step too small in the CI run of f358cae, it ran two through, among them the one that stopped in all eight attempts, and stopped the other two at the same instants as Sparse), the divider's 425 string units lumped into three resistors gave the same time, and the supply without its 1 nF pin capacitance took 10% fewer time points. The CI time is set by the transistors and the simulated time that the rows need, so 45 minutes stays out of reach (signoff/pending, ci_time). The start-up bench now stops once VOUT has held within 2% of its target, which saves about a microsecond of simulation at tt and ff_hot.
+
 ## Where things are
 
 | Folder | Contents |

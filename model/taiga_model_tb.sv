@@ -71,6 +71,17 @@ module taiga_model_tb;
         $fdisplay(results, "%s %s %.9g", name, figure, value);
     endtask
 
+    // Extremes and burst lengths of a window
+    task automatic emit_window();
+        emit("valley_v", valley);
+        emit("peak_v", peak);
+        emit("ripple_mv", 1e3 * (peak - valley));
+        emit("shortest_n", shortest);
+        emit("longest_n", longest);
+        emit("extended_n", extended);
+        emit("stale_n", stale);
+    endtask
+
     task automatic load_vout(real volts);
         vout_start = volts;
         set_vout = 1'b1;
@@ -180,15 +191,9 @@ module taiga_model_tb;
             emit("timeout", 1);
             return;
         end
-        emit("valley_v", valley);
-        emit("peak_v", peak);
-        emit("ripple_mv", 1e3 * (peak - valley));
+        emit_window();
         emit("bursts_n", window);
         emit("interval_ns", ($realtime - 1 - t_start) / window);
-        emit("shortest_n", shortest);
-        emit("longest_n", longest);
-        emit("extended_n", extended);
-        emit("stale_n", stale);
         emit("pump_efficiency_pct", 100.0 * (q_out - q_start) * 0.5 * (valley + peak) / (vdd * (q_in - q_in_start)));
     endtask
 
@@ -216,14 +221,8 @@ module taiga_model_tb;
             emit("timeout", 1);
             return;
         end
-        emit("valley_v", valley);
-        emit("peak_v", peak);
-        emit("ripple_mv", 1e3 * (peak - valley));
+        emit_window();
         emit("transfers_n", counted);
-        emit("shortest_n", shortest);
-        emit("longest_n", longest);
-        emit("extended_n", extended);
-        emit("stale_n", stale);
     endtask
 
     // Reset from power-up, precharge, start-up, then a reset asserted inside a burst

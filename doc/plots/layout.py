@@ -13,10 +13,8 @@ LAYERS = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g
 WIDTH = 900
 
 
-def picture(cell):
-    """Write a small PNG of the whole cell, every level of hierarchy shown."""
-    source = ROOT / "build/layout" / f"{cell}.gds"
-    target = ROOT / "doc/plots" / f"{cell}_layout.png"
+def save(source, target, width=WIDTH, least_height=200):
+    """Write a small PNG of a whole GDS, every level of hierarchy shown."""
     view = lay.LayoutView()
     view.load_layout(str(source), True)
     view.load_layer_props(str(LAYERS))
@@ -26,9 +24,13 @@ def picture(cell):
     view.set_config("text-visible", "false")
     view.zoom_fit()
     box = view.active_cellview().cell.dbbox()
-    height = max(200, round(WIDTH * box.height() / box.width()))
-    view.save_image(str(target), WIDTH, height)
+    height = max(least_height, round(width * box.height() / box.width()))
+    view.save_image(str(target), width, height)
     print(f"wrote {target.relative_to(ROOT)} ({box.width():.1f} x {box.height():.1f} um)")
+
+
+def picture(cell):
+    save(ROOT / "build/layout" / f"{cell}.gds", ROOT / "doc/plots" / f"{cell}_layout.png")
 
 
 if __name__ == "__main__":

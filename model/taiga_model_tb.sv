@@ -19,6 +19,7 @@ module taiga_model_tb;
     logic       burst2 = 1'b0;
     logic [4:0] trim = 5'd16;
     logic       set_vout = 1'b0;
+    logic       hold = 1'b0;
     logic       probe = 1'b0;
     real        vout_start = 0.0;
 
@@ -28,6 +29,7 @@ module taiga_model_tb;
 
     int results;
     int record;
+    int line_number;
     bit levels[2] = '{1'b0, 1'b1};
 
     taiga_pump_model dut (
@@ -35,7 +37,7 @@ module taiga_model_tb;
         .vdd, .vref(VREF), .iload,
         .n_eff, .c_cp, .r_fsl, .q_loss,
         .r_div, .ratio_error, .offset, .t_edge, .t_ckc, .t_resolve,
-        .set_vout, .vout_start, .probe,
+        .set_vout, .vout_start, .hold, .probe,
         .en, .pre, .dec, .cycle_on, .vout, .vout_before, .vout_after, .transfers,
         .q_out, .q_in, .t_phase_a, .t_sample
     );
@@ -332,10 +334,31 @@ module taiga_model_tb;
         end
     endtask
 
+    // Hold VOUT at the start value with the pump enabled, and average the output and input currents over
+    // whole cycles, each from one rising CLK edge to another, before that edge's transfer
+    task automatic held_output();
+        real q_out_start, q_in_start, t_start;
+        int transfers_start;
+        start_regulating();
+        hold = 1'b1;
+        repeat (settle) @(posedge clk);
+        q_out_start = q_out;
+        q_in_start = q_in;
+        transfers_start = transfers;
+        t_start = $realtime;
+        repeat (window) @(posedge clk);
+        emit("iout_ua", 1e6 * (q_out - q_out_start) / (1e-9 * ($realtime - t_start)));
+        emit("iin_ua", 1e6 * (q_in - q_in_start) / (1e-9 * ($realtime - t_start)));
+        emit("transfers_n", transfers - transfers_start);
+        emit("cycles_n", window);
+        hold = 1'b0;
+    endtask
+
     // Read jobs one a line and write figures one a line
     initial begin
-        string jobs_path, results_path, record_prefix;
-        int jobs, fields, line_number;
+        string jobs_path, results_path, record_prefix, text;
+        int jobs, fields;
+        bit reading;
         record = 0;
         if (!$value$plusargs("jobs=%s", jobs_path) || !$value$plusargs("results=%s", results_path)) begin
             $display("taiga_model_tb: error: give +jobs=FILE and +results=FILE");
@@ -350,29 +373,36 @@ module taiga_model_tb;
             $finish;
         end
         line_number = 0;
-        forever begin
-            fields = $fscanf(jobs, "%s %d %d %d %f %f %f %f %f %f %f %f %f %f %f %f %f %d %d %d\n",
+        // Loop on a flag, not forever with break: Verilator 5.046 lost the job count after such a loop
+        reading = 1'b1;
+        while (reading && $fgets(text, jobs) != 0) begin
+            fields = $sscanf(text, "%s %d %d %d %f %f %f %f %f %f %f %f %f %f %f %f %f %d %d %d",
                              name, kind, code, burst2_pin, vdd, iload, n_eff, c_cp, r_fsl, q_loss, r_div,
                              ratio_error, offset, t_edge, t_ckc, t_resolve, start_v, settle, window, max_cycles);
-            if (fields <= 0)
-                break;
-            line_number += 1;
-            if (fields != FIELDS) begin
-                $display("taiga_model_tb: error: job line %0d has %0d fields, not %0d", line_number, fields, FIELDS);
-                $fdisplay(results, "%s error %0d", name, line_number);
-                break;
+            if (fields <= 0) begin
+                reading = 1'b0;
+            end else begin
+                line_number += 1;
+                if (fields != FIELDS) begin
+                    $display("taiga_model_tb: error: job line %0d has %0d fields, not %0d", line_number, fields,
+                             FIELDS);
+                    $fdisplay(results, "%s error %0d", name, line_number);
+                    reading = 1'b0;
+                end else begin
+                    trim = code[4:0];
+                    burst2 = burst2_pin[0];
+                    case (kind)
+                        0: regulation();
+                        1: ripple_record(record_prefix);
+                        2: reset_test();
+                        3: clock_stop();
+                        4: held_output();
+                        default: emit("error", kind);
+                    endcase
+                    if (line_number % 1000 == 0)
+                        $display("taiga_model_tb: %0d jobs done", line_number);
+                end
             end
-            trim = code[4:0];
-            burst2 = burst2_pin[0];
-            case (kind)
-                0: regulation();
-                1: ripple_record(record_prefix);
-                2: reset_test();
-                3: clock_stop();
-                default: emit("error", kind);
-            endcase
-            if (line_number % 1000 == 0)
-                $display("taiga_model_tb: %0d jobs done", line_number);
         end
         $fdisplay(results, "end jobs %0d", line_number);
         $fclose(results);

@@ -30,6 +30,7 @@ module taiga_pump_model (
     // bench access to the output node
     input  logic       set_vout,
     input  real        vout_start,
+    input  logic       hold,
     input  logic       probe,
 
     output logic       en,
@@ -86,6 +87,9 @@ module taiga_pump_model (
         real now, dt, g, i, v_end, tau;
         now = $realtime;
         dt = (now - t_last) * 1e-9;
+        t_last = now;
+        if (hold)
+            return;
         g = 1.0 / r_div;
         i = -iload;
         if (pre && vout < vdd) begin
@@ -96,16 +100,17 @@ module taiga_pump_model (
         tau = C_OUT / g;
         if (dt > 0.0)
             vout = v_end + (vout - v_end) * $exp(-dt / tau);
-        t_last = now;
     endfunction
 
-    // One half-cycle transfer, half the charge of a whole cycle at the output conductance 1/R_CP
+    // One half-cycle transfer, half the charge of a whole cycle at the output conductance 1/R_CP.
+    // A held output keeps its voltage, as the open-loop benches hold VOUT with a source.
     function automatic void transfer();
         real charge;
         advance();
         charge = ((1.0 + n_eff) * vdd - vout) / (2.0 * F_CLK * r_cp());
         vout_before = vout;
-        vout += charge / C_OUT;
+        if (!hold)
+            vout += charge / C_OUT;
         vout_after = vout;
         q_out += charge;
         q_in += (1.0 + n_eff) * charge + 0.5 * q_loss;

@@ -108,14 +108,11 @@ def worst(per_corner):
     return figures
 
 
-def run(command, log, minutes, environment=None):
-    """Run a tool with its output in a log, and fail on a non-zero exit or a time-out."""
+def run(command, log, environment=None):
+    """Run a tool with its output in a log, and fail on a non-zero exit."""
     try:
         with open(log, "w") as stream:
-            done = subprocess.run(command, cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT,
-                                  timeout=60 * minutes, env=environment)
-    except subprocess.TimeoutExpired:
-        raise FlowError(f"{command[0]} ran past {minutes} minutes (see {log})") from None
+            done = subprocess.run(command, cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT, env=environment)
     except OSError as error:
         raise FlowError(f"can't run {command[0]}: {error}") from None
     if done.returncode != 0:
@@ -123,7 +120,7 @@ def run(command, log, minutes, environment=None):
     return log.read_text()
 
 
-def corner_timing(corner, work, pdk_root, minutes):
+def corner_timing(corner, work, pdk_root):
     """Time the routed design at one corner, with that corner's Liberty alone loaded."""
     results = work / "flow" / RESULTS
     liberty = pdk_root / LIBERTY.format(CORNERS[corner])
@@ -135,12 +132,11 @@ def corner_timing(corner, work, pdk_root, minutes):
         "TAIGA_SPEF": str(results / "6_final.spef"),
         "TAIGA_SDC": str(ROOT / "flow/constraint.sdc"),
     }
-    log = run(["sta", "-no_splash", "-exit", str(ROOT / "flow/sta.tcl")], work / f"sta_{corner}.log", minutes,
-              environment)
+    log = run(["sta", "-no_splash", "-exit", str(ROOT / "flow/sta.tcl")], work / f"sta_{corner}.log", environment)
     return sta_figures(log)
 
 
-def measure(work, minutes=20):
+def measure(work):
     pdk_root = Path(os.environ.get("PDK_ROOT", ""))
     if not os.environ.get("PDK_ROOT") or not pdk_root.is_dir():
         raise FlowError("PDK_ROOT is not set")
@@ -152,14 +148,14 @@ def measure(work, minutes=20):
         shutil.rmtree(work / "flow")
     print(f"running the OpenROAD flow into {work / 'flow'}", flush=True)
     start = time.monotonic()
-    run([str(ROOT / "flow/run.sh"), str(work / "flow")], work / "flow.log", minutes)
+    run([str(ROOT / "flow/run.sh"), str(work / "flow")], work / "flow.log")
     print(f"flow finished in {time.monotonic() - start:.0f} s", flush=True)
 
     # Time each corner in its own session
     per_corner = {}
     for corner in CORNERS:
         print(f"timing the routed layout at the {corner} corner", flush=True)
-        figures = per_corner[corner] = corner_timing(corner, work, pdk_root, minutes)
+        figures = per_corner[corner] = corner_timing(corner, work, pdk_root)
         print(f"  {corner}: setup slack {figures['setup_slack']:.3f} ns, hold slack {figures['hold_slack']:.3f} ns, "
               + ", ".join(f"{figures[name]} {name.replace('_', ' ')}" for name in COUNTS), flush=True)
 
@@ -171,14 +167,13 @@ def measure(work, minutes=20):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m taiga.ctrl_flow")
     parser.add_argument("--work", type=Path, help="run folder (default $SIGNOFF_DIR)")
-    parser.add_argument("--minutes", type=int, default=20, help="time limit of the flow and of each timing run")
     args = parser.parse_args(argv)
     work = args.work or (Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else None)
     if work is None:
         print("ctrl_flow failed: no run folder (give --work or run it through signoff)", file=sys.stderr)
         return 1
     try:
-        figures = measure(work.resolve(), args.minutes)
+        figures = measure(work.resolve())
     except FlowError as error:
         print(f"ctrl_flow failed: {error}", file=sys.stderr)
         return 1

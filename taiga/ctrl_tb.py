@@ -2,7 +2,7 @@
 import dataclasses
 import sys
 
-from . import closed_loop, model_check, ngspice, rnm
+from . import closed_loop, equivalent, model_check, ngspice, rnm
 
 CORNER = "tt"
 VALLEY_TOLERANCE_PCT = 0.5
@@ -10,6 +10,10 @@ SLOPE_TOLERANCE_PCT = 1.0
 RESUME_CYCLES = 2
 PRECHARGE_CYCLES = 32
 STOP_US = 1
+HELD_V = 2.5
+HELD_CODE = 31
+HELD_CYCLES = 20
+CURRENT_TOLERANCE_PCT = 1.0
 
 # Transistor valleys at tt, code 16, BURST2 low, and the runs that made them
 TRANSISTOR_VALLEYS = {
@@ -29,7 +33,9 @@ def fitted_pump(corner, header, netlist, folder):
 
 
 def jobs(corner, pump):
-    """Regulation at 0, 20 and 200 uA, both burst modes at 200 uA, the reset test and the clock stop."""
+    """Regulation at 0, 20 and 200 uA, both burst modes at 200 uA, the reset test, the clock stop, and the
+    pump with VOUT held. The held job takes the highest code, whose threshold lies above the held VOUT, so
+    that the comparator enables every cycle."""
     base = dict(corner=corner, pump=pump)
     return [
         rnm.Job("reg0", 0, iload=0.0, settle=1, window=3, **base),
@@ -38,6 +44,7 @@ def jobs(corner, pump):
         rnm.Job("reg200_burst2", 0, iload=200e-6, burst2=1, settle=2, window=20, **base),
         rnm.Job("reset", 2, iload=200e-6, burst2=1, settle=2, **base),
         rnm.Job("stop", 3, iload=200e-6, settle=2, window=STOP_US, **base),
+        rnm.Job("held", 4, code=HELD_CODE, start_v=HELD_V, settle=2, window=HELD_CYCLES, **base),
     ]
 
 
@@ -64,7 +71,7 @@ def equal(results, job, name, wanted, text):
     return Check(text, value, value == wanted, f"must be {wanted}")
 
 
-def checks(results, corner):
+def checks(results, corner, pump):
     """Each check with its figure and limit, from the model's figures."""
     found = []
 
@@ -100,6 +107,19 @@ def checks(results, corner):
     found.append(Check("cycles from the end of precharge to the first pump cycle, VOUT 0.4 V low", resume,
                        1 <= resume <= RESUME_CYCLES, f"1 to {RESUME_CYCLES}"))
 
+    # Pump charge with VOUT held, against the equivalent model of the same fit
+    cycles = figure(results, "held", "cycles_n")
+    found.append(Check("transfers with VOUT held, per cycle", figure(results, "held", "transfers_n") / cycles,
+                       figure(results, "held", "transfers_n") == 2 * cycles, "must be 2"))
+    fit = equivalent.Model(pump["N_eff"], pump["C_CP"], pump["R_FSL"], pump["Q_loss"])
+    expected = {"iout_ua": 1e6 * fit.iout(HELD_V, rnm.F_CLK, corner.vdd),
+                "iin_ua": 1e6 * fit.iin(HELD_V, rnm.F_CLK, corner.vdd)}
+    for name, text in (("iout_ua", "output"), ("iin_ua", "supply")):
+        error = 100 * (figure(results, "held", name) - expected[name]) / expected[name]
+        found.append(Check(f"mean {text} current with VOUT held at {HELD_V} V against the equivalent model's "
+                           f"{expected[name]:.2f} uA, percent", error, abs(error) <= CURRENT_TOLERANCE_PCT,
+                           f"within {CURRENT_TOLERANCE_PCT}%"))
+
     # Clock stop
     for level in ("low", "high"):
         found.append(equal(results, "stop", f"stop_{level}_transfers_n", 0,
@@ -125,7 +145,7 @@ def main():
         print("pump: " + ", ".join(f"{name} {value:.4g}" for name, value in pump.items()), flush=True)
         binary = rnm.build(folder / "model")
         results = rnm.run(binary, jobs(corner, pump), folder, "ctrl_tb")
-        found = checks(results, corner)
+        found = checks(results, corner, pump)
     except (rnm.ModelError, ngspice.SimulationError, ValueError, OSError) as error:
         print(f"ctrl_tb: error: {error}", flush=True)
         print("failures = 1")

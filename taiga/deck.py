@@ -67,12 +67,12 @@ def printed(log):
     return found
 
 
-def run(deck, highest=(), minutes=30):
+def run(deck, highest=()):
     header, netlist, folder = closed_loop.environment()
     tail = highest_node_lines(deck, header, netlist, highest) if highest else ()
     runs = [(deck.stem if not count else f"{deck.stem}_attempt{count + 1}", compose(deck, header, netlist, extra, tail),
              f"'{extra}'" if extra else "the configured options") for count, extra in enumerate(ATTEMPTS)]
-    log, setting = ngspice.run_log_retrying(runs, folder, minutes)
+    log, setting = ngspice.run_log_retrying(runs, folder)
     if setting != runs[0][2]:
         print(f"{deck.stem}: finished with {setting}", flush=True)
     return printed(log)
@@ -83,10 +83,9 @@ def main(argv=None):
     parser.add_argument("deck", type=Path)
     parser.add_argument("--highest", nargs="+", default=(), metavar="CELL",
                         help="also print vmax_v, the highest voltage on any node of these cells")
-    parser.add_argument("--minutes", type=int, default=30, help="time limit of each ngspice run")
     args = parser.parse_args(argv)
     try:
-        figures = run(args.deck.resolve(), args.highest, args.minutes)
+        figures = run(args.deck.resolve(), args.highest)
     except ngspice.SimulationError as error:
         print(f"deck bench failed: {error}", file=sys.stderr)
         return 1

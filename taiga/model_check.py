@@ -107,13 +107,13 @@ def deck_text(frequency, header, netlist, watched, cycles, extra=""):
     return "\n".join(lines) + "\n"
 
 
-def points_at(frequency, header, netlist, folder, watched, cycles, minutes=30):
+def points_at(frequency, header, netlist, folder, watched, cycles):
     """The open-loop points at one frequency, with the highest node of each and where it is."""
     name = f"points_{frequency / 1e6:g}mhz"
     runs = [(name if not count else f"{name}_attempt{count + 1}",
              deck_text(frequency, header, netlist, watched, cycles, extra),
              f"'{extra}'" if extra else "the configured options") for count, extra in enumerate(deck.ATTEMPTS)]
-    log, setting = ngspice.run_log_retrying(runs, folder, minutes)
+    log, setting = ngspice.run_log_retrying(runs, folder)
     if setting != runs[0][2]:
         print(f"{name}: finished with {setting}", flush=True)
 

@@ -33,18 +33,16 @@ def figures(text, wanted):
     return {name: found[name] for name in wanted}
 
 
-def run_log(deck, folder, name, minutes=30):
-    """Write the deck into the folder, run ngspice on one thread, and return its log."""
+def run_log(deck, folder, name):
+    """Write the deck into the folder, run ngspice on one thread, and return its log. No time limit is set
+    here, so a slower machine gives the same verdict later; signoff's own limit for each bench is the guard."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(deck)
     print(f"running {path.name}", flush=True)
-    try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                              timeout=60 * minutes, env=os.environ | {"OMP_NUM_THREADS": "1"})
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{path} ran past {minutes} minutes") from None
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                          env=os.environ | {"OMP_NUM_THREADS": "1"})
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     if done.returncode != 0 or FAILURE.search(log):
@@ -53,18 +51,18 @@ def run_log(deck, folder, name, minutes=30):
     return log
 
 
-def run(deck, folder, name, wanted, minutes=30):
+def run(deck, folder, name, wanted):
     """Run the deck as run_log does, and return the wanted figures."""
-    return figures(run_log(deck, folder, name, minutes), wanted)
+    return figures(run_log(deck, folder, name), wanted)
 
 
-def run_log_retrying(attempts, folder, minutes=30):
+def run_log_retrying(attempts, folder):
     """Run each (name, deck, setting) in turn until one is not stopped on a time step too small, and return
     that run's log and setting. Any other failure, or a stop in the last attempt, raises."""
     attempts = list(attempts)
     for count, (name, deck, setting) in enumerate(attempts):
         try:
-            return run_log(deck, folder, name, minutes), setting
+            return run_log(deck, folder, name), setting
         except SimulationError as error:
             if "timestep too small" not in str(error).lower() or count == len(attempts) - 1:
                 raise

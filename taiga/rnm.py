@@ -92,7 +92,8 @@ def from_file(corner, path):
 @dataclasses.dataclass(frozen=True)
 class Job:
     """One model run. kind 0 regulates and measures over window bursts after settle bursts, 1 writes a
-    record for window microseconds, 2 is the reset test, 3 holds CLK for window microseconds at each level."""
+    record for window microseconds, 2 is the reset test, 3 holds CLK for window microseconds at each level,
+    4 holds VOUT at start_v and averages the currents over window cycles after settle cycles."""
 
     name: str
     kind: int
@@ -178,8 +179,9 @@ def build(folder):
     return folder / BINARY
 
 
-def run(binary, jobs, folder, stem, records=None, minutes=30):
-    """Run the jobs in one Verilator run and return their figures by job name."""
+def run(binary, jobs, folder, stem, records=None):
+    """Run the jobs in one Verilator run and return their figures by job name. Each job stops after its own
+    count of cycles (max_cycles), not after a time."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     jobs_path = folder / f"{stem}_jobs.txt"
@@ -192,11 +194,9 @@ def run(binary, jobs, folder, stem, records=None, minutes=30):
         command.append(f"+records={records}")
     print(f"running {len(jobs)} model jobs ({stem})", flush=True)
     try:
-        done = subprocess.run(command, capture_output=True, text=True, timeout=60 * minutes)
+        done = subprocess.run(command, capture_output=True, text=True)
     except FileNotFoundError:
         raise ModelError(f"no model binary at {binary}") from None
-    except subprocess.TimeoutExpired:
-        raise ModelError(f"the model ran past {minutes} minutes on {jobs_path}") from None
     (folder / f"{stem}.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or "error" in done.stdout:
         raise ModelError(f"the model stopped on {jobs_path}:\n{done.stdout}{done.stderr}")

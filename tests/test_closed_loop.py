@@ -23,7 +23,7 @@ def test_deck_sets_the_point_after_the_fixture():
 def test_time_step_failure_is_retried_at_another_step(signoff_environment, monkeypatch):
     decks = []
 
-    def run_log(deck, folder, name, minutes=30):
+    def run_log(deck, folder, name):
         decks.append(deck)
         if len(decks) == 1:
             raise ngspice.SimulationError("doAnalyses: TRAN:  Timestep too small; time = 8e-08")
@@ -37,7 +37,7 @@ def test_time_step_failure_is_retried_at_another_step(signoff_environment, monke
 def test_last_attempts_tighten_the_tolerance(signoff_environment, monkeypatch):
     names = []
 
-    def run_log(deck, folder, name, minutes=30):
+    def run_log(deck, folder, name):
         names.append((name, deck))
         if len(names) < len(closed_loop.ATTEMPTS):
             raise ngspice.SimulationError("doAnalyses: TRAN:  Timestep too small; time = 1.4e-07")
@@ -54,7 +54,7 @@ def test_last_attempts_tighten_the_tolerance(signoff_environment, monkeypatch):
 def test_other_failures_are_not_retried(signoff_environment, monkeypatch):
     calls = []
 
-    def run_log(deck, folder, name, minutes=30):
+    def run_log(deck, folder, name):
         calls.append(name)
         return "ripple_mv = 40.0\n"
 

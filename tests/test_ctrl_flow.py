@@ -137,18 +137,18 @@ def test_a_report_that_disagrees_with_the_log_fails(tmp_path):
 
 def test_a_tool_that_stops_fails(tmp_path):
     with pytest.raises(FlowError, match="exit code 3"):
-        ctrl_flow.run(["sh", "-c", "echo partial; exit 3"], tmp_path / "tool.log", 1)
+        ctrl_flow.run(["sh", "-c", "echo partial; exit 3"], tmp_path / "tool.log")
     assert (tmp_path / "tool.log").read_text() == "partial\n"
 
 
 def test_a_missing_tool_fails(tmp_path):
     with pytest.raises(FlowError, match="can't run"):
-        ctrl_flow.run([str(tmp_path / "no_such_tool")], tmp_path / "tool.log", 1)
+        ctrl_flow.run([str(tmp_path / "no_such_tool")], tmp_path / "tool.log")
 
 
 def test_prints_each_count_then_the_figures(monkeypatch, tmp_path, capsys):
     figures = corner(4.95, 0.09, setup_violations=1, max_cap_violations=2) | {"routing_violations": 4}
-    monkeypatch.setattr(ctrl_flow, "measure", lambda work, minutes: figures)
+    monkeypatch.setattr(ctrl_flow, "measure", lambda work: figures)
     assert ctrl_flow.main(["--work", str(tmp_path)]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert lines[:6] == ["routing_violations = 4", "setup_violations = 1", "hold_violations = 0",
@@ -157,7 +157,7 @@ def test_prints_each_count_then_the_figures(monkeypatch, tmp_path, capsys):
 
 
 def test_a_failed_run_prints_no_figure(monkeypatch, tmp_path, capsys):
-    def measure(work, minutes):
+    def measure(work):
         raise FlowError("no routing report")
 
     monkeypatch.setattr(ctrl_flow, "measure", measure)

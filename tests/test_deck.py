@@ -32,7 +32,7 @@ def test_compose_makes_includes_absolute_and_restates_the_header_parameters(benc
 def test_a_time_step_failure_runs_again_and_prints_the_figures(bench, monkeypatch, capsys):
     texts = []
 
-    def run_log(text, folder, name, minutes=30):
+    def run_log(text, folder, name):
         texts.append(text)
         if len(texts) == 1:
             raise ngspice.SimulationError("doAnalyses: TRAN:  Timestep too small; time = 8e-07")
@@ -46,10 +46,10 @@ def test_a_time_step_failure_runs_again_and_prints_the_figures(bench, monkeypatc
 
 
 def test_other_failures_and_silent_decks_fail(bench, monkeypatch):
-    monkeypatch.setattr(ngspice, "run_log", lambda text, folder, name, minutes=30: "no figures here\n")
+    monkeypatch.setattr(ngspice, "run_log", lambda text, folder, name: "no figures here\n")
     assert deck.main([str(bench)]) == 1
 
-    def broken(text, folder, name, minutes=30):
+    def broken(text, folder, name):
         raise ngspice.SimulationError("Error: unknown subckt")
 
     monkeypatch.setattr(ngspice, "run_log", broken)

@@ -103,7 +103,7 @@ class Bench:
 def bench(tmp_path, monkeypatch):
     fixture = Bench()
     fixture.header = tmp_path / "header.spice"
-    monkeypatch.setattr(model_check.ngspice, "run_log_retrying", lambda runs, folder, minutes: (fixture.log, runs[0][2]))
+    monkeypatch.setattr(model_check.ngspice, "run_log_retrying", lambda runs, folder: (fixture.log, runs[0][2]))
     return fixture
 
 

@@ -153,6 +153,7 @@ def passing_results():
         "reg200": {"valley_v": 2.4873, "shortest_n": 1, "stale_n": 0},
         "reg200_burst2": {"shortest_n": 2, "longest_n": 2, "stale_n": 0},
         "reset": {}, "stop": {},
+        "held": {"iout_ua": 577.0, "iin_ua": 3 * 577.0 + 50.0, "transfers_n": 40, "cycles_n": 20},
     }
     for stage in ("powerup", "burst_reset"):
         results["reset"] |= {f"{stage}_en_high_n": 0, f"{stage}_pre_low_n": 0, f"{stage}_pumped_n": 0,
@@ -165,11 +166,15 @@ def passing_results():
     return corner, results
 
 
+# First-cut pump at 1.2 V and VOUT 2.5 V: (3.6 - 2.5) V / 1906.5 Ohm = 577.0 uA out, 3 x 577.0 + 50 uA in
+FIRST_CUT_PUMP = rnm.pump_parameters(PUMP)
+
+
 def test_bench_checks_pass_on_good_figures():
     corner, results = passing_results()
-    found = ctrl_tb.checks(results, corner)
+    found = ctrl_tb.checks(results, corner, FIRST_CUT_PUMP)
     assert all(check.passed for check in found), [check.line() for check in found if not check.passed]
-    assert len(found) == 23
+    assert len(found) == 26
 
 
 @pytest.mark.parametrize("job, name, factor", [
@@ -179,11 +184,15 @@ def test_bench_checks_pass_on_good_figures():
     ("reset", "powerup_precharge_cycles", 31 / 32),
     ("reg200_burst2", "shortest_n", 0.5),
     ("reg200_burst2", "longest_n", 1.5),
+    ("held", "iout_ua", 2.0),
+    ("held", "iout_ua", 0.985),
+    ("held", "iin_ua", 1.015),
+    ("held", "transfers_n", 0.5),
 ])
 def test_bench_checks_catch_a_wrong_figure(job, name, factor):
     corner, results = passing_results()
     results[job][name] *= factor
-    failed = [check for check in ctrl_tb.checks(results, corner) if not check.passed]
+    failed = [check for check in ctrl_tb.checks(results, corner, FIRST_CUT_PUMP) if not check.passed]
     assert len(failed) == 1
 
 
@@ -191,7 +200,7 @@ def test_bench_checks_fail_on_a_missing_figure():
     corner, results = passing_results()
     del results["reset"]["burst_reset_pumped_n"]
     with pytest.raises(rnm.ModelError, match="burst_reset_pumped_n"):
-        ctrl_tb.checks(results, corner)
+        ctrl_tb.checks(results, corner, FIRST_CUT_PUMP)
 
 
 # The model itself, in Verilator
@@ -212,6 +221,16 @@ def test_offset_moves_the_no_load_valley_by_offset_over_ratio(model, tmp_path):
     assert results["centred"]["valley_v"] == pytest.approx(2.5, abs=1e-3)
     shift = results["high"]["valley_v"] - results["centred"]["valley_v"]
     assert shift == pytest.approx(3.6e-3 / 0.36, abs=0.5e-3)
+
+
+def test_held_output_gives_the_first_cut_pump_current(model, tmp_path):
+    tt = rnm.CORNERS["tt"]
+    jobs = [rnm.Job("held", 4, tt, FIRST_CUT_PUMP, code=31, start_v=2.5, settle=2, window=20)]
+    held = rnm.run(model, jobs, tmp_path, "held")["held"]
+    assert FIRST_CUT_PUMP["R_CP"] == pytest.approx(1906.5, abs=0.1)
+    assert held["iout_ua"] == pytest.approx(577.0, abs=0.1)
+    assert held["iin_ua"] == pytest.approx(3 * 577.0 + 1e-12 * 50e6 * 1e6, abs=0.3)
+    assert held["transfers_n"] == 40 and held["cycles_n"] == 20
 
 
 def test_model_stops_on_a_garbled_job(model, tmp_path):

@@ -6,7 +6,7 @@ CONFIG := signoff/taiga_pump.toml
 LAYOUTS := cp_core cp_drv clkgen
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists layout ctrl flow model deps test signoff crossings long-windows model-parameters trim-yield ripple clean
+.PHONY: all netlists layout ctrl flow model deps test signoff crossings long-windows model-parameters model-drift trim-yield ripple clean
 
 all: netlists layout ctrl
 
@@ -77,22 +77,43 @@ crossings: deps all build/outside_ci.toml
 long-windows: deps all build/outside_ci.toml
 	signoff sim build/outside_ci.toml valley_long --corner tt --at iload=0,20u -j 2 --out build/long_windows
 
-# Fit the pump at each corner with model_check, outside CI, for the model's studies
-build/model/parameters.json: | deps all
+# Fit the pump at each corner with model_check, outside CI, for the model's studies. The fit is made
+# again whenever a cell, the bench or the fitting code changes.
+MODEL_FIT_INPUTS := $(LAYOUTS:%=build/layout/%.gds) $(LAYOUTS:%=build/xschem/%.spice) benches/model_points.inc \
+	spice/core_wires.inc taiga/model_check.py taiga/equivalent.py taiga/closed_loop.py taiga/deck.py \
+	taiga/branches.py taiga/nodes.py taiga/ngspice.py taiga/model_study.py $(CONFIG) signoff/taiga_pump.limits.toml
+build/model/parameters.json: $(MODEL_FIT_INPUTS) | deps
+	rm -rf build/model_parameters
 	signoff sim $(CONFIG) model_check --corner tt,ss_cold,ff_hot -j 3 --out build/model_parameters
+	mkdir -p build/model
 	$(PYTHON) -m taiga.model_study parameters --runs build/model_parameters --out $@
 
 model-parameters: build/model/parameters.json
 
+# Offset drift and divider ratio change of each mismatch sample from tt to the other corners, outside CI
+build/model/drift.json: $(CELLS:%=build/xschem/%.spice) benches/comparator.sp benches/divider_lag.sp \
+		taiga/deck.py taiga/ngspice.py taiga/model_study.py $(CONFIG) signoff/taiga_pump.limits.toml | deps
+	rm -rf build/model_drift
+	signoff sim $(CONFIG) comparator divider_lag --corner tt,ss_cold,ff_hot --samples 10 -j 8 --out build/model_drift
+	mkdir -p build/model
+	$(PYTHON) -m taiga.model_study drift --runs build/model_drift --out $@
+
+model-drift: build/model/drift.json
+
 # Trim-yield study and ripple records on the model, outside CI
 PARTS ?= 10000
-trim-yield: model build/model/parameters.json
-	$(PYTHON) -m taiga.model_study trim-yield --parts $(PARTS) --model $(MODEL_DIR)/Vtaiga_model_tb \
-		--pump build/model/parameters.json --out build/trim_yield
+SIGMA_SCALE ?= 1
+trim-yield: model build/model/parameters.json build/model/drift.json
+	$(PYTHON) -m taiga.model_study trim-yield --parts $(PARTS) --sigma-scale $(SIGMA_SCALE) \
+		--model $(MODEL_DIR)/Vtaiga_model_tb --pump build/model/parameters.json --drift build/model/drift.json \
+		--out build/trim_yield
 
+# The ripple records are set beside reg200's runs in REG200_RUNS (the last `make signoff` by default;
+# empty for none)
+REG200_RUNS ?= build/signoff/taiga_pump
 ripple: model build/model/parameters.json
 	$(PYTHON) -m taiga.model_study ripple --us 1000 --model $(MODEL_DIR)/Vtaiga_model_tb \
-		--pump build/model/parameters.json --out build/ripple
+		--pump build/model/parameters.json --out build/ripple $(if $(REG200_RUNS),--transistors $(REG200_RUNS))
 
 clean:
 	rm -rf build

@@ -75,11 +75,6 @@ def pump_parameters(values):
 
 def first_cut(corner, path=FIRST_CUT):
     """Round first-cut pump parameters of a corner, written by hand, not fitted."""
-    return from_file(corner, path)
-
-
-def from_file(corner, path):
-    """Pump parameters of a corner from a JSON table of corners."""
     try:
         table = json.loads(Path(path).read_text())
     except (OSError, ValueError) as error:
@@ -87,6 +82,31 @@ def from_file(corner, path):
     if corner not in table:
         raise ModelError(f"{path} has no parameters for {corner}")
     return pump_parameters(table[corner])
+
+
+def read_table(path):
+    """The JSON table of fitted pump parameters: the commit it was fitted on and each corner's values."""
+    try:
+        table = json.loads(Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise ModelError(f"can't read pump parameters from {path}: {error}") from None
+    if not isinstance(table, dict) or not isinstance(table.get("corners"), dict) or not table.get("commit"):
+        raise ModelError(f"{path} is not a table of corners with the commit that they were fitted on")
+    return table
+
+
+def from_file(corner, path):
+    """Pump parameters of a corner from a JSON table of corners."""
+    corners = read_table(path)["corners"]
+    if corner not in corners:
+        raise ModelError(f"{path} has no parameters for {corner}")
+    return pump_parameters(corners[corner])
+
+
+def fitted_on(path):
+    """What the table says that its fit ran on, for the studies to print."""
+    table = read_table(path)
+    return f"commit {table['commit']}, model_check runs in {table.get('runs', 'an unnamed folder')}"
 
 
 @dataclasses.dataclass(frozen=True)

@@ -253,15 +253,83 @@ def test_parameters_file_takes_each_corner_in_si_units(tmp_path):
     write_fit_log(tmp_path, "tt", ["n_eff = 2.1", "c_cp_pf = 26.5", "r_fsl_kohm = 1.2", "q_loss_pc = 8.5"])
     write_fit_log(tmp_path, "ff_hot", ["n_eff = 1.9", "c_cp_pf = 30", "r_fsl_kohm = 0.9", "q_loss_pc = 9"])
     out = tmp_path / "parameters.json"
-    arguments = argparse.Namespace(runs=str(tmp_path), corners="tt,ff_hot", out=str(out))
+    arguments = argparse.Namespace(runs=str(tmp_path), corners="tt,ff_hot", out=str(out), commit=None)
     assert model_study.parameters(arguments) == 0
     tt = rnm.from_file("tt", out)
     assert tt["C_CP"] == pytest.approx(26.5e-12) and tt["R_FSL"] == pytest.approx(1200)
     assert tt["Q_loss"] == pytest.approx(8.5e-12) and rnm.from_file("ff_hot", out)["N_eff"] == pytest.approx(1.9)
+    assert rnm.fitted_on(out).startswith(f"commit {model_study.source_commit()},")
+
+
+def test_parameters_file_without_its_commit_is_refused(tmp_path):
+    path = tmp_path / "parameters.json"
+    path.write_text(json.dumps({"tt": PUMP}))
+    with pytest.raises(rnm.ModelError, match="commit"):
+        rnm.from_file("tt", path)
+    path.write_text(json.dumps({"commit": "abc1234", "corners": {"tt": PUMP}}))
+    assert rnm.from_file("tt", path)["N_eff"] == pytest.approx(PUMP["N_eff"])
+    with pytest.raises(rnm.ModelError, match="ff_hot"):
+        rnm.from_file("ff_hot", path)
 
 
 def test_parameters_file_refuses_a_log_without_a_parameter(tmp_path):
     write_fit_log(tmp_path, "tt", ["n_eff = 2.1", "c_cp_pf = 26.5", "q_loss_pc = 8.5"])
-    arguments = argparse.Namespace(runs=str(tmp_path), corners="tt", out=str(tmp_path / "p.json"))
+    arguments = argparse.Namespace(runs=str(tmp_path), corners="tt", out=str(tmp_path / "p.json"), commit="abc1234")
     with pytest.raises(rnm.ModelError, match="r_fsl_kohm"):
         model_study.parameters(arguments)
+
+
+# Offset drift and ratio change from the mismatch benches
+
+def write_sample_logs(folder, corner, sample, offset_mv, ratio16):
+    for bench, log, line in (("comparator", "command.log", f"offset_mv = {offset_mv}"),
+                             ("divider_lag", "run.log", f"ratio16 = {ratio16}")):
+        path = folder / "spec" / bench / f"{corner}_sample_{sample}" / log
+        path.parent.mkdir(parents=True)
+        path.write_text(line + "\n")
+
+
+def test_drift_pairs_each_sample_with_itself_at_tt(tmp_path):
+    for sample, (tt_mv, hot_mv) in enumerate(((1.0, 1.5), (-2.0, -1.0), (0.5, 1.0)), 1):
+        write_sample_logs(tmp_path, "tt", sample, tt_mv, 0.36)
+        write_sample_logs(tmp_path, "ff_hot", sample, hot_mv, 0.36 * (1 + 1e-3 * sample))
+    out = tmp_path / "drift.json"
+    arguments = argparse.Namespace(runs=str(tmp_path), corners="ff_hot", samples=3, out=str(out), commit="abc1234")
+    assert model_study.drift(arguments) == 0
+    hot = rnm.read_table(out)["corners"]["ff_hot"]
+    assert hot["offset_mean_v"] == pytest.approx(2e-3 / 3)
+    assert hot["offset_sigma_v"] == pytest.approx(0.2887e-3, rel=1e-3)
+    assert hot["ratio_mean"] == pytest.approx(2e-3) and hot["ratio_sigma"] == pytest.approx(1e-3)
+
+
+def test_drift_refuses_a_missing_sample(tmp_path):
+    write_sample_logs(tmp_path, "tt", 1, 1.0, 0.36)
+    arguments = argparse.Namespace(runs=str(tmp_path), corners="ff_hot", samples=1, out=str(tmp_path / "d.json"),
+                                   commit="abc1234")
+    with pytest.raises(rnm.ModelError, match="ff_hot_sample_1"):
+        model_study.drift(arguments)
+
+
+def test_drifted_parts_keep_their_own_mismatch_and_move_at_other_corners():
+    parts = rnm.parts(2000, 1, 3.2e-3, 0.002)
+    drifts = {"ss_cold": {"offset_mean_v": 1e-3, "offset_sigma_v": 0.5e-3, "ratio_mean": 0.0, "ratio_sigma": 1e-4}}
+    assert model_study.drifted(parts, "tt", drifts, 1.0) == parts
+    moved = model_study.drifted(parts, "ss_cold", drifts, 1.0)
+    shifts = [after.offset - before.offset for before, after in zip(parts, moved)]
+    assert sum(shifts) / len(shifts) == pytest.approx(1e-3, abs=0.05e-3)
+    assert max(shifts) - min(shifts) > 2e-3
+    still = model_study.drifted(parts, "ss_cold", drifts, 0.0)
+    assert all(after.offset - before.offset == pytest.approx(1e-3) for before, after in zip(parts, still))
+
+
+def test_model_ripple_is_set_beside_reg200_and_a_gap_is_named(tmp_path):
+    for run, ripple_mv in (("tt", 34.3), ("tt_burst2_1", 36.2)):
+        log = tmp_path / "spec/reg200" / run / "command.log"
+        log.parent.mkdir(parents=True)
+        log.write_text(f"ripple_mv = {ripple_mv}\n")
+    jobs = [rnm.Job(f"ripple_tt_burst2_{mode}", 1, rnm.CORNERS["tt"], FIRST_CUT_PUMP, burst2=mode) for mode in (0, 1)]
+    figures = {"ripple_tt_burst2_0": {"ripple_mv": 37.0}, "ripple_tt_burst2_1": {"ripple_mv": 41.3}}
+    assert model_study.compare_ripple(jobs, figures, tmp_path) == ["tt_burst2_1"]
+    with pytest.raises(rnm.ModelError, match="ss_cold"):
+        model_study.compare_ripple([rnm.Job("ripple_ss_cold_burst2_0", 1, rnm.CORNERS["ss_cold"], FIRST_CUT_PUMP)],
+                                   {"ripple_ss_cold_burst2_0": {"ripple_mv": 20.0}}, tmp_path)

@@ -49,12 +49,45 @@ def test_reference_low_moves_the_code_up():
 
 
 def test_factor_of_two_in_the_gain_is_not_absorbed():
-    # Doubling the reference puts every code far from the target, and the prediction must say so.
-    result = trim.trim(divider_output(1.8, -2.5))
-    assert result.code == 16
-    assert result.predicted_v == pytest.approx(2.5, abs=1e-9)
+    # Doubling the reference is no part's output, and the choice alone would put every code far from the target.
+    with pytest.raises(ValueError, match="k = 1.8"):
+        trim.trim(divider_output(1.8, -2.5))
     wrong = trim.choose(1.8, 0.0)
     assert wrong.code == 0 and wrong.residual_pct > 70
+
+
+@pytest.mark.parametrize("measured, refused", [
+    ({8: 2.30, 24: 3.20}, "k = 3.0898"),
+    ({8: 2.40, 24: 2.41}, "k = 0.0343"),
+    ({8: 0.9 / trim.ratio(8) + 0.15, 24: 0.9 / trim.ratio(24) + 0.15}, "d = \\+0.15"),
+    ({8: 0.9 / trim.ratio(8) - 0.15, 24: 0.9 / trim.ratio(24) - 0.15}, "d = -0.15"),
+])
+def test_fit_outside_any_part_is_refused(measured, refused):
+    print(f"fitting {measured}")
+    with pytest.raises(ValueError, match=refused):
+        trim.trim(measured.get)
+
+
+def test_fit_at_the_edge_of_any_part_is_kept():
+    for gain, offset in ((0.9 * 1.049, 0.099), (0.9 * 0.951, -0.099)):
+        k, d = trim.fit({code: divider_output(gain, offset)(code) for code in trim.FORCED_CODES})
+        assert (k, d) == (pytest.approx(gain), pytest.approx(offset))
+
+
+@pytest.mark.parametrize("target, end", [(2.2, 0), (2.9, 31)])
+def test_target_beyond_the_table_fails_the_part(target, end):
+    # With an exact reference the table reaches 2.26 to 2.77 V, so neither target is in range.
+    print(f"trimming to {target} V")
+    with pytest.raises(trim.TrimError, match=f"best code {end} "):
+        trim.trim(divider_output(0.9, 0.0), target)
+
+
+def test_target_within_half_a_step_of_an_end_code_is_trimmed():
+    top = 0.9 / trim.ratio(31)
+    step = top - 0.9 / trim.ratio(30)
+    assert trim.trim(divider_output(0.9, 0.0), top + 0.45 * step).code == 31
+    with pytest.raises(trim.TrimError):
+        trim.trim(divider_output(0.9, 0.0), top + 0.55 * step)
 
 
 def test_swapped_measurements_are_refused():

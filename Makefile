@@ -90,11 +90,16 @@ build/model/parameters.json: $(MODEL_FIT_INPUTS) | deps
 
 model-parameters: build/model/parameters.json
 
-# Offset drift and divider ratio change of each mismatch sample from tt to the other corners, outside CI
+# Offset drift and divider ratio change of each mismatch sample from tt to the other corners, outside CI.
+# signoff sim runs the samples at the one corner that --corner names, so each corner has a run of its own.
+DRIFT_CORNERS := tt ss_cold ff_hot
+JOBS ?= 8
 build/model/drift.json: $(CELLS:%=build/xschem/%.spice) benches/comparator.sp benches/divider_lag.sp \
 		taiga/deck.py taiga/ngspice.py taiga/model_study.py $(CONFIG) signoff/taiga_pump.limits.toml | deps
 	rm -rf build/model_drift
-	signoff sim $(CONFIG) comparator divider_lag --corner tt,ss_cold,ff_hot --samples 10 -j 8 --out build/model_drift
+	for corner in $(DRIFT_CORNERS); do \
+		signoff sim $(CONFIG) comparator divider_lag --corner $$corner --samples 10 -j $(JOBS) \
+			--out build/model_drift/$$corner || exit 1; done
 	mkdir -p build/model
 	$(PYTHON) -m taiga.model_study drift --runs build/model_drift --out $@
 

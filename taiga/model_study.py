@@ -113,14 +113,16 @@ def read_figure(runs, bench, run, figure):
 
 def drift(arguments):
     """Offset drift and ratio change of each mismatch sample from tt to each corner, from the comparator
-    and divider benches run with the same samples at every corner."""
+    and divider benches run with the same samples at every corner, each corner in a folder of its own
+    (signoff sim runs the samples at the one corner that --corner names)."""
     corners = {}
     for corner_name in arguments.corners.split(","):
         offsets, ratios = [], []
         for sample in range(1, arguments.samples + 1):
-            offset = {name: 1e-3 * read_figure(arguments.runs, "comparator", f"{name}_sample_{sample}", "offset_mv")
+            offset = {name: 1e-3 * read_figure(Path(arguments.runs) / name, "comparator", f"{name}_sample_{sample}",
+                                                 "offset_mv")
                       for name in ("tt", corner_name)}
-            ratio = {name: read_figure(arguments.runs, "divider_lag", f"{name}_sample_{sample}", "ratio16")
+            ratio = {name: read_figure(Path(arguments.runs) / name, "divider_lag", f"{name}_sample_{sample}", "ratio16")
                      for name in ("tt", corner_name)}
             offsets.append(offset[corner_name] - offset["tt"])
             ratios.append(ratio[corner_name] / ratio["tt"] - 1)
@@ -293,7 +295,8 @@ def main():
     study.add_argument("--sigma-scale", type=float, default=1.0, help="scale every mismatch and drift sigma")
     study.set_defaults(run=trim_yield)
     changes = commands.add_parser("drift")
-    changes.add_argument("--runs", required=True, help="the output folder of the comparator and divider_lag runs")
+    changes.add_argument("--runs", required=True, help="a folder that holds, for each corner, a signoff sim output "
+                         "folder named after it with the comparator and divider_lag samples")
     changes.add_argument("--corners", default="ss_cold,ff_hot")
     changes.add_argument("--samples", type=int, default=10)
     changes.add_argument("--out", required=True)

@@ -284,7 +284,7 @@ def test_parameters_file_refuses_a_log_without_a_parameter(tmp_path):
 def write_sample_logs(folder, corner, sample, offset_mv, ratio16):
     for bench, log, line in (("comparator", "command.log", f"offset_mv = {offset_mv}"),
                              ("divider_lag", "run.log", f"ratio16 = {ratio16}")):
-        path = folder / "spec" / bench / f"{corner}_sample_{sample}" / log
+        path = folder / corner / "spec" / bench / f"{corner}_sample_{sample}" / log
         path.parent.mkdir(parents=True)
         path.write_text(line + "\n")
 

@@ -2,6 +2,7 @@
 import argparse
 import dataclasses
 import json
+import math
 import statistics
 import subprocess
 import sys
@@ -35,6 +36,11 @@ class Outcome:
     predicted_pct: float
     high_pct: float
     low_pct: float
+
+
+def failed(part):
+    """The outcome of a part that the trim procedure failed: it lies outside every bar."""
+    return Outcome(part, None, math.nan, math.inf, -math.inf)
 
 
 def point_job(name, corner, pump, part, code, vdd, load):
@@ -141,7 +147,7 @@ def drift(arguments):
 
 
 def trim_parts(binary, parts, folder, pump):
-    """Trim every part at tt, 27 C and 1.2 V, as at test."""
+    """Trim every part at tt, 27 C and 1.2 V, as at test. A part that the procedure refuses or fails has no trim."""
     tt = rnm.CORNERS[TRIM_CORNER]
     jobs = [point_job(point_name(part, code, TRIM_VDD, TRIM_LOAD), tt, pump, part, code, TRIM_VDD, TRIM_LOAD)
             for part in parts for code in trim.FORCED_CODES]
@@ -150,7 +156,11 @@ def trim_parts(binary, parts, folder, pump):
     for part in parts:
         values = {code: measured[point_name(part, code, TRIM_VDD, TRIM_LOAD)]["valley_v"]
                   for code in trim.FORCED_CODES}
-        trims[part.number] = trim.trim(values.get)
+        try:
+            trims[part.number] = trim.trim(values.get)
+        except ValueError as error:  # a refused fit (garbled readings) or trim.TrimError
+            print(f"part {part.number}: {error}", flush=True)
+            trims[part.number] = None
     return trims
 
 
@@ -166,21 +176,27 @@ def drifted(parts, corner_name, drifts, scale):
 
 
 def judge_corner(binary, corner_name, parts, trims, folder, pump):
-    """VOUT of every trimmed part over load and supply at a corner's parameters."""
+    """VOUT of every trimmed part over load and supply at a corner's parameters; a part that failed trim
+    counts as lost."""
     corner = rnm.CORNERS[corner_name]
+    trimmed = [part for part in parts if trims[part.number] is not None]
     jobs = [point_job(point_name(part, trims[part.number].code, vdd, load), corner, pump, part,
                       trims[part.number].code, vdd, load)
-            for part in parts for vdd in SUPPLIES for load in LOADS]
-    figures = rnm.run(binary, jobs, folder, f"{corner_name}_trimmed")
+            for part in trimmed for vdd in SUPPLIES for load in LOADS]
+    figures = rnm.run(binary, jobs, folder, f"{corner_name}_trimmed") if jobs else {}
     outcomes = []
     for part in parts:
         chosen = trims[part.number]
+        if chosen is None:
+            outcomes.append(failed(part))
+            continue
         errors = [100 * (figures[point_name(part, chosen.code, vdd, load)]["valley_v"] - trim.TARGET_V)
                   / trim.TARGET_V for vdd in SUPPLIES for load in LOADS]
         outcomes.append(Outcome(part, chosen.code, chosen.residual_pct, max(errors), min(errors)))
     lines = ["# part offset_v ratio_error code predicted_pct high_pct low_pct"] + [
-        f"{each.part.number} {each.part.offset:.9g} {each.part.ratio_error:.9g} {each.code} {each.predicted_pct:.5f} "
-        f"{each.high_pct:.5f} {each.low_pct:.5f}" for each in outcomes]
+        f"{each.part.number} {each.part.offset:.9g} {each.part.ratio_error:.9g} "
+        f"{'failed' if each.code is None else each.code} {each.predicted_pct:.5f} {each.high_pct:.5f} {each.low_pct:.5f}"
+        for each in outcomes]
     (folder / f"{corner_name}_outcomes.txt").write_text("\n".join(lines) + "\n")
     return outcomes
 
@@ -205,12 +221,16 @@ def trim_yield(arguments):
             raise rnm.ModelError(f"{arguments.drift} has no drift for {corner_name}")
         outcomes = judge_corner(binary, corner_name, drifted(parts, corner_name, drifts, scale), trims, folder,
                                 rnm.from_file(corner_name, arguments.pump))
-        highs = [each.high_pct for each in outcomes]
-        lows = [each.low_pct for each in outcomes]
-        codes = [each.code for each in outcomes]
+        trimmed = [each for each in outcomes if each.code is not None]
+        if not trimmed:
+            raise rnm.ModelError(f"no part passed trim at {TRIM_CORNER}")
+        highs = [each.high_pct for each in trimmed]
+        lows = [each.low_pct for each in trimmed]
+        codes = [each.code for each in trimmed]
         spread = (lambda values: statistics.pstdev(values) if len(values) > 1 else 0.0)
         found = yields(outcomes)
-        print(f"{corner_name}: codes {min(codes)} to {max(codes)}, error after trim over load and supply "
+        print(f"{corner_name}: {len(outcomes) - len(trimmed)} of {len(outcomes)} parts failed trim; trimmed parts: "
+              f"codes {min(codes)} to {max(codes)}, error after trim over load and supply "
               f"{min(lows):+.3f} to {max(highs):+.3f}%, 3 sigma high {statistics.fmean(highs) + 3 * spread(highs):+.3f}%, "
               f"3 sigma low {statistics.fmean(lows) - 3 * spread(lows):+.3f}%", flush=True)
         for bar, share in found.items():

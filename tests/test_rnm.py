@@ -137,6 +137,25 @@ def test_yield_counts_the_worst_point_of_each_part(order):
     assert model_study.yields(outcomes) == {1.0: pytest.approx(100 / 3), 2.0: pytest.approx(200 / 3)}
 
 
+def test_a_part_that_fails_trim_counts_as_lost(monkeypatch, tmp_path):
+    parts = [rnm.Part(0, 0.0, 0.0), rnm.Part(1, 0.0, 0.0)]
+    # part 0 reads the nominal divider's pair; part 1 reads 2.40 and 2.41 V, a fit that the procedure refuses
+    valleys = {(0, 8): 2.3758, (0, 24): 2.6379, (1, 8): 2.40, (1, 24): 2.41}
+
+    def run(binary, jobs, folder, name):
+        figures = {}
+        for job in jobs:
+            number, code = (int(word[1:]) for word in job.name.split("_")[:2])
+            figures[job.name] = {"valley_v": valleys[number, code]}
+        return figures
+
+    monkeypatch.setattr(rnm, "run", run)
+    trims = model_study.trim_parts("model", parts, tmp_path, rnm.pump_parameters(PUMP))
+    assert trims[0] is not None and trims[1] is None
+    judged = [outcome(0.5, -0.2), model_study.failed(parts[1])]
+    assert model_study.yields(judged) == {1.0: pytest.approx(50.0), 2.0: pytest.approx(50.0)}
+
+
 def test_record_reader(tmp_path):
     path = tmp_path / "record.txt"
     path.write_text("# time_ns vout_before_v vout_after_v\n12.15 2.4870 2.4990\n22.15 2.4990 2.5120\n")

@@ -6,7 +6,7 @@ CONFIG := signoff/taiga_pump.toml
 LAYOUTS := cp_core cp_drv clkgen
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists layout ctrl flow model deps test signoff crossings long-windows model-parameters model-drift trim-yield ripple clean
+.PHONY: all netlists layout ctrl flow model deps test signoff crossings long-windows model-parameters model-drift trim-yield ripple bench-cost clean
 
 all: netlists layout ctrl
 
@@ -92,6 +92,8 @@ model-parameters: build/model/parameters.json
 
 # Offset drift and divider ratio change of each mismatch sample from tt to the other corners, outside CI.
 # signoff sim runs the samples at the one corner that --corner names, so each corner has a run of its own.
+# It exits 1 when a row misses, which the study does not judge; the drift step then reads every figure
+# of every sample and stops on any that is missing.
 DRIFT_CORNERS := tt ss_cold ff_hot
 JOBS ?= 8
 build/model/drift.json: $(CELLS:%=build/xschem/%.spice) benches/comparator.sp benches/divider_lag.sp \
@@ -99,7 +101,8 @@ build/model/drift.json: $(CELLS:%=build/xschem/%.spice) benches/comparator.sp be
 	rm -rf build/model_drift
 	for corner in $(DRIFT_CORNERS); do \
 		signoff sim $(CONFIG) comparator divider_lag --corner $$corner --samples 10 -j $(JOBS) \
-			--out build/model_drift/$$corner || exit 1; done
+			--out build/model_drift/$$corner || echo "signoff sim at $$corner exited $$?: a row missed or a run failed"; \
+	done
 	mkdir -p build/model
 	$(PYTHON) -m taiga.model_study drift --runs build/model_drift --out $@
 
@@ -119,6 +122,22 @@ REG200_RUNS ?= build/signoff/taiga_pump
 ripple: model build/model/parameters.json
 	$(PYTHON) -m taiga.model_study ripple --us 1000 --model $(MODEL_DIR)/Vtaiga_model_tb \
 		--pump build/model/parameters.json --out build/ripple $(if $(REG200_RUNS),--transistors $(REG200_RUNS))
+
+# CPU time of each bench at one corner, outside CI. Each bench runs alone in a signoff sim of its own
+# under /usr/bin/time (user and system seconds of the run and everything that it waited for), with
+# COST_SAMPLES mismatch samples where the bench has samples; build/cost/cost.txt lists them.
+COST_CORNER ?= tt
+COST_SAMPLES ?= 3
+COST_BENCHES ?= reg200 startup noload vmax reset trim_range pretrim openloop clkgen_timing divider_lag \
+	comparator trim_tt trim_mc model_check ctrl_reset ctrl_flow ctrl_tb
+bench-cost: all | deps
+	rm -rf build/cost
+	mkdir -p build/cost
+	printf '%s\n' $(COST_BENCHES) | xargs -P $(JOBS) -I BENCH sh -c '/usr/bin/time -f "BENCH %U %S %e" \
+		-o build/cost/BENCH.time signoff sim $(CONFIG) BENCH --corner $(COST_CORNER) --samples $(COST_SAMPLES) \
+		-j 1 --out build/cost/BENCH > build/cost/BENCH.log 2>&1' || { echo "a bench run failed: build/cost"; exit 1; }
+	@{ echo "# bench user_s system_s wall_s, at $(COST_CORNER) with $(COST_SAMPLES) samples"; \
+		for bench in $(COST_BENCHES); do tail -n 1 build/cost/$$bench.time; done; } | tee build/cost/cost.txt
 
 clean:
 	rm -rf build

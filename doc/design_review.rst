@@ -117,3 +117,83 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
      - breaks LVS and DRC
      - Each 4 pF unit is four 25.82 um devices in a common-centroid array, and the decoupling capacitor is a 9 by 9 array of 28.69 um devices. LVS adds parallel MIMs by area, so the schematics keep their units.
      - DRC and LVS of cp_core and cp_drv in signoff/taiga_core.toml, and branch_match (0.009% at worst).
+   * - 19
+     - One CI took about 40,000 s of simulation on the machine that landed it and about 60,700 s on another machine of the same kind (9064 s on 8 cores, past CI's 7200 s), a third to a half of it in trim_mc, and 45 of its 388 ngspice runs stopped on a time step too small and ran again from t = 0.
+     - nothing could land on a slower or smaller machine
+     - TBD19FIX
+     - TBD19COVER
+   * - 20
+     - During PRE nothing holds PGN, so after a long reset at 200 uA the precharge detector never fires, VOUT falls to about 1 V, and the restart from there takes n+ junctions of cp_core and cp_drv to -0.3 to -0.7 V.
+     - latch-up trigger after a long reset
+     - Repaired in the step that follows the simulation-cost work (the pump-core repairs): precharge from any VOUT below VDD, whatever the reset length.
+     - Open: signoff/pending (review_long_reset). The repair adds a long-reset case to ``reset`` with rows on the lowest node of cp_core and cp_drv and on the time back in regulation.
+   * - 21
+     - The stage-1 input gate clamp MKX/MKY is an sg13_hv_nmos with its source on V1 and its body at VSS, against the specification's rule for a switch whose source lies above the core rail, and no row shows that it clamps at ss_cold.
+     - breaks a device rule of the specification
+     - Repaired in the pump-core step: a clamp that keeps the rule, with a row on the gate's low level against V1.
+     - Open: signoff/pending (review_gate_clamp_rule).
+   * - 22
+     - The kit's Magic rules extract no n-well junction, so the floating wells of cp_core carry about half their real load, and well_forward_bias reads 0.27 V on that load.
+     - optimistic well bias and efficiency
+     - Repaired in the drawn-core step that follows the pump-core step: well junctions from the drawn area and perimeter in the netlist that the benches simulate.
+     - Open: signoff/pending (review_well_junctions).
+   * - 23
+     - The comparator offset is read at an ideal 100 kOhm tap, not at the divider's own tap with its transmission gates and VOUT coupling, so a kick left at the next sample is missing; offset_mv is 9.5 mV against 10 mV.
+     - margin of the offset row unknown
+     - Repaired in the pump-core step: the offset from the divider instance at the trip point, with the kick left at the sample printed, and the preamplifier outputs loaded by a latch in divider_lag.
+     - Open: signoff/pending (review_offset_at_real_tap).
+   * - 24
+     - At code 31 the top tap is 1.10 V, above VDD at ss_cold, on transmission gates whose PMOS wells sit on VDD; the divider note gives 0.82 to 1.07 V.
+     - small forward bias, wrong note
+     - Repaired in the pump-core step: the note corrected and the divider watched by the highest-node bench, or a row on the highest tap against VDD.
+     - Open: signoff/pending (review_top_tap).
+   * - 25
+     - cp_core's gate tracks run beside antiphase plate and gate tracks 1 um apart, so at least 239 fF lie between antiphase nets, not the 163 fF of the layout note.
+     - efficiency and gate timing loss, wrong note
+     - Repaired in the drawn-core step: tracks ordered by phase with static nets between.
+     - Open: signoff/pending (review_antiphase_tracks).
+   * - 26
+     - Nothing checked the real-number model's pump charge: twice the charge per transfer passed ctrl_tb and every unit test, and the model's ripple is 39.0 mV at ff_hot against 50.6 mV on the transistors.
+     - the model's long ripple records can't be trusted
+     - The model has a job with VOUT held that reports the mean output and input current over whole cycles. ctrl_tb holds VOUT at 2.5 V with its fitted pump and checks both currents against the equivalent model of the same fit within 1%, and checks two transfers a cycle. ``make ripple`` sets the model's 200 uA ripple beside reg200's at each corner and BURST2 mode.
+     - ctrl_tb (row controller_bench); unit test ``test_held_output_gives_the_first_cut_pump_current`` (577.0 uA from the first-cut pump, which twice the charge would double); the ripple comparison, whose disagreement beyond 10% stands in signoff/pending (model_ripple).
+   * - 27
+     - The trim-yield study trimmed and judged each part on the same parameters, with offset and ratio error as a pure gain that trim removes, so it read 100% within 1% whatever the mismatch sigma.
+     - the study could not report a loss
+     - Parts are trimmed at tt, 27 C and 1.2 V and judged with each corner's fitted pump, each part's offset and ratio moved by a drift of its own, drawn from the mean and spread of the change from tt in the comparator and divider_lag mismatch samples (``make model-drift``). A part that the trim procedure refuses or fails counts as lost. ``--sigma-scale`` scales every mismatch and drift sigma.
+     - ``make trim-yield`` at sigma scales 0.001, 1 and 3 (real-number model note, "Trim-yield study"); unit tests of the drift pairing, the drifted parts and the lost parts.
+   * - 28
+     - trim.trim accepted garbled measurements: 2.30 and 3.20 V gave code 12 with +0.31%, and 2.40 and 2.41 V code 31 with -3.4% and no error.
+     - production code passes a bad part
+     - The fit is refused when k lies more than 5% from the 0.9 V reference or d beyond 0.1 V, and a part whose best code leaves VOUT more than half a step from 2.5 V fails with TrimError.
+     - tests/test_trim.py (both garbled pairs, the bounds, a part beyond the table).
+   * - 29
+     - taiga/trim_bench.py made the figures of five binding rows and had no test.
+     - a swapped sign or worst would pass CI
+     - Unit tests with the simulations replaced by stubs.
+     - tests/test_trim_bench.py: known valleys give known range and error figures, the extremes in both orders, a missing SIGNOFF_VDD exits 1.
+   * - 30
+     - The model's parameter file had only order-only prerequisites, so the studies never refitted after a change, and their figures named no run.
+     - stale figures
+     - build/model/parameters.json depends on the layouts, netlists, benches, fitting code and configuration that it reads, records the commit that it was fitted on, and every study prints that commit and the run folder.
+     - ``make model-parameters``; the figures of the real-number model note and the datasheet name their runs.
+   * - 31
+     - No fill-exclusion layers over cp_core's MIM arrays and plate channels, and no density check.
+     - mismatch and coupling after integration
+     - Repaired in the drawn-core step: fill-exclusion shapes, or fill drawn equally in the script.
+     - Open: signoff/pending (review_fill_exclusion).
+   * - 32
+     - cp_core.tcl computes its positions (a dry pass, a slide search, a greedy track packer), so none appears in the script.
+     - hard to review or change
+     - Repaired in the drawn-core step: positions as tables in the script.
+     - Open: signoff/pending (review_layout_positions).
+   * - 33
+     - The deck runner, model_check, the model's runner and the flow bench stopped a run after a fixed number of minutes, so on a slower machine two rows gave no value and CI failed where a faster machine had passed.
+     - the verdict depends on the machine's speed
+     - Every limit in the project's own code is a count (attempts, points, model time steps); signoff's per-bench ``minutes`` is the only guard, set with room for a machine half as fast. ``.ci/run`` prints the CPU time of everything that it ran.
+     - TBD33COVER
+   * - 34
+     - signoff/pending and taiga/trim_bench.py said that trim_mc takes each 200 uA point from two to three bursts; the review's CI run read trim_mc.bursts_min = 1 in every sample.
+     - an open item described falsely; trimmed-error rows on windows as short as one burst
+     - TBD34FIX
+     - TBD34COVER

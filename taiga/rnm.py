@@ -106,7 +106,7 @@ def from_file(corner, path):
 def fitted_on(path):
     """What the table says that its fit ran on, for the studies to print."""
     table = read_table(path)
-    return f"commit {table['commit']}, model_check runs in {table.get('runs', 'an unnamed folder')}"
+    return f"commit {table['commit']}, bench runs in {table.get('runs', 'an unnamed folder')}"
 
 
 @dataclasses.dataclass(frozen=True)

@@ -1,7 +1,7 @@
 # Datasheet curves
 #
 # Generates doc/plots/{startup,ripple,trim_yield,trim_transfer,model_check}.png from recorded runs under build/:
-#   python3 doc/plots/datasheet.py
+#   python3 doc/plots/datasheet.py [PLOT ...]
 # It needs matplotlib (python3 -m pip install matplotlib), and reads
 #   build/datasheet/startup_tt.txt   the start-up bench at tt with `wrdata startup_tt.txt v(vout) v(xdut.xcore.x1)`
 #   build/ripple/                    make ripple
@@ -93,13 +93,21 @@ def ripple():
 def trim_yield():
     plot, axes = figure()
     for corner in CORNERS:
-        _, _, _, high, low = columns(BUILD / f"trim_yield/{corner}_outcomes.txt", 5)
-        axes.hist(list(high) + list(low), bins=60, histtype="step", label=corner)
+        # part offset_v ratio_error code predicted_pct high_pct low_pct; a part that failed trim has
+        # 'failed' for its code and no errors to plot
+        path = BUILD / f"trim_yield/{corner}_outcomes.txt"
+        lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+        failed = sum(line.split()[3] == "failed" for line in lines)
+        trimmed = [line for line in lines if line.split()[3] != "failed"]
+        path.with_name(f"{corner}_trimmed.txt").write_text("\n".join(trimmed) + "\n")
+        _, _, _, _, _, high, low = columns(path.with_name(f"{corner}_trimmed.txt"), 7)
+        axes.hist(list(high) + list(low), bins=60, histtype="step",
+                  label=f"{corner}" + (f" ({failed} failed trim)" if failed else ""))
     for bar in (-1, 1):
         axes.axvline(bar, color="grey", linestyle="--", linewidth=0.6)
     axes.set_xlabel("error after trim over load and supply (%)")
     axes.set_ylabel("parts")
-    axes.set_title("Trim yield, 10,000 parts a corner, real-number model", fontsize=9)
+    axes.set_title("Trim yield, 10,000 parts trimmed at tt, judged at each corner, real-number model", fontsize=8)
     axes.legend(fontsize=7)
     save(plot, "trim_yield")
 
@@ -142,13 +150,17 @@ def model_check():
     save(plot, "model_check")
 
 
-def main():
-    model_check()
-    startup()
-    ripple()
-    trim_yield()
-    trim_transfer()
+PLOTS_BY_NAME = {"model_check": model_check, "startup": startup, "ripple": ripple, "trim_yield": trim_yield,
+                 "trim_transfer": trim_transfer}
+
+
+def main(names):
+    """Every plot, or those named on the command line."""
+    for name in names or PLOTS_BY_NAME:
+        if name not in PLOTS_BY_NAME:
+            sys.exit(f"no plot named {name}; the plots are {', '.join(PLOTS_BY_NAME)}")
+        PLOTS_BY_NAME[name]()
 
 
 if __name__ == "__main__":
-    main()
+    main(sys.argv[1:])

@@ -89,7 +89,7 @@ The pump (clkgen, cp_drv and cp_core) reduces to VOUT = (1 + N_eff) VDD - R_CP I
 
 The real-number SystemVerilog model (model/) runs the unchanged controller in Verilator with the fitted pump of each corner (design note "Real-number model"). These are not CI rows.
 
-`make trim-yield` trims 10,000 parts a corner (seeds 1, 2 and 3) with comparator offset (sigma 3.2 mV) and divider ratio mismatch (sigma 0.227%) and runs each at 0, 20 and 200 uA and 1.08, 1.2 and 1.32 V. Every part at every corner lies within 1% (error -0.46 to +0.85%). The model has no temperature dependence or offset drift, so these yields do not stand for the trimmed-error rows, which come from the transistors.
+`make trim-yield` trims 10,000 parts at tt, 27 C and 1.2 V, as at test, with comparator offset (sigma 3.2 mV) and divider ratio mismatch (sigma 0.227%), and judges each at 0, 20 and 200 uA and 1.08, 1.2 and 1.32 V at each corner, with each part's offset and ratio moved at ss_cold and ff_hot by the change from tt that the comparator and divider mismatch samples show (`make model-drift` on 516365b). With the pump fitted on d9ced77: 100% of parts within 1% at tt, 99.89% at ss_cold and 99.87% at ff_hot, all within 2% (error -0.60 to +1.06%); with every sigma tripled, 95.3% and 95.5% within 1% at ss_cold and ff_hot, all within 2% (real-number model note, "Trim-yield study"). The model has one fitted pump a corner and no temperature terms of its own, so these yields do not stand for the trimmed-error rows, which come from the transistors.
 
 ![Trim yield](plots/trim_yield.png)
 

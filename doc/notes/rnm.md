@@ -95,17 +95,32 @@ Two deliberate slips, each applied to a scratch copy of commit beca7de and not k
 | comparator offset at the preamp input | 3.2 mV | 9.5 mV at three sigma at tt in the CI run of f358cae (README), above the 2.18 to 2.60 mV of the salatch design note at the three corners |
 | divider ratio, relative | 0.227% | the largest three-sigma spread of the divider design note, 0.68% at ss_cold |
 
-Each part is trimmed by taiga/trim.py, which takes the valley at codes 8 and 24 at 1.2 V and 200 uA, and is then run at its chosen code at 0, 20 and 200 uA and at 1.08, 1.2 and 1.32 V (BURST2 low). The error of a point is its valley against 2.5 V, and a part yields within a bar when all nine points do. All parts of a corner run in one Verilator run for the trim points and one for the trimmed points. The parts, and each part's code and worst errors, are written to build/trim_yield/.
+Each part is trimmed by taiga/trim.py as at test: at tt, 27 C and 1.2 V, from the valleys at codes 8 and 24 at 200 uA. A part that the procedure refuses (a fit that no part can give) or fails (no code within half a step) counts as lost at every corner. Each trimmed part is then judged at its chosen code at 0, 20 and 200 uA and at 1.08, 1.2 and 1.32 V (BURST2 low) with each corner's fitted pump, and at ss_cold and ff_hot with its offset and ratio moved by a drift of its own: the mean change of the comparator offset and of the divider ratio from tt to that corner, plus a normal draw (seeds 2 and 3) with the sigma of that change over the ten mismatch samples of the comparator and divider_lag benches (`make model-drift`, which runs the two benches with `--samples 10` at each corner and pairs each sample with itself at tt). The error of a point is its valley against 2.5 V, and a part yields within a bar when all nine points do. All parts of a corner run in one Verilator run for the trim points and one for the judged points. The parts, and each part's code and worst errors, are written to build/trim_yield/.
 
-Results of `make trim-yield` with the fitted parameters above (model, not transistors):
+The drift table of `make model-drift` on commit 516365b (schematic comparator and divider):
 
-| Corner | Codes | Error after trim, range | Mean + 3 sigma of the highest point | Mean - 3 sigma of the lowest point | Yield within 1% | Yield within 2% |
-|---|---|---|---|---|---|---|
-| tt | 14 to 19 | -0.449 to +0.842% | +1.062% | -0.595% | 100% | 100% |
-| ss_cold | 14 to 19 | -0.457 to +0.853% | +1.075% | -0.606% | 100% | 100% |
-| ff_hot | 15 to 20 | -0.451 to +0.838% | +1.057% | -0.598% | 100% | 100% |
+| Corner | Offset change from tt, mean | Sigma | Ratio change from tt, mean | Sigma |
+|---|---|---|---|---|
+| ss_cold | +0.008 mV | 0.741 mV | -0.0035% | 0.0040% |
+| ff_hot | +0.320 mV | 0.682 mV | +0.0020% | 0.0063% |
 
-With the round first-cut parameters the figures were within 0.07% of these. The 30,000 parts take about 90 s with the model build. A run of 200 parts a corner (`make trim-yield PARTS=200`) gives 100% at both bars at every corner in 2 s. The highest points are at no load, whose valley lies about 12 mV above the 200 uA valley that the trim centres. The three-sigma figures exceed the largest part because the worst error of a part is not normally distributed. The yields hold offset and mismatch only: the model has no offset drift or temperature dependence, so they say nothing of the trimmed-error rows on the transistors.
+Results of `make trim-yield` with 10,000 parts, the pump fitted by `make model-parameters` on commit d9ced77 and the drift table above (model, not transistors), with every mismatch and drift sigma scaled by SIGMA_SCALE:
+
+| Sigma scale | Corner | Codes | Error after trim, range | Mean + 3 sigma of the highest point | Mean - 3 sigma of the lowest point | Yield within 1% | Yield within 2% |
+|---|---|---|---|---|---|---|---|
+| 0.001 | tt | 17 | +0.133 to +0.649% | +0.649% | +0.134% | 100% | 100% |
+| 0.001 | ss_cold | 17 | +0.130 to +0.657% | +0.656% | +0.130% | 100% | 100% |
+| 0.001 | ff_hot | 17 | +0.164 to +0.682% | +0.683% | +0.164% | 100% | 100% |
+| 1 | tt | 14 to 19 | -0.449 to +0.842% | +1.062% | -0.595% | 100% | 100% |
+| 1 | ss_cold | 14 to 19 | -0.600 to +1.056% | +1.124% | -0.656% | 99.89% | 100% |
+| 1 | ff_hot | 14 to 19 | -0.541 to +1.051% | +1.130% | -0.603% | 99.87% | 100% |
+| 3 | tt | 9 to 24 | -0.506 to +0.839% | +1.055% | -0.630% | 100% | 100% |
+| 3 | ss_cold | 9 to 24 | -1.264 to +1.568% | +1.423% | -0.992% | 95.25% | 100% |
+| 3 | ff_hot | 9 to 24 | -1.084 to +1.585% | +1.399% | -0.920% | 95.45% | 100% |
+
+No part failed trim in these runs. At tt, where the part is trimmed, the error is the code's quantisation and the droop over load and supply whatever the sigma: the offset and ratio error enter the model as a gain that the trim removes. At the other corners the drift is not trimmed, so the loss grows with the sigma. Each study takes about a minute (30,000 parts). The highest points are at no load, whose valley lies about 12 mV above the 200 uA valley that the trim centres. The study holds offset and divider mismatch and their change with the corner, drawn from ten samples; the pump is one fitted set a corner with no temperature terms of its own and no supply dependence beyond the equivalent model's, so the trimmed-error rows stay on the transistors (signoff/pending, model_temperature).
+
+A first form of the study trimmed and judged every part on the same parameters, so that with the sigmas scaled by 0.001, 1 and 3 every corner gave 100% within 1%: the figure was quantisation and droop alone. Trimming at tt and judging with drift at each corner is the repair.
 
 ## Ripple records
 

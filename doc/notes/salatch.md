@@ -36,6 +36,8 @@ Ten fixed-seed mismatch samples at tt (`signoff sim signoff/taiga_pump.toml comp
 | ss_cold | 0.83 | 2.18 | 7.37 |
 | ff_hot | 1.38 | 2.60 | 9.19 |
 
+The table above was made with an earlier form of the bench. The present bench, run with the same ten samples at each corner for the trim-yield study's drift (`make model-drift` on commit 516365b, three `signoff sim` runs of comparator and divider_lag with `--samples 10`), gives a three-sigma offset of -9.49 mV at tt, -8.57 mV at ss_cold and +11.00 mV at ff_hot (samples from -10.48 to +11.00 mV there). CI judges the row at tt, where it is met; at ff_hot it is missed, and it stands in signoff/pending (comparator_offset_corners). The change of each sample's offset from tt has a sigma of 0.74 mV at ss_cold and 0.68 mV at ff_hot.
+
 The budget is 10 mV. The margin at ff_hot is small, and ten samples give sigma only to about 25%, so these are estimates. The preamp input pair (6 um2 of gate) is expected to set most of it, but the contributions have not been separated. A larger pair reduces the offset but brings back the kick on TAP that the smaller pair removed.
 
 ## Design failures met

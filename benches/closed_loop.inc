@@ -10,11 +10,17 @@
 .param bit3={floor(code/8)-2*floor(code/16)}
 .param bit4={floor(code/16)-2*floor(code/32)}
 
+* Time-step control resolves charges down to 1 fC, not the default 10 fC. The standard cells' nodes hold
+* a few femtocoulombs, and with the default a latch could flip within one step, where the undamped Newton
+* iteration of the OSDI transistor models diverged and stopped the run (design note "Closed-loop benches").
+.option chgtol=1e-15
+
 * supply through 1 Ohm, 1 nF of package decoupling at the pin, and a 1 nH bond wire
 * 10 Ohm across the 1 nH damps it above 1.6 GHz, as the wire's own losses would. A wire with less
 * damping stopped ngspice with a time step too small as the comparator latch fired.
-* ngspice still stops some runs with a time step too small at a clock edge, reported at this node
-* or at the on-chip rail whatever the pin capacitance, and the benches run those again.
+* A run that ngspice stops on a time step too small names vdd_wire only because it is the first free
+* node of the matrix. The stop is a diverged Newton step in a switching latch (design note
+* "Closed-loop benches", time-step stops), and the benches run such a run again.
 vsup vdd_source 0 pwl(0 {vdd_start} {tramp} {vdd})
 rsup vdd_source vdd_wire 1
 cpin vdd_wire 0 1n

@@ -60,27 +60,29 @@ def deck(point, header, netlist):
     return "\n".join(lines) + "\n"
 
 
-# Method, step limit and tolerance of each attempt. A stopped point stopped at the same time under every
-# method and step limit of one kind, so the last attempts tighten reltol, which moves the time points.
-ATTEMPTS = (("gear", "2n", None), ("trap", "2n", None), ("gear", "1.7n", None), ("trap", "1.7n", None),
-            ("gear", "1.4n", None), ("trap", "1.4n", None), ("gear", "1.1n", None), ("trap", "1.1n", None),
-            ("gear", "2n", "2e-4"), ("gear", "2n", "1e-4"))
+# Method, step limit and options of each attempt. A trim point is short (0.1 to 0.4 us), so its first attempt
+# keeps ngspice's default charge tolerance, which takes about a third fewer time points than the fixture's
+# 1 fC, and only a stopped point runs again at 1 fC. A stop sits at the same instant under every step limit,
+# because the truncation error sets the steps, so no attempt changes the limit.
+ATTEMPTS = (("gear", "2n", "chgtol=1e-14"), ("gear", "2n", "chgtol=1e-15"), ("trap", "2n", "chgtol=1e-15"),
+            ("gear", "2n", "reltol=2e-4"), ("gear", "2n", "reltol=1e-4"))
 
 
 def measure(point, attempts=ATTEMPTS):
-    """Run the point. ngspice can stop with a time step too small under one method and step limit and pass under another."""
+    """Run the point. ngspice can stop with a time step too small under one setting and pass under another."""
     header, netlist, folder = environment()
     wanted = FIRST_VALLEY if point.first_valley else WINDOW
     base = deck(point, header, netlist)
     runs = []
-    for count, (method, step, reltol) in enumerate(attempts):
+    for count, (method, step, options) in enumerate(attempts):
         settings = f".option method={method}\n.param tprint={step}\n"
         label = f"{method} at a {step} step limit"
         name = f"{point.name}_{method}{step}" if count else point.name
-        if reltol:
-            settings += f".option reltol={reltol}\n"
-            label += f" and reltol {reltol}"
-            name += f"_reltol{reltol}"
+        if options:
+            settings += f".option {options}\n"
+            label += f" and {options.replace('=', ' ')}"
+            if count:
+                name += f"_{options.replace('=', '')}"
         runs.append((name, base.replace(".end\n", settings + ".end\n"), label))
     log, _ = ngspice.run_log_retrying(runs, folder)
     figures = ngspice.figures(log, wanted)

@@ -20,7 +20,7 @@ def test_deck_sets_the_point_after_the_fixture():
     assert ".temp -40" in lines and lines[-1] == ".end"
 
 
-def test_time_step_failure_is_retried_at_another_step(signoff_environment, monkeypatch):
+def test_time_step_failure_is_retried_at_the_fixture_charge_tolerance(signoff_environment, monkeypatch):
     decks = []
 
     def run_log(deck, folder, name):
@@ -31,7 +31,8 @@ def test_time_step_failure_is_retried_at_another_step(signoff_environment, monke
 
     monkeypatch.setattr(ngspice, "run_log", run_log)
     assert closed_loop.measure(closed_loop.Point())["vout_v"] == 2.5
-    assert ".option method=gear\n.param tprint=2n" in decks[0] and ".option method=trap\n.param tprint=2n" in decks[1]
+    assert ".option method=gear\n.param tprint=2n\n.option chgtol=1e-14\n.end" in decks[0]
+    assert ".option method=gear\n.param tprint=2n\n.option chgtol=1e-15\n.end" in decks[1]
 
 
 def test_last_attempts_tighten_the_tolerance(signoff_environment, monkeypatch):

@@ -61,7 +61,7 @@ Every other row of openloop and clkgen_timing holds at the three corners (overdr
 
 The closed-loop benches were started on the same commit with `signoff sim ... reg200 startup vmax reset noload trim_tt trim_range --corner tt,ss_cold,ff_hot`, and only part had finished when this revision was written. reg200: VOUT 2.483 to 2.488 V, efficiency 48.7% at ff_hot (49.2% with BURST2 high), 52.5% at tt and 52.3% at ss_cold, ripple 50.6 mV at ff_hot (55.6 mV with BURST2 high), 11 to 17 bursts; at ss_cold with BURST2 high ngspice stopped four attempts and the fifth (reltol 2e-4) gave 52.5% with 18 bursts. trim_tt: 2.5017 V after trim, 13 bursts. trim_range: +10.86% and -9.46% at worst. startup: 1.37 us at ff_hot and 1.74 us at tt, lowest flying node -0.051 V at ss_cold. vmax: 3.232 V at tt and 3.100 V at ss_cold. noload: 59.2 uW at tt. vmax at ff_hot, reset and trim_mc had not finished or were not run. More runs stopped on a time step too small than in the CI run (one to four retries in most closed-loop runs), so the CI after this revision is the first whole check of it.
 
-ngspice stopped some closed-loop runs with a time step too small, at a clock edge, reported at the supply wire node. Each such stop is a Newton iteration that diverged while a standard-cell latch switched, because the OSDI transistor models have no voltage limiting, and ngspice retries smaller steps from the diverged (NaN) solution, not from the last accepted one. The node named is only the first free node of the matrix (design note "Closed-loop benches", time-step stops). The closed-loop fixture therefore sets chgtol to 1 fC, which integrates the standard cells' small nodes at the same relative accuracy as the rest. Every bench still runs a stopped run again with trapezoidal integration, another step limit or a tighter tolerance, and says so in its log. In the CI run of f358cae, 17 of the 116 bench runs ran at least one simulation again, and in that of bd3bb63, 45 of 388 simulations.
+ngspice stopped some closed-loop runs with a time step too small, at a clock edge, reported at the supply wire node. Each such stop is a Newton iteration that diverged while a standard-cell latch switched, because the OSDI transistor models have no voltage limiting, and ngspice retries smaller steps from the diverged (NaN) solution, not from the last accepted one. The node named is only the first free node of the matrix (design note "Closed-loop benches", time-step stops). The closed-loop fixture therefore sets chgtol to 1 fC, which integrates the standard cells' small nodes at the same relative accuracy as the rest (the short trim points take it only on their second attempt). Every bench still runs a stopped run again with another charge tolerance, trapezoidal integration or a tighter tolerance, and says so in its log. In the CI run of f358cae, 17 of the 116 bench runs ran at least one simulation again, and in that of bd3bb63, 45 of 388 simulations.
 
 ## Ports
 

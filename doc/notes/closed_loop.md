@@ -64,7 +64,16 @@ Decks of the CI run of bd3bb63 that stopped, each cut just past its stop instant
 | reg200, ss_cold, BURST2 high | trapezoidal | 420.39 | not rerun | through to 450 ns (158.4 s) |
 The stops at tt with the configured options come from `signoff sim signoff/taiga_pump.toml reg200 --corner tt -j 1` on the commit before the change, which stopped three times (reg200 at tt stopped under gear and trapezoidal integration and finished at reltol 5e-4, and with BURST2 high it stopped under gear and finished with trapezoidal integration). CPU times are user seconds from `/usr/bin/time`, with other simulations on the machine.
 
-The smaller steps cost time points where small nodes switch. On the ss_cold deck, time points rose from 12.4 to 23.9 a simulated nanosecond and Newton iterations from 62 to 82, so CPU time a simulated nanosecond rose by about a quarter (0.48 to 0.60 s). A stop costs the whole run up to the stop, and the run again.
+The smaller steps cost time points where small nodes switch. reg200 at tt, cut at 490 ns before its stop, took 8,408 time points, 27,122 Newton iterations and 160.1 s with chgtol 1e-15, against 5,378, 18,489 and 136.8 s with the default. On the ss_cold deck, time points rose from 12.4 to 23.9 a simulated nanosecond and iterations from 62 to 82, and CPU time from 0.48 to 0.60 s a nanosecond. The CPU times were taken with other simulations on the machine, so the iteration counts are the firmer measure of the cost, 33 to 47% more.
+
+A stop costs the run up to the stop and the run again, so 1 fC pays where runs are long. `signoff sim signoff/taiga_pump.toml reg200 --corner tt -j 1` took 1428.2 s of CPU before the change, with three stops in five simulations, and 1438.1 s after it, with none:
+
+| reg200 at tt | Before: bursts, valley, ripple, efficiency | After |
+|---|---|---|
+| BURST2 low | 11, 2.48831 V, 34.340 mV, 52.5455% (third attempt, reltol 5e-4) | 11, 2.48837 V, 34.638 mV, 52.5369% |
+| BURST2 high | 17, 2.48842 V, 36.152 mV, 52.3872% (second attempt, trapezoidal) | 17, 2.48837 V, 35.809 mV, 52.5783% |
+
+The trim points of `taiga.closed_loop` last 0.1 to 0.4 us, so their first attempt keeps the default 10 fC and only a stopped point runs again at 1 fC, then with trapezoidal integration, then at reltol 2e-4 and 1e-4. Their former attempts at step limits of 1.7, 1.4 and 1.1 ns are gone, since the truncation error sets the steps. In the CI run of bd3bb63, ss_cold sample 4 stopped at the same instant under all four step limits of each method.
 
 ### Tolerances and step limit
 
@@ -79,6 +88,8 @@ Settings were compared on reg200 at tt with BURST2 low (1.7 us, ten or more burs
 | reltol 1e-3 and chgtol 1e-15 | 647.6 | 11 | 2.48837 | 34.638 | 52.5369 |
 
 With chgtol 1e-15 every figure lies within 0.04 mV (valley), 0.2 mV (ripple) and 0.09 points (efficiency) of the reference, with the same burst count. A looser reltol makes longer steps, so it stops sooner; no looser setting was kept. A larger step limit than 2 ns can't help, because the steps are set by the truncation error: on the ss_cold deck up to 142 ns the median step was 62 ps and 0.08% of the steps reached 2 ns.
+
+reg200 at ss_cold with BURST2 high, the row that gave no figure in the CI run of bd3bb63, ran through on its first attempt with chgtol 1e-15 (1203.7 s): 19 bursts, valley 2.48275 V, ripple 27.181 mV, efficiency 52.55%. No reference run at reltol 1e-4 was made for it.
 
 ## Design failures met
 
@@ -97,4 +108,4 @@ With chgtol 1e-15 every figure lies within 0.04 mV (valley), 0.2 mV (ripple) and
 | In the CI run of 6a4b818, 27 of 113 runs stopped on a time step too small at least once, and all 68 stops named the supply wire node (vdd_wire) at a clock edge. | Not found. The node between the 1 Ohm source resistance and the 1 nH bond wire had no capacitance, so that was tried first: four stopped trim points ran through with 1 pF there, but the noload run at tt still stopped (gear at 4.36 us, trapezoidal at 0.23 us), and so did reg200 at tt with BURST2 high (0.38 us). With 1 nF those two ran through, but with the drawn core the noload run at tt stopped again at 1.72 us (gear) and 1.78 us (trapezoidal), and the code-8 point of trim_tt at 1.70 us. With the bond wire and its damping left out (1 Ohm straight to the on-chip rail), the noload run at tt stopped at 4.03 us, and ngspice then named the on-chip rail (vdd). The supply node only collects every device's current, so the stops move with the supply model but do not go away, which points back to the transistor evaluation. | The pin keeps 1 nF of package decoupling (benches/closed_loop.inc), as a supply model, and the benches still run a stopped run again. Runs made by hand on the decks that signoff had written, with the kit's .spiceinit and one thread. |
 | In the CI run of f358cae, the no-load point at 1.32 V and -40 C of trim_mc (ss_cold, sample 7) stopped in all eight attempts. | Every gear attempt stopped at 200.4 ns and every trapezoidal one at 140.4 ns, whatever the step limit, so changing the limit did not move the time points. | Two last attempts with gear at reltol 2e-4 and 1e-4. Run by hand on that deck, both ran through (VOUT 2.5205 V at its first burst, 501 ns, with 2e-4). |
 | The start-up bench printed 1.76 us at ss_cold in the CI runs of 0cc6869 and f358cae. | It took its settled value as the lowest VOUT over the last microsecond of a 3 us run and timed 98% of that. At ss_cold VOUT was still rising through that microsecond, so the settled value was 1.90 to 1.93 V and the time was that of 1.86 V, not of the target. | The bench times the entry into 2% of the target itself (2.45 V at code 16) and stops once VOUT has held there. `signoff sim signoff/taiga_pump.toml startup --corner ss_cold` then gave 2.78 us, with the run stopped at 3.21 us (drawn cells extracted). |
-| In the CI run of bd3bb63, 45 of 388 simulations stopped on a time step too small, all naming vdd_wire with a step of 2.5e-21 s, and reg200 at ss_cold with BURST2 high gave no figure after four stops and a fifth attempt past signoff's time limit. | A Newton step across a switching flip-flop of the controller diverged to 6e19 V and NaN, and ngspice retried every smaller step from that NaN solution (section "Time-step stops", traced under gdb). | chgtol 1e-15 in the closed-loop fixture. Seven decks that stopped in that run, each cut just past its stop, ran through, and reg200 at tt finished on its first attempt within 0.2 mV and 0.09 points of a run at reltol 1e-4. Not yet run through a whole CI. |
+| In the CI run of bd3bb63, 45 of 388 simulations stopped on a time step too small, all naming vdd_wire with a step of 2.5e-21 s, and reg200 at ss_cold with BURST2 high gave no figure after four stops and a fifth attempt past signoff's time limit. | A Newton step across a switching flip-flop of the controller diverged to 6e19 V and NaN, and ngspice retried every smaller step from that NaN solution (section "Time-step stops", traced under gdb). | chgtol 1e-15 in the closed-loop fixture, and at the second attempt of a trim point. Seven decks that stopped in that run, each cut just past its stop, ran through, reg200 at tt finished on its first attempt within 0.2 mV and 0.09 points of a run at reltol 1e-4, and reg200 at ss_cold with BURST2 high gave its figures on the first attempt. Not yet run through a whole CI. |

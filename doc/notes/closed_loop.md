@@ -35,7 +35,7 @@ The bench `reset` starts in regulation at 200 uA, pulls RSTN low from 0.4 to 1.4
 
 When ngspice stops a closed-loop run with "Timestep too small ... trouble with node vdd_wire", a Newton iteration has diverged and left NaN in the solution. The named node says nothing about the cause. ngspice tests the nodes in matrix order and names the first one that fails, and vdd_wire is the first node after the supply source that is free to move, so it is named whatever diverged. With the bond wire left out, the on-chip rail came first and was named instead.
 
-The stop of reg200 at ss_cold with BURST2 high (141.96 ns in the CI run of bd3bb63) was traced by running its deck under gdb and copying ngspice's solution vector at every Newton iteration from 141.955 ns on. To trace another stop, save every node (`save all`, then `write run.raw`), run `NEWTON_FROM=<last accepted time> NEWTON_SIZE=<unknowns + 1> gdb --batch -x taiga/newton_trace.py --args ngspice -b deck.sp` in the deck's folder, and print the iterates with `python3 -m taiga.newton_trace newton.npz run.raw`. gdb tests the time condition at every transistor evaluation, so reaching 142 ns took about 25 minutes. At that point the controller's flip-flops xpumping and xfirst (sg13g2_dfrbpq_1) are switching, 1.8 ns after CLK's falling edge, with EN rising and the clock generator's enable latch following. The run then went as follows:
+The stop of reg200 at ss_cold with BURST2 high (141.96 ns in the CI run of bd3bb63) was traced by running its deck under gdb and copying ngspice's solution vector at every Newton iteration from 141.955 ns on. At that point the controller's flip-flops xpumping and xfirst (sg13g2_dfrbpq_1) are switching, 1.8 ns after CLK's falling edge, with EN rising and the clock generator's enable latch following. The run then went as follows:
 
 1. ngspice tried a step of 0.157 ns, to 142.112 ns.
 2. The first iterate put the internal node net9 of xpumping at -3.6 V (0.30 V at the last accepted point) and net4 at 2.07 V.
@@ -46,6 +46,8 @@ The stop of reg200 at ss_cold with BURST2 high (141.96 ns in the CI run of bd3bb
 The kit's PSP model runs as an OSDI device, which ngspice evaluates at the previous iterate with no voltage limiting and no predictor. Nothing therefore bounds a Newton step across a regenerating latch, as the limiting in ngspice's built-in MOS models would. Once PSP sees an absurd iterate, an exponential overflows or a logarithm gets a negative argument. With a math-library shim preloaded that reports every non-finite result, the stop of reg200 at tt (500.43 ns, gear) showed a logarithm of a negative argument in the transistor model just before the stop. ngspice does not restore the last accepted solution before it retries a smaller step, so a single divergent iterate ends the run.
 
 A stop is therefore a divergent Newton step across a fast latch transition. In the traced runs that latch was a standard-cell flip-flop of the controller, and in the earlier comparator case the SR latch. Whether a particular step diverges depends on the exact time points, which is why each stop sits at a fixed instant on every machine, and why a femtofarad, a missing idle transistor or another integration method moves it. The pin capacitance, the bond wire and the clock edge only move the time points.
+
+To trace another stop, save every node (`save all`, then `write run.raw`), run `NEWTON_FROM=<last accepted time> NEWTON_SIZE=<unknowns + 1> gdb --batch -x taiga/newton_trace.py --args ngspice -b deck.sp` in the deck's folder, and print the iterates with `python3 -m taiga.newton_trace newton.npz run.raw`. gdb tests the time condition at every transistor evaluation, so reaching 142 ns took about 25 minutes.
 
 ### Charge tolerance
 
@@ -62,9 +64,12 @@ Decks of the CI run of bd3bb63 that stopped, each cut just past its stop instant
 | reg200, tt, BURST2 high | gear | 500.43 | stopped at 500.431 ns | through to 520 ns (210.6 s) |
 | vmax, ss_cold | gear | 57.02 | stopped at 57.023 ns (11.3 s) | through to 200 ns (31.7 s) |
 | reg200, ss_cold, BURST2 high | trapezoidal | 420.39 | not rerun | through to 450 ns (158.4 s) |
-The stops at tt with the configured options come from `signoff sim signoff/taiga_pump.toml reg200 --corner tt -j 1` on the commit before the change, which stopped three times (reg200 at tt stopped under gear and trapezoidal integration and finished at reltol 5e-4, and with BURST2 high it stopped under gear and finished with trapezoidal integration). CPU times are user seconds from `/usr/bin/time`, with other simulations on the machine.
+| trim_mc, ss_cold sample 2, code 18, 1.08 V, 85 C, 200 uA | gear | 40.67 | stopped at 40.665 ns (21.0 s) | whole 0.4 us run (204.6 s) |
+| trim_mc, ss_cold sample 2, code 24, 1.2 V, 27 C, 200 uA | gear | 201.08 | stopped at 201.08 ns (65.0 s) | whole 0.4 us run (160.6 s) |
 
-The smaller steps cost time points where small nodes switch. reg200 at tt, cut at 490 ns before its stop, took 8,408 time points, 27,122 Newton iterations and 160.1 s with chgtol 1e-15, against 5,378, 18,489 and 136.8 s with the default. On the ss_cold deck, time points rose from 12.4 to 23.9 a simulated nanosecond and iterations from 62 to 82, and CPU time from 0.48 to 0.60 s a nanosecond. The CPU times were taken with other simulations on the machine, so the iteration counts are the firmer measure of the cost, 33 to 47% more.
+The two trim points were written by `taiga.closed_loop` with the sample's model header from `signoff sim signoff/taiga_pump.toml trim_mc --corner ss_cold --samples 6`, and their first attempt with the default charge tolerance stopped where the CI run did. The stops at tt with the configured options come from `signoff sim signoff/taiga_pump.toml reg200 --corner tt -j 1` on the commit before the change, which stopped three times (reg200 at tt stopped under gear and trapezoidal integration and finished at reltol 5e-4, and with BURST2 high it stopped under gear and finished with trapezoidal integration). CPU times are user seconds from `/usr/bin/time`, with other simulations on the machine.
+
+The smaller steps cost time points where small nodes switch. reg200 at tt, cut at 490 ns before its stop, took 8,408 time points, 27,122 Newton iterations and 160.1 s with chgtol 1e-15, against 5,378, 18,489 and 136.8 s with the default. On the deck of reg200 at ss_cold with BURST2 high, time points rose from 12.4 to 23.9 a simulated nanosecond and iterations from 62 to 82, and CPU time from 0.48 to 0.60 s a nanosecond. The CPU times were taken with other simulations on the machine, so the iteration counts are the firmer measure of the cost, 33 to 47% more.
 
 A stop costs the run up to the stop and the run again, so 1 fC pays where runs are long. `signoff sim signoff/taiga_pump.toml reg200 --corner tt -j 1` took 1428.2 s of CPU before the change, with three stops in five simulations, and 1438.1 s after it, with none:
 
@@ -87,7 +92,7 @@ Settings were compared on reg200 at tt with BURST2 low (1.7 us, ten or more burs
 | reltol 2e-3 | stopped at 260.98 ns | | | | |
 | reltol 1e-3 and chgtol 1e-15 | 647.6 | 11 | 2.48837 | 34.638 | 52.5369 |
 
-With chgtol 1e-15 every figure lies within 0.04 mV (valley), 0.2 mV (ripple) and 0.09 points (efficiency) of the reference, with the same burst count. A looser reltol makes longer steps, so it stops sooner; no looser setting was kept. A larger step limit than 2 ns can't help, because the steps are set by the truncation error: on the ss_cold deck up to 142 ns the median step was 62 ps and 0.08% of the steps reached 2 ns.
+With chgtol 1e-15 every figure lies within 0.04 mV (valley), 0.2 mV (ripple) and 0.09 points (efficiency) of the reference, with the same burst count. A looser reltol makes longer steps, so it stops sooner; no looser setting was kept. A larger step limit than 2 ns can't help, because the steps are set by the truncation error: on that ss_cold deck up to 142 ns the median step was 62 ps and 0.08% of the steps reached 2 ns.
 
 reg200 at ss_cold with BURST2 high, the row that gave no figure in the CI run of bd3bb63, ran through on its first attempt with chgtol 1e-15 (1203.7 s): 19 bursts, valley 2.48275 V, ripple 27.181 mV, efficiency 52.55%. No reference run at reltol 1e-4 was made for it.
 
@@ -108,4 +113,4 @@ reg200 at ss_cold with BURST2 high, the row that gave no figure in the CI run of
 | In the CI run of 6a4b818, 27 of 113 runs stopped on a time step too small at least once, and all 68 stops named the supply wire node (vdd_wire) at a clock edge. | Not found. The node between the 1 Ohm source resistance and the 1 nH bond wire had no capacitance, so that was tried first: four stopped trim points ran through with 1 pF there, but the noload run at tt still stopped (gear at 4.36 us, trapezoidal at 0.23 us), and so did reg200 at tt with BURST2 high (0.38 us). With 1 nF those two ran through, but with the drawn core the noload run at tt stopped again at 1.72 us (gear) and 1.78 us (trapezoidal), and the code-8 point of trim_tt at 1.70 us. With the bond wire and its damping left out (1 Ohm straight to the on-chip rail), the noload run at tt stopped at 4.03 us, and ngspice then named the on-chip rail (vdd). The supply node only collects every device's current, so the stops move with the supply model but do not go away, which points back to the transistor evaluation. | The pin keeps 1 nF of package decoupling (benches/closed_loop.inc), as a supply model, and the benches still run a stopped run again. Runs made by hand on the decks that signoff had written, with the kit's .spiceinit and one thread. |
 | In the CI run of f358cae, the no-load point at 1.32 V and -40 C of trim_mc (ss_cold, sample 7) stopped in all eight attempts. | Every gear attempt stopped at 200.4 ns and every trapezoidal one at 140.4 ns, whatever the step limit, so changing the limit did not move the time points. | Two last attempts with gear at reltol 2e-4 and 1e-4. Run by hand on that deck, both ran through (VOUT 2.5205 V at its first burst, 501 ns, with 2e-4). |
 | The start-up bench printed 1.76 us at ss_cold in the CI runs of 0cc6869 and f358cae. | It took its settled value as the lowest VOUT over the last microsecond of a 3 us run and timed 98% of that. At ss_cold VOUT was still rising through that microsecond, so the settled value was 1.90 to 1.93 V and the time was that of 1.86 V, not of the target. | The bench times the entry into 2% of the target itself (2.45 V at code 16) and stops once VOUT has held there. `signoff sim signoff/taiga_pump.toml startup --corner ss_cold` then gave 2.78 us, with the run stopped at 3.21 us (drawn cells extracted). |
-| In the CI run of bd3bb63, 45 of 388 simulations stopped on a time step too small, all naming vdd_wire with a step of 2.5e-21 s, and reg200 at ss_cold with BURST2 high gave no figure after four stops and a fifth attempt past signoff's time limit. | A Newton step across a switching flip-flop of the controller diverged to 6e19 V and NaN, and ngspice retried every smaller step from that NaN solution (section "Time-step stops", traced under gdb). | chgtol 1e-15 in the closed-loop fixture, and at the second attempt of a trim point. Seven decks that stopped in that run, each cut just past its stop, ran through, reg200 at tt finished on its first attempt within 0.2 mV and 0.09 points of a run at reltol 1e-4, and reg200 at ss_cold with BURST2 high gave its figures on the first attempt. Not yet run through a whole CI. |
+| In the CI run of bd3bb63, 45 of 388 simulations stopped on a time step too small, all naming vdd_wire with a step of 2.5e-21 s, and reg200 at ss_cold with BURST2 high gave no figure after four stops and a fifth attempt past signoff's time limit. | A Newton step across a switching flip-flop of the controller diverged to 6e19 V and NaN, and ngspice retried every smaller step from that NaN solution (section "Time-step stops", traced under gdb). | chgtol 1e-15 in the closed-loop fixture, and at the second attempt of a trim point. Nine decks that stopped in that run ran through their stop instants, reg200 at tt finished on its first attempt within 0.2 mV and 0.09 points of a run at reltol 1e-4, and reg200 at ss_cold with BURST2 high gave its figures on the first attempt. Not yet run through a whole CI. |

@@ -6,7 +6,7 @@ CONFIG := signoff/taiga_pump.toml
 LAYOUTS := cp_core cp_drv clkgen
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists layout ctrl flow model deps test signoff crossings long-windows model-parameters model-drift trim-yield ripple clean
+.PHONY: all netlists layout ctrl flow model deps test signoff crossings long-windows trim-windows model-parameters model-drift trim-yield ripple clean
 
 all: netlists layout ctrl
 
@@ -76,6 +76,12 @@ crossings: deps all build/outside_ci.toml
 # Compare the first regulated interval with ten or more at no load and at 20 uA, tt, outside CI
 long-windows: deps all build/outside_ci.toml
 	signoff sim build/outside_ci.toml valley_long --corner tt --at iload=0,20u -j 2 --out build/long_windows
+
+# Compare the 200 uA valley of a short trim_mc run with that of ten bursts, outside CI: at tt at the trim point
+# (1.2 V, 27 C), at ss_cold and ff_hot at the low-supply extremes (1.08 V, -40 and 85 C)
+trim-windows: deps all build/outside_ci.toml
+	signoff sim build/outside_ci.toml trim_windows --corner tt --out build/trim_windows/tt
+	signoff sim build/outside_ci.toml trim_windows --corner ss_cold,ff_hot --at vdd=1.08 -j 2 --out build/trim_windows/low_supply
 
 # Fit the pump at each corner with model_check, outside CI, for the model's studies. The fit is made
 # again whenever a cell, the bench or the fitting code changes.

@@ -3,6 +3,7 @@
 * A run that sees no burst prints VOUT at its end, which is then known to lie above the threshold.
 
 .csparam tstop={tstop}
+.csparam at_once={at_once}
 
 .control
 save v(vout) v(xdut.en)
@@ -20,6 +21,13 @@ if en_start > 0.6
   echo "vout_v = $&vout_v"
   echo "first_burst_ns = 0"
 else
+if t_stop < at_once
+* a burst this early only shows that the start lies below the threshold, so the run ends here
+  let vout_v = v(vout)[0]
+  let first_burst_ns = 1e9*t_stop
+  echo "vout_v = $&vout_v"
+  echo "first_burst_ns = $&first_burst_ns"
+else
   let t_until = t_stop + 60n
   delete all
   stop when time > $&t_until
@@ -31,6 +39,7 @@ else
   let first_burst_ns = 1e9*first_burst
   echo "vout_v = $&vout_v"
   echo "first_burst_ns = $&first_burst_ns"
+end
 end
 else
   echo "no_burst = 1"

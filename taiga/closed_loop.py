@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 WINDOW = ["vout_v", "ripple_mv", "efficiency_pct", "pin_uw", "bursts_n"]
 FIRST_VALLEY = ["vout_end_v"]
 AT_ONCE_NS = 50
+CLOSE_V = 0.001
 
 
 @dataclasses.dataclass(frozen=True)
@@ -45,6 +46,8 @@ def deck(point, header, netlist):
                 f"tstop={point.tstop}", f"tsettle={point.tsettle}"]
     if point.start_v is not None:
         settings.append(f"vout0={point.start_v}")
+    if point.first_valley:
+        settings.append(f"at_once={AT_ONCE_NS}n")
     lines = [
         f"taiga_pump closed loop at {point.name}",
         f".include {header}",
@@ -107,7 +110,9 @@ def first_valley(point, start_v, up_v=0.015, down_v=0.004, tries=8):
             below = start if below is None else max(below, start)
             print(f"burst at once from {start:.4f} V", flush=True)
         if below is not None and above is not None:
-            start = 0.5 * (below + above)
+            # A start within about a millivolt above the threshold bursts at once and reads as below it, so a
+            # narrow bracket starts above its top instead.
+            start = 0.5 * (below + above) if above - below > 2 * CLOSE_V else above + CLOSE_V
         elif below is not None:
             start = below + up_v
         else:

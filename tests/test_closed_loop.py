@@ -106,6 +106,15 @@ def test_first_valley_bisects_after_a_start_far_above(monkeypatch):
     assert len(starts) <= 8
 
 
+def test_first_valley_starts_above_a_bracket_too_narrow_to_bisect(monkeypatch):
+    # The no-burst run ends 0.3 mV above the threshold, so every start between it and the last start below
+    # would burst at once.
+    measure, starts = fake_loop(2.5, tstop_ns=500)
+    monkeypatch.setattr(closed_loop, "measure", measure)
+    assert closed_loop.first_valley(closed_loop.Point(iload=0.0), 2.4995, up_v=0.0068) == 2.5
+    assert starts == pytest.approx([2.4995, 2.5063, 2.5013])
+
+
 def test_first_valley_gives_up_after_its_count(monkeypatch):
     monkeypatch.setattr(closed_loop, "measure", lambda point: {"vout_end_v": 2.6})
     with pytest.raises(ngspice.SimulationError, match="no valley"):

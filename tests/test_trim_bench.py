@@ -1,4 +1,6 @@
 # Trim bench tests
+import os
+
 import pytest
 
 from taiga import closed_loop, ngspice, trim, trim_bench
@@ -155,3 +157,43 @@ def test_failed_simulation_fails_the_bench(corner, monkeypatch, capsys):
     for bench in ("trim_tt", "trim_mc", "pretrim", "trim_range"):
         assert trim_bench.main([bench]) == 1
     assert "_pct =" not in capsys.readouterr().out
+
+
+def test_trim_mc_no_load_starts_just_under_each_valley(monkeypatch, capsys):
+    # The first no-load valley lies 10 mV above the predicted one, the second 2 mV under the first.
+    predicted = trim.choose(0.9, -0.012).predicted_v
+    code = trim.choose(0.9, -0.012).code
+    first = predicted + 0.010 - (0.9 / trim.ratio(code))
+    valley = mismatch_sample({-40: -0.004, 85: -0.008}, {-40: first, 85: first - 0.002})
+    measure, points = fake_loop(valley)
+    monkeypatch.setattr(closed_loop, "measure", measure)
+    assert trim_bench.main(["trim_mc"]) == 0
+    starts = [point.start_v for point in points if point.first_valley]
+    assert starts == pytest.approx([predicted + 0.009, predicted + 0.012, predicted + 0.009])
+    assert {point.tstop for point in points if point.first_valley} == {trim_bench.NO_LOAD_TSTOP_S}
+    figures = printed(capsys, ["err_high_pct", "err_low_pct"])
+    assert figures["err_high_pct"] == pytest.approx(trim_bench.error_pct(predicted + 0.010), abs=1e-4)
+    assert figures["err_low_pct"] == pytest.approx(error_at(code, -0.008), abs=1e-4)
+
+
+def test_trim_windows_compares_a_short_run_with_ten_bursts(corner, monkeypatch, capsys, tmp_path):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.setenv(name, str(tmp_path / name))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    points, folders = [], []
+
+    def measure(point):
+        points.append(point)
+        folders.append(os.environ["SIGNOFF_DIR"])
+        short = point.tstop == trim_bench.SHORT_S
+        return {"vout_v": 2.4801 if short else 2.4772, "ripple_mv": 40.0, "efficiency_pct": 52.0, "pin_uw": 960.0,
+                "bursts_n": 1 if short else 16}
+
+    monkeypatch.setattr(closed_loop, "measure", measure)
+    assert trim_bench.main(["trim_windows"]) == 0
+    figures = printed(capsys, ["vout_short_v", "vout_long_v", "bursts_short", "bursts_long", "shift_mv"])
+    assert figures == pytest.approx({"vout_short_v": 2.4801, "vout_long_v": 2.4772, "bursts_short": 1,
+                                     "bursts_long": 16, "shift_mv": 2.9})
+    assert [(point.code, point.iload, point.vdd, point.temp) for point in points] == [(16, 200e-6, 1.2, 27.0)] * 2
+    assert [point.tstop for point in points] == [trim_bench.SHORT_S, trim_bench.TEN_BURSTS_S]
+    assert folders == [str(tmp_path), str(tmp_path / "ten_bursts")] and os.environ["SIGNOFF_DIR"] == str(tmp_path)

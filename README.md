@@ -92,7 +92,7 @@ Run the tests (trim procedure, first-valley search, deck runner, node lists of t
 
 The datasheet is doc/datasheet.md. The model's studies stay outside CI: `make model-parameters` fits the pump at each corner with model_check, and `make trim-yield` and `make ripple` run the trim-yield study (10,000 parts a corner) and the 1 ms ripple records on the real-number model with those parameters (design note "Real-number model"). `make flow` runs the controller through the OpenROAD flow into build/flow, as the ctrl_flow bench does. `python3 doc/plots/datasheet.py` redraws the datasheet's curves from those runs (it needs matplotlib).
 
-Two more runs stay outside CI, and their results are recorded in the design notes. `make crossings` runs the shortest bench of each block where the specification's ranges cross (design note "Crossed corners"). `make long-windows` compares the first regulated interval with ten or more at no load and at 20 uA (design note "Closed-loop benches").
+Three more runs stay outside CI, and their results are recorded in the design notes. `make crossings` runs the shortest bench of each block where the specification's ranges cross (design note "Crossed corners"). `make long-windows` compares the first regulated interval with ten or more at no load and at 20 uA, and `make trim-windows` compares the 200 uA valley of a short trim_mc run with that of ten bursts at each corner (design note "Closed-loop benches").
 
 The leaf schematics are drawn and edited in xschem (`xschem --rcfile xschem/xschemrc xschem/cp_core.sch`). The drawn cells come from their Magic scripts (`make layout` writes build/layout/CELL.gds), and `signoff extract signoff/taiga_core.toml CELL` runs the LVS match of one cell in seconds while you draw. `$PYTHON_EXE doc/plots/layout.py cp_core cp_drv clkgen` redraws the layout pictures.
 

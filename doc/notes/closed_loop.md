@@ -6,11 +6,17 @@ Every closed-loop bench runs the whole macro as transistors: the leaf schematics
 
 Steady-state runs (reg200, noload, pretrim, trim_range and the trim benches) start with RSTN high and every pump node at its regulated value, set by benches/operating_point.inc. VOUT starts at VREF divided by the ratio of the code under test, and V1 halfway between VDD and VOUT. The controller starts past its precharge count, so the precharge switches stay off.
 
-The valley, ripple and efficiency are taken between the first burst after a settling time and the last burst of the run (benches/window.inc). Both ends of that window are burst starts, so the energy in the decap is nearly the same at each end and does not bias the efficiency. The one- and two-cycle bursts at 200 uA repeat only over several bursts, so a window must hold at least ten whole bursts, and the bench prints the count (`bursts_n`). reg200 runs 1.7 us with BURST2 low and 2.2 us with it high. A 2.4 us run gave 19 bursts at ss_cold and ff_hot with BURST2 low (about 110 ns apart) and 12 at ff_hot with BURST2 high (178 ns apart), which set those lengths; 1.5 us left exactly 10 at tt in the CI run of 6a4b818, so 0.2 us was added. A window of two or three bursts read the efficiency up to 3 points high. At no load and at 20 uA a burst comes only every one to several microseconds, so the trim benches (trim_mc at no load, pretrim and trim_range at 20 uA) take the valley at the first burst after a start just above the threshold (benches/first_valley.inc). The run stops 60 ns after that burst starts. A start whose burst comes within 50 ns lies below the threshold; a run with no burst ends above it; the next start moves up 15 mV, down 4 mV from the end of the last run, or bisects between the two. In steady state every burst at these loads follows such a decay, so the first valley stands for the regulated valley. pretrim and trim_range are therefore commands of taiga.trim_bench, not plain decks: a steady-state window at 20 uA needs 1.5 us and more for each run, the first valley about 0.3 us.
+The valley, ripple and efficiency are taken between the first burst after a settling time and the last burst of the run (benches/window.inc). Both ends of that window are burst starts, so the energy in the decap is nearly the same at each end and does not bias the efficiency. The one- and two-cycle bursts at 200 uA repeat only over several bursts, so a window must hold at least ten whole bursts, and the bench prints the count (`bursts_n`). reg200 runs 1.7 us with BURST2 low and 2.2 us with it high. A 2.4 us run gave 19 bursts at ss_cold and ff_hot with BURST2 low (about 110 ns apart) and 12 at ff_hot with BURST2 high (178 ns apart), which set those lengths; 1.5 us left exactly 10 at tt in the CI run of 6a4b818, so 0.2 us was added. A window of two or three bursts read the efficiency up to 3 points high. At no load and at 20 uA a burst comes only every one to several microseconds, so the trim benches (trim_mc at no load, pretrim and trim_range at 20 uA) take the valley at the first burst after a start just above the threshold (benches/first_valley.inc). The run stops 60 ns after that burst starts. A start whose burst comes within 50 ns lies below the threshold, and its run ends at that burst; a run with no burst ends above it. The next start moves up (15 mV for pretrim and trim_range), down 4 mV from the end of the last run, or bisects between the two. A bracket narrower than 2 mV is not bisected, because a start less than about a millivolt above the threshold bursts at once; the next start is then 1 mV above the end of the run that saw no burst. In steady state every burst at these loads follows such a decay, so the first valley stands for the regulated valley. pretrim and trim_range are therefore commands of taiga.trim_bench, not plain decks: a steady-state window at 20 uA needs 1.5 us and more for each run, the first valley about 0.3 us.
 
 ## Short windows that remain
 
-trim_tt takes each 200 uA point from a 2.0 us run, because 1.5 us gave 8 to 9 bursts at code 24, where VOUT is highest. trim_mc keeps 0.4 us runs at 200 uA (two to three bursts), because its 120 points at 200 uA would add about 45 minutes to CI at ten bursts each; its row trim_mc_bursts stands in signoff/pending. At no load and 20 uA every burst follows the same decay, so one interval should stand for ten. `make long-windows` checks that at tt on one run each, 24 us at no load and 6 us at 20 uA (benches/valley_long.sp), and prints the valley and supply power of the first interval against those of the whole window.
+trim_tt takes each 200 uA point from a 2.0 us run, because 1.5 us gave 8 to 9 bursts at code 24, where VOUT is highest. trim_mc keeps 0.4 us runs at 200 uA, because its 120 points at 200 uA would add about 60,000 s of CPU to CI at ten bursts each; its row trim_mc_bursts stands in signoff/pending. Such a window, from the first burst start after 0.1 us to the last before 0.4 us, holds one whole burst, or two in some points: `bursts_min` was 1 in 29 of the 30 samples of the review's CI run of bd3bb63 and 2 in the other (ff_hot, sample 9). `make trim-windows` compares the valley of that short run with the valley of a 2.0 us run of ten or more bursts on nominal devices: at tt at the trim point (1.2 V, 27 C), and at ss_cold and ff_hot at 1.08 V, the low-supply extremes of trim_mc. Each corner costs one 0.4 us and one 2.0 us run.
+
+| trim_windows, nominal devices | short run | ten-burst run | short minus ten-burst |
+|---|---|---|---|
+| tt, 1.2 V, 27 C, code 16 | 2.48789 V, 2 bursts | 2.48793 V, 15 bursts | -0.04 mV (-0.002 points) |
+
+These come from `signoff sim build/outside_ci.toml trim_windows --corner tt`. The 2.0 us run stopped on a time step too small in all eight gear and trapezoidal attempts (at 500.4 and 440.3 ns) and finished with gear at reltol 2e-4, so the two valleys come from different tolerances; the bench took 2077 s of CPU. ss_cold and ff_hot have not been run. At no load and 20 uA every burst follows the same decay, so one interval should stand for ten. `make long-windows` checks that at tt on one run each, 24 us at no load and 6 us at 20 uA (benches/valley_long.sp), and prints the valley and supply power of the first interval against those of the whole window.
 
 | Figure (tt, schematic) | no load | 20 uA |
 |---|---|---|
@@ -22,6 +28,44 @@ trim_tt takes each 200 uA point from a 2.0 us run, because 1.5 us gave 8 to 9 bu
 | supply power of the first interval (uW) | 57.87 (+0.34%) | 146.88 (-0.12%) |
 
 These figures come from `make long-windows` (valley_long at tt, 24 us at no load and 6 us at 20 uA; the no-load run finished with trapezoidal integration after a time-step stop). The first valley lies within 0.4 mV (0.015% of VOUT) of the valley over ten or more bursts, and the no-load power of one interval within 0.4% of that over ten, so one interval serves at no load and at 20 uA.
+
+## Cost of trim_mc
+
+Each trim_mc sample runs four 0.4 us points at 200 uA (the trim at codes 8 and 24 at 1.2 V and 27 C, then the trimmed code at 1.08 V, -40 and 85 C) and two no-load searches at 1.32 V, -40 and 85 C. In two samples at tt the 200 uA points took about two thirds of the time and the no-load searches the rest, and runs that ngspice stopped on a time step too small added a third to sample 1. The table gives the wall time of each ngspice run, from its files, with two runs side by side on a shared eight-core machine (`signoff sim signoff/taiga_pump.toml trim_mc --corner tt --samples 2 -j 2`, before on 5ad4814 and after on this change). The whole command took 1746 s of CPU before, without sample 1's last search, and 1503 s after, 92% and 97% of the summed wall times.
+
+| Part, tt | sample 1 before | sample 1 after | sample 2 before | sample 2 after |
+|---|---|---|---|---|
+| trim at codes 8 and 24 (0.4 us each) | 347 s (code 24 stopped at 0.32 us, ran again) | 301 s (the same stop) | 245 s | 230 s |
+| 1.08 V, -40 and 85 C, 200 uA (0.4 us each) | 503 s (85 C stopped at 0.36 us, ran again) | 396 s (the same stop) | 311 s | 242 s |
+| no load, -40 C | 228 s (one start 5.5 mV above, stopped at 0.50 us, ran again) | 95 s (two starts) | 216 s (two starts) | 137 s (four starts) |
+| no load, 85 C | no figure (the run ended before it) | 63 s (four starts) | 53 s (one start) | 80 s (two starts) |
+
+The 200 uA points are the same simulations before and after and gave the same valleys to 0.01 mV, so their differences show the machine's load. The no-load searches now start from the sample's own figures. The first starts 9 mV above the predicted 200 uA valley and moves up 3 mV from a start below; the second starts 1 mV under the first no-load valley and moves up 2 mV. Each no-load run stops at 0.5 us, not 1.5 us, and a run whose burst comes within 50 ns ends there (about 20 ns and 10 s of CPU), since it only shows that the start lay below the threshold. A start above costs about 80 ns of decay a millivolt, and a start less than about 1.3 mV above still bursts within 50 ns, so a search ends 1.3 to 4.5 mV above the valley whatever the steps.
+
+The no-load searches alone were run again on the trim results of the same two samples, with the earlier rule (a start 14 mV above the predicted valley, 5 mV steps up, 1.5 us runs) and the new one, two processes side by side, CPU time of ngspice as the parent saw it:
+
+| No-load search, tt | earlier rule | new rule |
+|---|---|---|
+| sample 1, -40 C | 212.4 s, 2.51655 V (stopped at 0.50 us, ran again with trapezoidal integration) | 88.7 s, 2.51675 V |
+| sample 1, 85 C | 31.0 s, 2.52053 V | 62.4 s, 2.52028 V |
+| sample 2, -40 C | 138.8 s, 2.50829 V | 113.2 s, 2.50829 V |
+| sample 2, 85 C | 40.3 s, 2.50595 V | 74.5 s, 2.50598 V |
+| sum | 422.5 s | 338.8 s |
+
+The new rule saves about 20% of the no-load time, or about 40 s of 700 to 850 s a sample, most of it by avoiding the long decays that ngspice stops. The earlier rule's start happened to land 1.5 to 2.5 mV above both 85 C valleys.
+
+Figures against the review's CI run of bd3bb63, sample by sample (`signoff sim signoff/taiga_pump.toml trim_mc --corner CORNER --samples 2`):
+
+| Sample | err_high_pct, bd3bb63 | after | err_low_pct, bd3bb63 | after |
+|---|---|---|---|---|
+| tt, 1 | 0.7896 | 0.8112 | 0.3356 | 0.3356 |
+| tt, 2 | 0.3316 | 0.3316 | -0.3524 | -0.3524 |
+| ss_cold, 1 | 0.7700 | 0.7796 | 0.0836 | 0.0836 |
+| ss_cold, 2 | 0.9736 | 0.9772 | 0.5148 | 0.5148 |
+
+The largest shift, tt sample 1, is its no-load point at 85 C: 2.52028 V against 2.51974 V in the CI run, where that point stopped at 61 ns under gear integration and its value came from trapezoidal integration. The same deck from the same start ran through under gear in the A/B runs above and gave 2.52053 V, so this valley moves by up to 0.8 mV (0.03 points) with the integration method that a retry falls back to.
+
+Four 0.4 us points at 200 uA, about 1.6 us of simulation and 450 to 850 s a sample, stay in every sample, so trim_mc can't reach about 3,000 s for 30 samples by its structure alone. Taking each sample's 200 uA extremes from its no-load valley and a droop measured once does not hold either. Over two samples at tt the no-load valley lay 5.8 to 14.8 mV above the 200 uA valley at the same temperature, against the 1.25 mV (0.05 points) that the figures must keep, because a window of one or two bursts catches a different part of the burst pattern in each sample.
 
 ## Start-up
 

@@ -10,8 +10,8 @@ TRIM_POINT = dict(vdd=1.2, temp=27, iload=200e-6)
 TEN_BURSTS_S = 2.0e-6
 SHORT_S = 0.4e-6
 # Place the no-load starts just under the valley, because a start below the threshold costs about 20 ns of
-# simulation and each millivolt above it about 80 ns of decay. The first lay 9 to 21 mV above the predicted
-# 200 uA valley, and the second within 4 mV of the first, in mismatch samples at tt and ss_cold. A start
+# simulation and each millivolt above it about 80 ns of decay. The first lay 6 to 17 mV above the predicted
+# 200 uA valley, and the second within 4.1 mV of the first, in two mismatch samples at each corner. A start
 # below is cheap, so a search may take twelve.
 NO_LOAD_FIRST_V = 0.009
 NO_LOAD_NEXT_V = -0.001

@@ -54,7 +54,7 @@ The no-load searches alone were run again on the trim results of the same two sa
 
 The new rule saves about 20% of the no-load time, or about 40 s of 700 to 850 s a sample, most of it by avoiding the long decays that ngspice stops. The earlier rule's start happened to land 1.5 to 2.5 mV above both 85 C valleys.
 
-Figures against the review's CI run of bd3bb63, sample by sample (`signoff sim signoff/taiga_pump.toml trim_mc --corner CORNER --samples 2` on this change). Every err_low_pct and every 200 uA valley is unchanged, and err_high_pct moves by at most 0.022 points. The three commands took 1503 s (tt), 1547 s (ss_cold) and 1278 s (ff_hot) of CPU, about 720 s a sample, of which the no-load searches took 130 to 220 s of wall time a sample. Across the six samples the first no-load valley lay 6.1 to 16.7 mV above the predicted 200 uA valley, and the second 3.0 mV under to 4.1 mV over the first.
+Figures against the review's CI run of bd3bb63, sample by sample (`signoff sim signoff/taiga_pump.toml trim_mc --corner CORNER --samples 2` on this change). Every err_low_pct is unchanged (at tt every 200 uA valley as well), and err_high_pct moves by at most 0.022 points. The three commands took 1503 s (tt), 1547 s (ss_cold) and 1278 s (ff_hot) of CPU, about 720 s a sample, of which the no-load searches took 130 to 220 s of wall time a sample. Across the six samples the first no-load valley lay 6.1 to 16.7 mV above the predicted 200 uA valley, and the second 3.0 mV under to 4.1 mV over the first.
 
 | Sample | err_high_pct, bd3bb63 | after | err_low_pct, bd3bb63 | after |
 |---|---|---|---|---|

@@ -6,15 +6,17 @@ CONFIG := signoff/taiga_pump.toml
 LAYOUTS := cp_core cp_drv clkgen
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists layout ctrl flow model deps test signoff crossings long-windows model-parameters model-drift trim-yield ripple clean
+.PHONY: all netlists layout ctrl cosim flow model deps test signoff crossings long-windows model-parameters model-drift trim-yield ripple clean
 
-all: netlists layout ctrl
+all: netlists layout ctrl cosim
 
 netlists: $(CELLS:%=build/xschem/%.spice)
 
 layout: $(LAYOUTS:%=build/layout/%.gds)
 
 ctrl: build/ctrl/taiga_ctrl.spice
+
+cosim: build/ctrl/taiga_ctrl_cosim.so
 
 # Make HOME's .xschem first, because xschem may exit 1 without a netlist where it is missing.
 build/xschem/%.spice: xschem/%.sch xschem/xschemrc
@@ -32,6 +34,20 @@ build/ctrl/taiga_ctrl.spice: rtl/taiga_ctrl.sv rtl/synth.ys rtl/synth.tcl taiga/
 	mkdir -p build/ctrl
 	TMPDIR=/tmp yosys -q -s rtl/synth.ys
 	$(PYTHON) -m taiga.spice_netlist build/ctrl/taiga_ctrl.json $@
+
+# Build the controller's RTL for d_cosim with ngspice's vlnggen script. The script names its library after
+# the first source that ends in .v, so the wrapper goes in under that name and Verilator reads it as
+# SystemVerilog. The script also exits 0 when Verilator fails, so the library is removed first and
+# checked after.
+COSIM_DIR := build/ctrl/cosim
+build/ctrl/taiga_ctrl_cosim.so: rtl/taiga_ctrl_cosim.sv rtl/taiga_ctrl.sv
+	rm -rf $(COSIM_DIR) $@
+	mkdir -p $(COSIM_DIR)
+	cp rtl/taiga_ctrl_cosim.sv $(COSIM_DIR)/taiga_ctrl_cosim.v
+	cd $(COSIM_DIR) && ngspice -b vlnggen -- --top-module taiga_ctrl_cosim -Wall +systemverilogext+v \
+		taiga_ctrl_cosim.v $(CURDIR)/rtl/taiga_ctrl.sv > vlnggen.log 2>&1
+	@test -s $(COSIM_DIR)/taiga_ctrl_cosim.so || { cat $(COSIM_DIR)/vlnggen.log; exit 1; }
+	cp $(COSIM_DIR)/taiga_ctrl_cosim.so $@
 
 # Place and route the controller with the OpenROAD flow into build/flow
 flow:

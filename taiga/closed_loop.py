@@ -1,6 +1,7 @@
 # Closed-loop operating points for command benches
 import dataclasses
 import os
+import re
 from pathlib import Path
 
 from . import ngspice
@@ -9,6 +10,12 @@ ROOT = Path(__file__).resolve().parent.parent
 WINDOW = ["vout_v", "ripple_mv", "efficiency_pct", "pin_uw", "bursts_n"]
 FIRST_VALLEY = ["vout_end_v"]
 AT_ONCE_NS = 50
+COSIM = ROOT / "build/ctrl/taiga_ctrl_cosim.so"
+COSIM_SOURCES = (ROOT / "rtl/taiga_ctrl.sv", ROOT / "rtl/taiga_ctrl_cosim.sv")
+COSIM_DELAY = "10p"
+CELL_CONTROLLER = re.compile(r"^\.subckt\s+taiga_ctrl\s", re.I | re.M)
+TRTOL = re.compile(r"^\.options?\b.*?\btrtol\s*=\s*([-+0-9.eE]+)", re.I | re.M)
+DEFAULT_TRTOL = "7"
 
 
 @dataclasses.dataclass(frozen=True)
@@ -38,6 +45,30 @@ def environment():
         raise ngspice.SimulationError(f"{missing} is not set: run this through signoff") from None
 
 
+def controller_lines(netlist, header):
+    """The RTL controller's lines for a closed loop whose netlist holds no cell controller, else none.
+
+    A bench that leaves taiga_ctrl out of its cells runs the controller's RTL in d_cosim. ngspice only
+    warns when d_cosim can't load its library and then holds the outputs low, so a missing or stale
+    library fails here. ngspice also lowers trtol to 1 for the whole circuit once an XSPICE device is
+    present, so xtrtol restores the header's value and both controllers run with the same time steps."""
+    if CELL_CONTROLLER.search(Path(netlist).read_text()):
+        return []
+    if not COSIM.is_file():
+        raise ngspice.SimulationError(f"{COSIM} is missing: run make cosim")
+    stale = [source.name for source in COSIM_SOURCES if source.stat().st_mtime > COSIM.stat().st_mtime]
+    if stale:
+        raise ngspice.SimulationError(f"{COSIM} is older than {', '.join(stale)}: run make cosim")
+    cells = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    if not cells.is_file():
+        raise ngspice.SimulationError(f"the kit's standard cells are not at {cells}: set PDK_ROOT")
+    settings = TRTOL.findall(Path(header).read_text())
+    trtol = settings[-1] if settings else DEFAULT_TRTOL
+    return [f".include {cells}", f".include {ROOT / 'spice/taiga_ctrl_rtl.spice'}",
+            f'.model taiga_ctrl_logic d_cosim simulation="{COSIM}" delay={COSIM_DELAY}',
+            ".control", f"set xtrtol={trtol}", ".endc"]
+
+
 def deck(point, header, netlist):
     benches = ROOT / "benches"
     measurement = "first_valley.inc" if point.first_valley else "window.inc"
@@ -50,6 +81,7 @@ def deck(point, header, netlist):
         f".include {header}",
         f".include {netlist}",
         f".include {ROOT / 'spice/taiga_pump.spice'}",
+        *controller_lines(netlist, header),
         f".include {benches / 'closed_loop.inc'}",
         f".include {benches / 'steady.inc'}",
         f".include {benches / measurement}",

@@ -26,6 +26,8 @@ def compose(deck, header, netlist, extra="", tail=()):
         if line.strip().lower() == ".end":
             continue
         body.append(line)
+        if match and Path(match[1]).name == "taiga_pump.spice":
+            body.extend(closed_loop.controller_lines(netlist, header))
     params = [line for line in header.read_text().splitlines() if line.lower().startswith(".param")]
     text = [lines[0], f".include {header}", f".include {netlist}", *body, *params]
     if extra:

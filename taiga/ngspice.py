@@ -7,7 +7,8 @@ from pathlib import Path
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 FAILURE = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|no such vector|"
-                     r"unable to open|measure .*failed|could not find", re.I | re.M)
+                     r"unable to open|measure .*failed|could not find|cannot open shared library|"
+                     r"failed to load simulation binary|mismatched xspice/co-simulator", re.I | re.M)
 
 
 class SimulationError(RuntimeError):

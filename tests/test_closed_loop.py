@@ -1,19 +1,115 @@
 # Closed-loop point tests
+import os
+
 import pytest
 
 from taiga import closed_loop, ngspice
 
+CELL_CONTROLLER = ".subckt taiga_ctrl VDD VSS clk rst_n dec burst2 en pre\nXpre pre released VDD VSS sg13g2_inv_1\n.ends\n"
+
 
 @pytest.fixture
 def signoff_environment(tmp_path, monkeypatch):
-    for name in ("HEADER", "NETLIST"):
-        (tmp_path / name.lower()).write_text("")
+    for name, text in (("HEADER", ".option seed=1 method=gear reltol=1e-3\n"), ("NETLIST", CELL_CONTROLLER)):
+        (tmp_path / name.lower()).write_text(text)
         monkeypatch.setenv(f"SIGNOFF_{name}", str(tmp_path / name.lower()))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
 
 
-def test_deck_sets_the_point_after_the_fixture():
-    text = closed_loop.deck(closed_loop.Point(code=24, vdd=1.08, temp=-40, iload=0.0, start_v=2.51), "h.spice", "n.spice")
+@pytest.fixture
+def rtl_build(tmp_path, monkeypatch):
+    """A built RTL library and a kit with standard cells, both stand-ins in tmp_path."""
+    library = tmp_path / "build/taiga_ctrl_cosim.so"
+    library.parent.mkdir()
+    sources = []
+    for name in ("taiga_ctrl.sv", "taiga_ctrl_cosim.sv"):
+        sources.append(tmp_path / name)
+        sources[-1].write_text("module m; endmodule\n")
+        os.utime(sources[-1], (1000, 1000))
+    library.write_bytes(b"\x7fELF")
+    cells = tmp_path / "kit/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    cells.parent.mkdir(parents=True)
+    cells.write_text(".subckt sg13g2_inv_1 Y A VDD VSS\n.ends\n")
+    monkeypatch.setattr(closed_loop, "COSIM", library)
+    monkeypatch.setattr(closed_loop, "COSIM_SOURCES", tuple(sources))
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
+    return library, cells
+
+
+def netlist_and_header(tmp_path, netlist_text, header_text=".option seed=1 method=gear reltol=1e-3 rshunt=1e12\n"):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(netlist_text)
+    header = tmp_path / "header.spice"
+    header.write_text(header_text)
+    return netlist, header
+
+
+def test_a_netlist_with_the_cell_controller_gets_no_rtl_lines(tmp_path, rtl_build):
+    netlist, header = netlist_and_header(tmp_path, "* cells\n.SUBCKT taiga_ctrl VDD VSS clk rst_n dec burst2 en pre\n.ends\n")
+    print("cell controller in the netlist")
+    assert closed_loop.controller_lines(netlist, header) == []
+
+
+def test_a_netlist_without_the_cell_controller_gets_the_rtl(tmp_path, rtl_build):
+    library, cells = rtl_build
+    netlist, header = netlist_and_header(tmp_path, ".subckt taiga_ctrl_old VDD VSS\n.ends\n.subckt clkgen VDD VSS\n.ends\n")
+    lines = closed_loop.controller_lines(netlist, header)
+    print("\n".join(lines))
+    assert lines[0] == f".include {cells}"
+    assert lines[1] == f".include {closed_loop.ROOT / 'spice/taiga_ctrl_rtl.spice'}"
+    assert lines[2] == f'.model taiga_ctrl_logic d_cosim simulation="{library}" delay={closed_loop.COSIM_DELAY}'
+    assert lines[3:] == [".control", "set xtrtol=7", ".endc"]
+
+
+def test_the_rtl_keeps_the_headers_trtol(tmp_path, rtl_build):
+    netlist, header = netlist_and_header(tmp_path, "", ".option seed=1 trtol=3 method=gear\n.options TRTOL=2.5\n")
+    print("header sets trtol twice, the last one counts")
+    assert "set xtrtol=2.5" in closed_loop.controller_lines(netlist, header)
+
+
+def test_a_missing_rtl_library_fails(tmp_path, rtl_build):
+    library, _ = rtl_build
+    library.unlink()
+    netlist, header = netlist_and_header(tmp_path, "")
+    with pytest.raises(ngspice.SimulationError, match="make cosim"):
+        closed_loop.controller_lines(netlist, header)
+
+
+def test_an_rtl_library_older_than_its_sources_fails(tmp_path, rtl_build):
+    library, _ = rtl_build
+    os.utime(library, (500, 500))
+    netlist, header = netlist_and_header(tmp_path, "")
+    with pytest.raises(ngspice.SimulationError, match="older than taiga_ctrl.sv, taiga_ctrl_cosim.sv"):
+        closed_loop.controller_lines(netlist, header)
+
+
+def test_missing_standard_cells_fail(tmp_path, rtl_build, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    netlist, header = netlist_and_header(tmp_path, "")
+    with pytest.raises(ngspice.SimulationError, match="standard cells"):
+        closed_loop.controller_lines(netlist, header)
+
+
+def test_the_rtl_goes_after_the_top_and_before_the_fixture(tmp_path, rtl_build):
+    netlist, header = netlist_and_header(tmp_path, "")
+    lines = closed_loop.deck(closed_loop.Point(), header, netlist).splitlines()
+    top = lines.index(f".include {closed_loop.ROOT / 'spice/taiga_pump.spice'}")
+    model = next(index for index, line in enumerate(lines) if line.startswith(".model taiga_ctrl_logic d_cosim"))
+    fixture = lines.index(f".include {closed_loop.ROOT / 'benches/closed_loop.inc'}")
+    assert top < model < fixture
+
+
+def test_a_failed_rtl_load_fails_the_run():
+    log = ("Cannot open shared library /x/taiga_ctrl_cosim.so: file too short\n"
+           "Instance: a.xdut.xctrl.alogic   Message: d_cosim failed to load simulation binary /x/taiga_ctrl_cosim.so.\n")
+    for line in log.splitlines():
+        assert ngspice.FAILURE.search(line)
+    assert ngspice.FAILURE.search("Warning: mismatched XSPICE/co-simulator input counts: 4/5.")
+
+
+def test_deck_sets_the_point_after_the_fixture(tmp_path):
+    netlist, header = netlist_and_header(tmp_path, CELL_CONTROLLER)
+    text = closed_loop.deck(closed_loop.Point(code=24, vdd=1.08, temp=-40, iload=0.0, start_v=2.51), header, netlist)
     lines = text.splitlines()
     assert lines.index(".param code=24 vdd=1.08 iload=0.0 tstop=4e-07 tsettle=1e-07 vout0=2.51") > max(
         index for index, line in enumerate(lines) if line.endswith("window.inc"))

@@ -1,7 +1,7 @@
 # Deck runner tests
 import pytest
 
-from taiga import deck, ngspice
+from taiga import closed_loop, deck, ngspice
 
 
 @pytest.fixture
@@ -54,3 +54,19 @@ def test_other_failures_and_silent_decks_fail(bench, monkeypatch):
 
     monkeypatch.setattr(ngspice, "run_log", broken)
     assert deck.main([str(bench)]) == 1
+
+
+def test_a_closed_loop_without_the_cell_controller_runs_the_rtl(bench, tmp_path, monkeypatch):
+    bench.write_text("Regulation\n.include ../spice/taiga_pump.spice\n.include fixture.inc\n.end\n")
+    monkeypatch.setattr(closed_loop, "controller_lines", lambda netlist, header: ["* rtl controller"])
+    print("netlist without taiga_ctrl")
+    text = deck.compose(bench, tmp_path / "header.spice", tmp_path / "cells.spice").splitlines()
+    assert text.index("* rtl controller") == text.index(f".include {tmp_path / 'spice/taiga_pump.spice'}") + 1
+    assert text.index("* rtl controller") < text.index(f".include {tmp_path / 'benches/fixture.inc'}")
+
+
+def test_a_closed_loop_with_the_cell_controller_is_unchanged(bench, tmp_path):
+    bench.write_text("Regulation\n.include ../spice/taiga_pump.spice\n.include fixture.inc\n.end\n")
+    (tmp_path / "cells.spice").write_text(".subckt taiga_ctrl VDD VSS clk rst_n dec burst2 en pre\n.ends\n")
+    text = deck.compose(bench, tmp_path / "header.spice", tmp_path / "cells.spice")
+    assert "d_cosim" not in text and "xtrtol" not in text

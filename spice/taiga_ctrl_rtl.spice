@@ -29,6 +29,12 @@ acapture [dec_n burst2_n] [dec_d burst2_d] taiga_ctrl_capture
 alogic [clk_d rst_n_d dec_d burst2_d start_d] [pre_d en_d] taiga_ctrl_logic
 alaunch [pre_d en_d] [pre_q en_q] taiga_ctrl_launch
 
+* mismatch draws of the cells left out
+* The kit's mismatch models draw random numbers for each transistor as the netlist is expanded, and the
+* controller is the first instance of taiga_pump. The deck writer defines taiga_ctrl_draws to make up
+* the draws of the cell netlist, so every later block gets the same mismatch sample as with the cells.
+xdraws taiga_ctrl_draws
+
 * output drivers of the cell netlist, inv_1 for PRE and nor2_1 for EN
 Xrunning running pre_q VDD VSS sg13g2_inv_1
 Xpre pre running VDD VSS sg13g2_inv_1

@@ -4,7 +4,7 @@ import os
 import re
 from pathlib import Path
 
-from . import ngspice
+from . import ngspice, nodes
 
 ROOT = Path(__file__).resolve().parent.parent
 WINDOW = ["vout_v", "ripple_mv", "efficiency_pct", "pin_uw", "bursts_n"]
@@ -13,6 +13,12 @@ AT_ONCE_NS = 50
 COSIM = ROOT / "build/ctrl/taiga_ctrl_cosim.so"
 COSIM_SOURCES = (ROOT / "rtl/taiga_ctrl.sv", ROOT / "rtl/taiga_ctrl_cosim.sv")
 COSIM_DELAY = "10p"
+CELL_NETLIST = ROOT / "build/ctrl/taiga_ctrl.spice"
+RTL_NETLIST = ROOT / "spice/taiga_ctrl_rtl.spice"
+DRAWS_CELL = "taiga_ctrl_draws"
+MOS = re.compile(r"^sg13_(lv|hv)_(nmos|pmos)$")
+MOS_DRAWS = 24
+DRAWS_PER_LINE = 96
 CELL_CONTROLLER = re.compile(r"^\.subckt\s+taiga_ctrl\s", re.I | re.M)
 TRTOL = re.compile(r"^\.options?\b.*?\btrtol\s*=\s*([-+0-9.eE]+)", re.I | re.M)
 DEFAULT_TRTOL = "7"
@@ -45,13 +51,46 @@ def environment():
         raise ngspice.SimulationError(f"{missing} is not set: run this through signoff") from None
 
 
+def transistors(text, cell):
+    """Transistors in one instance of cell, through every subcircuit that text defines."""
+    cells = nodes.subcircuits(text)
+
+    def count(name, depth):
+        if name not in cells or depth > 8:
+            raise ngspice.SimulationError(f"can't count the transistors of {name}")
+        total = 0
+        for words in cells[name][1]:
+            if not words[0].startswith("x"):
+                continue
+            model = nodes.positional(words)[-1]
+            if MOS.match(model):
+                total += 1
+            elif model != DRAWS_CELL:
+                total += count(model, depth + 1)
+        return total
+
+    return count(cell.lower(), 0)
+
+
+def draw_lines(count):
+    """A subcircuit that draws count random numbers from the mismatch sequence and adds only resistors of 1 POhm."""
+    lines = [f".subckt {DRAWS_CELL}", "rdraw draw 0 1e15"]
+    for start in range(0, count, DRAWS_PER_LINE):
+        calls = "+".join(["agauss(0,1,1)"] * min(DRAWS_PER_LINE, count - start))
+        lines.append(f"rdraw{start // DRAWS_PER_LINE} draw 0 r='1e15+0*({calls})'")
+    return lines + [f".ends {DRAWS_CELL}"]
+
+
 def controller_lines(netlist, header):
     """The RTL controller's lines for a closed loop whose netlist holds no cell controller, else none.
 
     A bench that leaves taiga_ctrl out of its cells runs the controller's RTL in d_cosim. ngspice only
     warns when d_cosim can't load its library and then holds the outputs low, so a missing or stale
     library fails here. ngspice also lowers trtol to 1 for the whole circuit once an XSPICE device is
-    present, so xtrtol restores the header's value and both controllers run with the same time steps."""
+    present, so xtrtol restores the header's value and both controllers run with the same time steps.
+    The kit's mismatch models draw MOS_DRAWS random numbers for each transistor as the netlist is expanded,
+    and the controller comes first in taiga_pump, so the RTL makes up the draws of the cells that it
+    leaves out and every later block gets the same mismatch sample as with the cell controller."""
     if CELL_CONTROLLER.search(Path(netlist).read_text()):
         return []
     if not COSIM.is_file():
@@ -62,11 +101,18 @@ def controller_lines(netlist, header):
     cells = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     if not cells.is_file():
         raise ngspice.SimulationError(f"the kit's standard cells are not at {cells}: set PDK_ROOT")
+    if not CELL_NETLIST.is_file():
+        raise ngspice.SimulationError(f"{CELL_NETLIST} is missing: run make ctrl")
+    library = cells.read_text()
+    missing = transistors(library + CELL_NETLIST.read_text(), "taiga_ctrl") - transistors(
+        library + RTL_NETLIST.read_text(), "taiga_ctrl")
+    if missing < 0:
+        raise ngspice.SimulationError(f"{RTL_NETLIST} holds more transistors than {CELL_NETLIST}")
     settings = TRTOL.findall(Path(header).read_text())
     trtol = settings[-1] if settings else DEFAULT_TRTOL
-    return [f".include {cells}", f".include {ROOT / 'spice/taiga_ctrl_rtl.spice'}",
+    return [f".include {cells}", f".include {RTL_NETLIST}",
             f'.model taiga_ctrl_logic d_cosim simulation="{COSIM}" delay={COSIM_DELAY}',
-            ".control", f"set xtrtol={trtol}", ".endc"]
+            *draw_lines(missing * MOS_DRAWS), ".control", f"set xtrtol={trtol}", ".endc"]
 
 
 def deck(point, header, netlist):

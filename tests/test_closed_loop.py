@@ -29,9 +29,20 @@ def rtl_build(tmp_path, monkeypatch):
     library.write_bytes(b"\x7fELF")
     cells = tmp_path / "kit/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     cells.parent.mkdir(parents=True)
-    cells.write_text(".subckt sg13g2_inv_1 Y A VDD VSS\n.ends\n")
+    cells.write_text(".subckt sg13g2_inv_1 Y A VDD VSS\nXN0 Y A VSS VSS sg13_lv_nmos w=740.00n l=130.00n\n"
+                     "XP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=130.00n\n.ends\n")
+    cell_netlist = tmp_path / "taiga_ctrl.spice"
+    cell_netlist.write_text(".subckt taiga_ctrl VDD VSS clk rst_n dec burst2 en pre\n"
+                            + "".join(f"Xn{index} n{index} clk VDD VSS sg13g2_inv_1\n" for index in range(5)) + ".ends\n")
+    rtl_netlist = tmp_path / "taiga_ctrl_rtl.spice"
+    rtl_netlist.write_text(".subckt taiga_ctrl VDD VSS clk rst_n dec burst2 en pre\nXclk clk_n clk VDD VSS sg13g2_inv_1\n"
+                           "xdraws taiga_ctrl_draws\nxreleased start_d taiga_ctrl_start\n"
+                           "alogic [clk_n] [en_d] taiga_ctrl_logic\n.ends\n"
+                           ".subckt taiga_ctrl_start start_d\nc5 net5 0 10f\n.ends\n")
     monkeypatch.setattr(closed_loop, "COSIM", library)
     monkeypatch.setattr(closed_loop, "COSIM_SOURCES", tuple(sources))
+    monkeypatch.setattr(closed_loop, "CELL_NETLIST", cell_netlist)
+    monkeypatch.setattr(closed_loop, "RTL_NETLIST", rtl_netlist)
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
     return library, cells
 
@@ -56,9 +67,43 @@ def test_a_netlist_without_the_cell_controller_gets_the_rtl(tmp_path, rtl_build)
     lines = closed_loop.controller_lines(netlist, header)
     print("\n".join(lines))
     assert lines[0] == f".include {cells}"
-    assert lines[1] == f".include {closed_loop.ROOT / 'spice/taiga_ctrl_rtl.spice'}"
+    assert lines[1] == f".include {closed_loop.RTL_NETLIST}"
     assert lines[2] == f'.model taiga_ctrl_logic d_cosim simulation="{library}" delay={closed_loop.COSIM_DELAY}'
-    assert lines[3:] == [".control", "set xtrtol=7", ".endc"]
+    assert lines[3] == ".subckt taiga_ctrl_draws"
+    assert lines[-3:] == [".control", "set xtrtol=7", ".endc"]
+
+
+def test_the_rtl_makes_up_the_mismatch_draws_of_the_cells_it_leaves_out(tmp_path, rtl_build):
+    netlist, header = netlist_and_header(tmp_path, "")
+    lines = closed_loop.controller_lines(netlist, header)
+    body = lines[lines.index(".subckt taiga_ctrl_draws") + 1:lines.index(".ends taiga_ctrl_draws")]
+    print(f"{len(body)} resistors")
+    # ten transistors in the cells, two in the RTL
+    assert sum(line.count("agauss(") for line in body) == 8 * closed_loop.MOS_DRAWS
+    assert all(line.split()[1:3] == ["draw", "0"] for line in body)
+
+
+def test_draw_lines_split_the_draws_and_keep_an_empty_cell_valid():
+    lines = closed_loop.draw_lines(2 * closed_loop.DRAWS_PER_LINE + 5)
+    counts = [line.count("agauss(") for line in lines]
+    assert counts == [0, 0, closed_loop.DRAWS_PER_LINE, closed_loop.DRAWS_PER_LINE, 5, 0]
+    assert closed_loop.draw_lines(0) == [".subckt taiga_ctrl_draws", "rdraw draw 0 1e15", ".ends taiga_ctrl_draws"]
+
+
+def test_transistors_are_counted_through_the_cells():
+    text = (".subckt inv Y A VDD VSS\nXN0 Y A VSS VSS sg13_lv_nmos w=1u\nXP0 Y A VDD VDD sg13_lv_pmos w=1u\n.ends\n"
+            ".subckt pair A Y VDD VSS\nX1 m A VDD VSS inv\nX2 Y m VDD VSS inv\nXH Y A VSS VSS sg13_hv_nmos w=1u\n.ends\n"
+            ".subckt TOP A Y VDD VSS\nX1 A m VDD VSS pair\nX2 m Y VDD VSS pair\nr1 A 0 1k\n.ends\n")
+    assert closed_loop.transistors(text, "TOP") == 10
+    with pytest.raises(ngspice.SimulationError, match="nand"):
+        closed_loop.transistors(text + ".subckt bad A\nX1 A b nand\n.ends\n", "bad")
+
+
+def test_a_missing_cell_netlist_fails(tmp_path, rtl_build):
+    closed_loop.CELL_NETLIST.unlink()
+    netlist, header = netlist_and_header(tmp_path, "")
+    with pytest.raises(ngspice.SimulationError, match="make ctrl"):
+        closed_loop.controller_lines(netlist, header)
 
 
 def test_the_rtl_keeps_the_headers_trtol(tmp_path, rtl_build):

@@ -1,6 +1,6 @@
 # Closed-loop benches
 
-Every closed-loop bench runs the whole macro as transistors: the leaf schematics, the synthesised controller as sg13g2 standard cells, and the top in spice/taiga_pump.spice. The fixture in benches/closed_loop.inc feeds VDD through 1 Ohm and 1 nH, with 10 Ohm across the 1 nH, CLK through 50 Ohm with 150 ps edges, VREF through 10 kOhm, and the static pins through 1 kOhm. VOUT carries the 0.3 pF photodiode and the load current.
+Every closed-loop bench runs every analog block as transistors: the leaf schematics and the top in spice/taiga_pump.spice. The controller runs as its synthesised sg13g2 standard cells in reg200 and noload, whose figures include its supply current, and in startup, and as its RTL in d_cosim, with kit cells at its pins, in the other closed-loop benches (design note "Burst controller", section "RTL in the closed loop"). The fixture in benches/closed_loop.inc feeds VDD through 1 Ohm and 1 nH, with 10 Ohm across the 1 nH, CLK through 50 Ohm with 150 ps edges, VREF through 10 kOhm, and the static pins through 1 kOhm. VOUT carries the 0.3 pF photodiode and the load current.
 
 ## Starting at the operating point
 

@@ -138,7 +138,7 @@ CPU time of each pair above, from `/usr/bin/time -v` around the signoff command 
 | pretrim at tt, two samples | two first valleys | 155 | 1 each | 99 | 1 each |
 | trim_mc at tt, two samples | | | | 863 | three points ran again |
 
-Where both ran through on their first attempt with the same settings, the RTL took 33 to 45% less CPU: reg200 at ff_hot took 250 s a simulated microsecond with the cells and 135 s with the RTL, and reg200 at tt 193 s with the RTL. The saving of a bench in CI also depends on where ngspice stops its decks, which moves with the circuit: vmax cost more with the RTL because its first attempt stopped at 2.44 us, not at 0.83 us. PERMICRO
+Where both ran through on their first attempt with the same settings, the RTL took 33 to 45% less CPU: reg200 at ff_hot took 250 s a simulated microsecond with the cells and 135 s with the RTL, and reg200 at tt 193 s with the RTL. The saving of a bench in CI also depends on where ngspice stops its decks, which moves with the circuit: vmax cost more with the RTL because its first attempt stopped at 2.44 us, not at 0.83 us. The same 0.45 us of reg200's deck at tt, taken from the decks that signoff had written and run by hand with ngspice on one thread (gear, reltol 1e-3, ending before the cells' first stop), took 131 s with the cells (3,549 time points accepted and 1,464 rejected) and 79 s with the RTL (3,707 and 1,554), 291 and 175 s a simulated microsecond, or 26 and 15 ms a time point.
 
 The RTL subcircuit has 24 transistors in place of 364, which leaves 527 of the macro's 867.
 

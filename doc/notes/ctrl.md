@@ -106,6 +106,7 @@ Each pair below was run at tt (reg200 also at ff_hot) with `signoff sim CONFIG B
 | trim_range | up_pct, down_pct | 10.8626, 9.5005 | 10.8626, 9.5005 | none |
 | pretrim, sample 1 | err_pct | 0.0412 | 0.0812 | +0.040 points (+1.0 mV) |
 | pretrim, sample 2 | err_pct | -0.4000 | -0.3996 | +0.0004 points |
+| trim_tt | vout_v (V), bursts_min | 2.501660, 13 | 2.502280, 13 | +0.62 mV |
 | reg200 at ff_hot, BURST2 low | vout_v (V) | 2.48765 | 2.48738 | -0.27 mV |
 | | ripple_mv | 50.613 | 50.609 | -0.004 mV |
 | | bursts_n, longest and shortest burst | 11, 2 and 1 | 11, 2 and 1 | none |
@@ -118,7 +119,7 @@ Each pair below was run at tt (reg200 also at ff_hot) with `signoff sim CONFIG B
 | | err_high_pct | 0.3316 | 0.3176 | -0.014 points |
 | | err_low_pct | -0.3524 | -0.2688 | +0.084 points |
 
-The trim_mc cell figures are those of the CI run of bd3bb63, for which no cell run was made here. Every other cell figure above was run here and equals the one in that CI run. The RTL removes the controller's own supply current, 6.4 uA at tt with BURST2 low and 9.4 uA with it high, which is the whole of the efficiency difference, so reg200 and noload keep the cells. The startup run with cells reaches its lowest flying node (X2 at -6.2 mV, Y1 at -5.7 mV) 55 ns into the supply ramp, 145 ns before reset is released, while the cells' own state is still forming. The RTL holds en low from the first instant and its flying nodes stay at 0 V. That exceeds the 5 mV allowed for a node voltage, so startup keeps the cells. pretrim's first sample saw its first burst one cycle earlier with the RTL (141 ns against 161 ns), which at 20 uA is 0.8 to 1 mV of decay, the step of every first-valley figure. reset returns 0.0072 pC with the cells and none with the RTL, against a limit of 10 pC, so the cells' own draw at reset is what the RTL leaves out there. trim_mc's second sample moved by 0.084 points on err_low_pct, more than the 0.05 points allowed: its point at 1.08 V and 85 C read 2.49727 V with the RTL and 2.49119 V in the CI run, from a 0.4 us window that held a single burst (trim_mc.bursts_min is 1). A window that short takes its valley from whichever burst falls in it, so a shift of one decision moves it by millivolts, while reg200's windows of 11 to 17 bursts agree within 0.3 mV. trim_mc therefore keeps the cells until its windows are as long as reg200's.
+The trim_tt and trim_mc cell figures are those of the CI run of bd3bb63, for which no cell run was made here. Every other cell figure above was run here and equals the one in that CI run. The RTL removes the controller's own supply current, 6.4 uA at tt with BURST2 low and 9.4 uA with it high, which is the whole of the efficiency difference, so reg200 and noload keep the cells. The startup run with cells reaches its lowest flying node (X2 at -6.2 mV, Y1 at -5.7 mV) 55 ns into the supply ramp, 145 ns before reset is released, while the cells' own state is still forming. The RTL holds en low from the first instant and its flying nodes stay at 0 V. That exceeds the 5 mV allowed for a node voltage, so startup keeps the cells. pretrim's first sample saw its first burst one cycle earlier with the RTL (141 ns against 161 ns), which at 20 uA is 0.8 to 1 mV of decay, the step of every first-valley figure. reset returns 0.0072 pC with the cells and none with the RTL, against a limit of 10 pC, so the cells' own draw at reset is what the RTL leaves out there. trim_mc's second sample moved by 0.084 points on err_low_pct, more than the 0.05 points allowed: its point at 1.08 V and 85 C read 2.49727 V with the RTL and 2.49119 V in the CI run, from a 0.4 us window that held a single burst (trim_mc.bursts_min is 1). A window that short takes its valley from whichever burst falls in it, so a shift of one decision moves it by millivolts, while reg200's windows of 11 to 17 bursts agree within 0.3 mV. trim_mc therefore keeps the cells until its windows are as long as reg200's.
 
 The RTL runs of reg200, startup, vmax, reset and trim_range were made before the mismatch draws (below) were added. Those benches have no mismatch, so the draws add only resistors of 1 POhm on a node of their own there.
 
@@ -136,6 +137,7 @@ CPU time of each pair above, from `/usr/bin/time -v` around the signoff command 
 | reset at tt | 3.4 us | 869 | 1 | 532 | 1 |
 | trim_range at tt | three first valleys | 204 | 1 each | 137 | 1 each |
 | pretrim at tt, two samples | two first valleys | 155 | 1 each | 99 | 1 each |
+| trim_tt at tt | 2 us at each of codes 8, 24 and 17 | 2803 in the CI run of bd3bb63, wall time of a run beside seven others | 2 (code 8 stopped at 1.34 us) | 902 | 1 each |
 | trim_mc at tt, two samples | | | | 863 | three points ran again |
 
 Where both ran through on their first attempt with the same settings, the RTL took 33 to 45% less CPU: reg200 at ff_hot took 250 s a simulated microsecond with the cells and 135 s with the RTL, and reg200 at tt 193 s with the RTL. The saving of a bench in CI also depends on where ngspice stops its decks, which moves with the circuit: vmax cost more with the RTL because its first attempt stopped at 2.44 us, not at 0.83 us. The same 0.45 us of reg200's deck at tt, taken from the decks that signoff had written and run by hand with ngspice on one thread (gear, reltol 1e-3, ending before the cells' first stop), took 131 s with the cells (3,549 time points accepted and 1,464 rejected) and 79 s with the RTL (3,707 and 1,554), 291 and 175 s a simulated microsecond, or 26 and 15 ms a time point.

@@ -15,8 +15,10 @@ trim_tt takes each 200 uA point from a 2.0 us run, because 1.5 us gave 8 to 9 bu
 | trim_windows, nominal devices | short run | ten-burst run | short minus ten-burst |
 |---|---|---|---|
 | tt, 1.2 V, 27 C, code 16 | 2.48789 V, 2 bursts | 2.48793 V, 15 bursts | -0.04 mV (-0.002 points) |
+| ss_cold, 1.08 V, -40 C, code 16 | 2.48286 V, 2 bursts | 2.48286 V, 16 bursts | 0.00 mV |
+| ff_hot, 1.08 V, 85 C, code 16 | 2.48841 V, 2 bursts | 2.48653 V, 17 bursts | +1.88 mV (+0.075 points) |
 
-These come from `signoff sim build/outside_ci.toml trim_windows --corner tt`. The 2.0 us run stopped on a time step too small in all eight gear and trapezoidal attempts (at 500.4 and 440.3 ns) and finished with gear at reltol 2e-4, so the two valleys come from different tolerances; the bench took 2077 s of CPU. ss_cold and ff_hot have not been run. At no load and 20 uA every burst follows the same decay, so one interval should stand for ten. `make long-windows` checks that at tt on one run each, 24 us at no load and 6 us at 20 uA (benches/valley_long.sp), and prints the valley and supply power of the first interval against those of the whole window.
+These come from `signoff sim build/outside_ci.toml trim_windows --corner tt` and `--corner ss_cold,ff_hot --at vdd=1.08`. At tt the 2.0 us run stopped on a time step too small in all eight gear and trapezoidal attempts (at 500.4 and 440.3 ns) and finished with gear at reltol 2e-4, so the two valleys come from different tolerances; that bench took 2077 s of CPU. At ff_hot both runs finished under gear at the first attempt. There the short window reads the valley 1.9 mV high, so on nominal devices trim_mc's low-supply point at 85 C reads about 0.075 points higher than ten bursts would, more than the 0.05 points that a figure may move. At ss_cold the 2.0 us run stopped in its first four attempts (at 161.7 to 900.6 ns) and finished with gear at a 1.4 ns step limit; the lowest point of both windows lies in the first 0.4 us. The ss_cold and ff_hot runs together took 1834 s of CPU. At no load and 20 uA every burst follows the same decay, so one interval should stand for ten. `make long-windows` checks that at tt on one run each, 24 us at no load and 6 us at 20 uA (benches/valley_long.sp), and prints the valley and supply power of the first interval against those of the whole window.
 
 | Figure (tt, schematic) | no load | 20 uA |
 |---|---|---|

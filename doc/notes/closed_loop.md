@@ -96,6 +96,8 @@ With chgtol 1e-15 every figure lies within 0.04 mV (valley), 0.2 mV (ripple) and
 
 reg200 at ss_cold with BURST2 high, the row that gave no figure in the CI run of bd3bb63, ran through on its first attempt with chgtol 1e-15 (1203.7 s): 19 bursts, valley 2.48275 V, ripple 27.181 mV, efficiency 52.55%. No reference run at reltol 1e-4 was made for it.
 
+`signoff sim signoff/taiga_pump.toml startup --corner tt` also ran through on its first attempt with the fixture's 1 fC (878.8 s): start-up time 1.75524 us and lowest flying node -10.2 mV, against 1.75622 us and -6.2 mV in the CI run of bd3bb63. Reset, noload and vmax over their whole length were not run with it.
+
 ## Design failures met
 
 | Failure | Cause | Fix |

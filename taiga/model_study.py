@@ -96,11 +96,16 @@ def parameters(arguments):
                                                   for key, (name, scale) in FITTED.items()})
         print(f"{corner_name}: " + ", ".join(f"{key} {value:.4g}" for key, value in table[corner_name].items()),
               flush=True)
-    commit = arguments.commit or source_commit()
-    document = {"commit": commit, "runs": str(arguments.runs), "corners": table}
-    Path(arguments.out).write_text(json.dumps(document, indent=1) + "\n")
-    print(f"wrote {arguments.out}, fitted on commit {commit}", flush=True)
+    write_table(arguments, table, "fitted on")
     return 0
+
+
+def write_table(arguments, corners, made):
+    """Write a table of corners with the commit that it was made on and the runs that it read."""
+    commit = arguments.commit or source_commit()
+    document = {"commit": commit, "runs": str(arguments.runs), "corners": corners}
+    Path(arguments.out).write_text(json.dumps(document, indent=1) + "\n")
+    print(f"wrote {arguments.out}, {made} commit {commit}", flush=True)
 
 
 def read_figure(runs, bench, run, figure):
@@ -139,10 +144,7 @@ def drift(arguments):
               f"{1e3 * corners[corner_name]['offset_sigma_v']:.3f} mV sigma; ratio change "
               f"{100 * corners[corner_name]['ratio_mean']:+.4f}% mean, {100 * corners[corner_name]['ratio_sigma']:.4f}% "
               f"sigma, over {arguments.samples} samples", flush=True)
-    commit = arguments.commit or source_commit()
-    document = {"commit": commit, "runs": str(arguments.runs), "corners": corners}
-    Path(arguments.out).write_text(json.dumps(document, indent=1) + "\n")
-    print(f"wrote {arguments.out}, from runs on commit {commit}", flush=True)
+    write_table(arguments, corners, "from runs on")
     return 0
 
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reviewers who had only the specification and the plan. A second review of the plan added three cases on the pump core. Each finding below has the fix that was taken and the bench or test that covers it. The figures come from ``signoff sim`` runs of the schematic (openloop, divider_lag, comparator and clkgen_timing at tt, ss_cold and ff_hot, the closed-loop benches at tt) and from the reg200 runs of an unfinished ``signoff run`` of commit 32a54e3. Findings 10 to 13 come from a later review of the landed schematic macro. Their figures come from ``signoff sim`` runs of single benches at single corners, named in each row, and from the CI run named in the README.
+The plan was reviewed before any circuit existed, by reviewers who had only the specification and the plan. A second review of the plan added three cases on the pump core. Each finding below has the fix that was taken and the bench or test that covers it. The figures come from ``signoff sim`` runs of the schematic (openloop, divider_lag, comparator and clkgen_timing at tt, ss_cold and ff_hot, the closed-loop benches at tt) and from the reg200 runs of an unfinished ``signoff run`` of commit 32a54e3. Findings 10 to 13 come from a later review of the landed schematic macro. Their figures come from ``signoff sim`` runs of single benches at single corners, named in each row, and from the CI run named in the README. Findings 19 to 34 come from the review of the whole landed macro at commit bd3bb63, with the project's CI run again on a clean clone. Findings 20 to 25, 31 and 32 are repaired in later steps (the pump-core repairs, then the drawn-core repairs); until then they stand in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -120,8 +120,8 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
    * - 19
      - One CI took about 40,000 s of simulation on the machine that landed it and about 60,700 s on another machine of the same kind (9064 s on 8 cores, past CI's 7200 s), a third to a half of it in trim_mc, and 45 of its 388 ngspice runs stopped on a time step too small and ran again from t = 0.
      - nothing could land on a slower or smaller machine
-     - TBD19FIX
-     - TBD19COVER
+     - The stops' cause was found and removed at the first attempt: a Newton step across a switching standard-cell flip-flop diverged, because the kit's OSDI transistor models have no voltage limiting, and ngspice retried every smaller step from the NaN solution. The closed-loop fixture integrates charges to 1 fC (chgtol 1e-15). The controller's RTL runs in d_cosim, with kit cells at its pins, in vmax, reset, trim_range, pretrim and trim_tt. trim_mc's no-load searches start from the sample's own figures with shorter runs. Every limit in the project's own code is a count.
+     - The CI run of 4e910fb on a clean clone (README, "Simulation cost"): 6419 s on 8 cores and about 44,200 s of bench runs against 63,300 s in the review's run, 24 of 376 closed-loop simulations stopped, every figure on its first to third attempt, and a before-and-after table of every figure. The 12,000 s and the 45 minutes are missed after three recorded attempts and stand in signoff/pending (ci_time, simulator_time_step).
    * - 20
      - During PRE nothing holds PGN, so after a long reset at 200 uA the precharge detector never fires, VOUT falls to about 1 V, and the restart from there takes n+ junctions of cp_core and cp_drv to -0.3 to -0.7 V.
      - latch-up trigger after a long reset
@@ -191,9 +191,9 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
      - The deck runner, model_check, the model's runner and the flow bench stopped a run after a fixed number of minutes, so on a slower machine two rows gave no value and CI failed where a faster machine had passed.
      - the verdict depends on the machine's speed
      - Every limit in the project's own code is a count (attempts, points, model time steps); signoff's per-bench ``minutes`` is the only guard, set with room for a machine half as fast. ``.ci/run`` prints the CPU time of everything that it ran.
-     - TBD33COVER
+     - The CI run of the simulation-cost work on a clean clone (README, "Results" and "Simulation cost"), and reading: no subprocess call of taiga/ carries a time-out, and the model reports a job that runs past its count of clock cycles as failed (tests/test_rnm.py).
    * - 34
      - signoff/pending and taiga/trim_bench.py said that trim_mc takes each 200 uA point from two to three bursts; the review's CI run read trim_mc.bursts_min = 1 in every sample.
      - an open item described falsely; trimmed-error rows on windows as short as one burst
-     - TBD34FIX
-     - TBD34COVER
+     - The pending row and the comment in taiga/trim_bench.py say what the run shows: a 0.4 us window of one whole burst, two in some points. Ten-burst windows at the 120 points of trim_mc would add about 60,000 s of CPU, so they wait for the cost. ``make trim-windows`` compares the short window with ten bursts at 200 uA at each corner on nominal devices.
+     - Row trim_mc_bursts stays in signoff/pending; ``make trim-windows``: the short window's valley lies 1.9 mV (0.075 points) above the ten-burst valley at ff_hot and 1.08 V, and within 0.04 mV at tt and ss_cold (design note "Closed-loop benches", "Cost of trim_mc").

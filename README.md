@@ -16,52 +16,26 @@ Taiga-pump is a regulated charge-pump macro for the IHP SG13G2 optical-link rece
 
 ## Results
 
-The pump core, its clock buffers and the clock generator are drawn in Magic, and every figure marked "extracted" comes from their extracted layouts, with the decoupling capacitor, divider, preamplifier, latch and controller as schematics. The run named CI is `.ci/run` on a clean clone of commit f358cae, with eight cores and seven more simulations beside it for its first 22 minutes. It took 5627 s and ended in SIGNOFF PASS for the drawn core (signoff/taiga_core.toml) and SIGNOFF FAIL for the macro (signoff/taiga_pump.toml), on three rows that the drawn cells broke and one trim_mc sample that ngspice stopped in all eight attempts; the rows are marked "missed" below, and the commits after it address them (see "After the CI run"). Rows still open are listed in signoff/pending, and `make signoff` writes the full table of a run to build/signoff/taiga_pump/spec/table.md.
+The pump core, its clock buffers and the clock generator are drawn in Magic, and every figure marked "extracted" comes from their extracted layouts, with the decoupling capacitor, divider, preamplifier, latch and controller as schematics (signoff's table says "on the schematic" for every row that simulates an undrawn cell). "CI" is `.ci/run` on a clean clone of commit 4e910fb with an empty HOME, on eight cores: 6419 s, SIGNOFF PASS for the drawn core (signoff/taiga_core.toml) and SIGNOFF OPEN for the macro (signoff/taiga_pump.toml), whose one failing row, trim_mc_bursts, stands in signoff/pending. Rows still open are listed in signoff/pending, and `make signoff` writes the full table of a run to build/signoff/taiga_pump/spec/table.md.
 
 | Specification row | Limit | Result | Where | Run |
 |---|---|---|---|---|
-| Regulated VOUT at 200 uA, nominal code | 2.35 to 2.65 V | 2.483 to 2.488 V | tt, ss_cold, ff_hot | CI, extracted |
-| VOUT at 200 uA after trim | 2.475 to 2.525 V | 2.503 V | tt | CI, extracted |
-| Error after trim, 3 sigma over load, supply and temperature | within 2% | -1.12% (tt) to +1.53% (ss_cold) | 10 samples at each corner | CI run of 0cc6869, schematic; not measured in CI of f358cae (one ss_cold sample gave no value) |
-| Error before trim, 3 sigma, 1.2 V, 27 C | within 6% | -1.47 to +1.17% | 10 samples at each corner | CI, extracted |
-| Trim range at 20 uA | at least +8% and -8% | +10.86% and -9.46% | every corner | CI, extracted |
-| Ripple at 200 uA, BURST2 low | at most 100 mV | 27.4 to 50.9 mV | ff_hot worst | CI, extracted, 10 or more bursts |
-| Ripple at 200 uA, BURST2 high | at most 100 mV | 27.6 to 56.1 mV | ff_hot worst | CI, extracted |
-| Regulated efficiency at 200 uA | at least 45% | 48.8% (ff_hot) to 53.1% (tt) | every corner | CI, extracted, 10 or more bursts |
-| Start-up from 0 V at 200 uA | at most 6 us | 2.78 us (ss_cold); 1.37 us (ff_hot) and 1.72 us (tt) from the earlier bench, which timed 98% of a settled value rather than of the target | ss_cold, ff_hot, tt | `signoff sim ... startup --corner ss_cold` on the new bench, extracted; CI of f358cae for ff_hot and tt |
-| No-load supply power | at most 150 uW | 59.1 uW | tt | CI, extracted |
-| Output resistance, open loop | at most 3 kOhm | 2.10 kOhm | ss_cold | CI, extracted (taiga_core) |
-| Highest pump node, every node, code 31 | at most 3.3 V | 3.277 V | ff_hot | CI, extracted |
-| Efficiency, stretch | at least 55% at tt | 53.1%, missed | tt | CI, extracted |
-| Error after trim, stretch | within 1% | -1.12% to +1.53%, missed | tt, ss_cold | CI run of 0cc6869, schematic |
+| Regulated VOUT at 200 uA, nominal code | 2.35 to 2.65 V | 2.4828 to 2.4884 V | tt, ss_cold, ff_hot | CI, extracted |
+| VOUT at 200 uA after trim | 2.475 to 2.525 V | 2.5023 V | tt | CI, extracted |
+| Error after trim, 3 sigma over load, supply and temperature | within 2% | -0.77 to +1.31% (ss_cold worst) | 10 samples at each corner | CI, extracted |
+| Error before trim, 3 sigma, 1.2 V, 27 C | within 6% | -0.85 to +0.94% | 10 samples at each corner | CI, extracted |
+| Trim range at 20 uA | at least +8% and -8% | +10.86% and -9.42% at worst | every corner | CI, extracted |
+| Ripple at 200 uA, BURST2 low | at most 100 mV | 27.2 to 50.8 mV | ff_hot worst | CI, extracted, 11 or more bursts |
+| Ripple at 200 uA, BURST2 high | at most 100 mV | 27.2 to 55.9 mV | ff_hot worst | CI, extracted, 12 or more bursts |
+| Regulated efficiency at 200 uA | at least 45% | 49.4% (ff_hot) to 52.5% (tt); 49.3 to 52.6% with BURST2 high | every corner | CI, extracted, 11 or more bursts |
+| Start-up from 0 V at 200 uA | at most 6 us | 2.77 us (ss_cold), 1.76 us (tt), 1.38 us (ff_hot) | every corner | CI, extracted |
+| No-load supply power | at most 150 uW | 59.3 uW | tt | CI, extracted |
+| Output resistance, open loop | at most 3 kOhm | 2.14 kOhm | ss_cold | CI, extracted |
+| Highest pump node, every node, code 31 | at most 3.3 V | 3.278 V | ff_hot | CI, extracted |
+| Efficiency, stretch | at least 55% at tt | 52.5%, missed | tt | CI, extracted |
+| Error after trim, stretch | within 1% | +1.31% at ss_cold, missed | ss_cold | CI, extracted |
 
-The project's own rows in the same run: 0.56 V of end-of-transfer overdrive on the weakest switch (ss_cold), 0.19% reverse charge at worst (ff_hot), a highest node of 3.21 V with VOUT held at 2.7 V, tap lag 3.6 ns at ss_cold, comparator decision time 1.05 ns at ss_cold, comparator offset 9.5 mV at 3 sigma (tt, 10 samples), preamplifier gain 7.2 to 9.2, 10 to 18 whole bursts in every reg200 window and 13 in every trim_tt window, and a 1 us reset while regulating returns at most 0.012 pC into the supply and is back in regulation within 1.76 us. The drawn core's own configuration passed DRC, LVS, the output resistance and the branch match (0.009% between the A and B branches at worst), and caught its planted layout fault. Missed in that run:
-
-| Row | Limit | Result | Where |
-|---|---|---|---|
-| well_forward_bias | at most 0.3 V | 0.341 V (X1 and Y1 against their wells) | ff_hot |
-| dead_time_least | at least 0.3 ns | 0.205 ns | ss_cold |
-| dead_time_greatest | at most 0.5 ns | 0.672 ns | ss_cold |
-| trimmed_error_high and _low | within 2% | no value: one no-load point of ss_cold sample 7 stopped in all eight attempts (gear at 200 ns, trapezoidal at 140 ns, whatever the step limit) | ss_cold |
-
-Against the schematic with its estimated loads (51.9% at tt and 49.0% at ff_hot in the CI run of 6a4b818), the drawn core gains 1.2 points of efficiency at tt and loses 0.2 points at ff_hot: the layout carries less plate capacitance than the estimates, but more on the top plates (design note "Drawn core"). The 50% aimed at for ff_hot is missed.
-
-### After the CI run
-
-The commits after f358cae mend what that run missed, and were not run through a whole CI. Single benches, run with `signoff sim signoff/taiga_pump.toml BENCH --corner tt,ss_cold,ff_hot` on commit 8173958 with every drawn cell extracted, give:
-
-| Row | Limit | Result | Change |
-|---|---|---|---|
-| well_forward_bias | at most 0.3 V | 0.207 to 0.267 V (ff_hot worst) | the selectors that tie the stage-1 output wells to X1 and Y1 are 36u (design note "Pump core and drivers") |
-| dead_time_least | at least 0.3 ns | 0.310 ns (ff_hot) | clkgen gains a 2 um MIM on the clock path's sense output, and R1 and R2 are 12.2 and 23.2 um (clkgen design note) |
-| dead_time_greatest | at most 0.5 ns | 0.482 ns (ss_cold) | as above |
-| output_resistance | at most 3 kOhm | 2.14 kOhm | ss_cold, also in signoff/taiga_core.toml, which passes whole |
-
-Every other row of openloop and clkgen_timing holds at the three corners (overdrive 0.56 V at worst, reverse charge 0.19%, highest node 3.21 V with VOUT held at 2.7 V). A trim point that ngspice stops under every method and step limit now has two last attempts at reltol 2e-4 and 1e-4; by hand, the stopped deck of the CI run ran through with them. The burst-count row is split by BURST2, as the ripple row is, so reg200 runs six times instead of nine.
-
-The closed-loop benches were started on the same commit with `signoff sim ... reg200 startup vmax reset noload trim_tt trim_range --corner tt,ss_cold,ff_hot`, and only part had finished when this revision was written. reg200: VOUT 2.483 to 2.488 V, efficiency 48.7% at ff_hot (49.2% with BURST2 high), 52.5% at tt and 52.3% at ss_cold, ripple 50.6 mV at ff_hot (55.6 mV with BURST2 high), 11 to 17 bursts; at ss_cold with BURST2 high ngspice stopped four attempts and the fifth (reltol 2e-4) gave 52.5% with 18 bursts. trim_tt: 2.5017 V after trim, 13 bursts. trim_range: +10.86% and -9.46% at worst. startup: 1.37 us at ff_hot and 1.74 us at tt, lowest flying node -0.051 V at ss_cold. vmax: 3.232 V at tt and 3.100 V at ss_cold. noload: 59.2 uW at tt. vmax at ff_hot, reset and trim_mc had not finished or were not run. More runs stopped on a time step too small than in the CI run (one to four retries in most closed-loop runs), so the CI after this revision is the first whole check of it.
-
-ngspice stopped some closed-loop runs with a time step too small, at a clock edge, reported at the supply wire node. Each such stop is a Newton iteration that diverged while a standard-cell latch switched, because the OSDI transistor models have no voltage limiting, and ngspice retries smaller steps from the diverged (NaN) solution, not from the last accepted one. The node named is only the first free node of the matrix (design note "Closed-loop benches", time-step stops). The closed-loop fixture therefore sets chgtol to 1 fC, which integrates the standard cells' small nodes at the same relative accuracy as the rest (the short trim points take it only on their second attempt). Every bench still runs a stopped run again with another charge tolerance, trapezoidal integration or a tighter tolerance, and says so in its log. In the CI run of f358cae, 17 of the 116 bench runs ran at least one simulation again, and in that of bd3bb63, 45 of 388 simulations.
+The project's own rows in the same run: 0.56 V of end-of-transfer overdrive on the weakest switch (ss_cold), 0.19% reverse charge at worst (ff_hot), forward well bias 0.27 V at worst (ff_hot), a highest node of 3.21 V with VOUT held at 2.7 V, lowest flying node -28 mV in start-up (ss_cold), tap lag 3.6 ns at ss_cold, comparator decision time 1.05 ns at ss_cold, comparator offset 9.5 mV at 3 sigma (tt, 10 samples), preamplifier gain 7.2 to 9.2, dead times 0.310 to 0.482 ns, 11 to 19 whole bursts in every reg200 window and 13 in every trim_tt window, a 1 us reset while regulating returns at most 0.0001 pC into the supply (with the RTL controller, see "Simulation cost") and is back in regulation within 1.76 us, the model within 4.0% of the transistors, ctrl_tb, ctrl_reset and the controller flow with no failure (5.01 ns setup and 0.10 ns hold slack). The drawn core's own configuration passed DRC, LVS, the output resistance and the branch match, and caught its planted layout fault. trim_mc's 200 uA windows hold one whole burst (trim_mc_bursts, 1 against 10), which stays open.
 
 ## Ports
 
@@ -90,7 +64,7 @@ Run the tests (trim procedure, first-valley search, deck runner, node lists of t
 
 `.ci/run` runs both. To run one bench at one corner while you design, use `signoff sim signoff/taiga_pump.toml BENCH --corner tt`.
 
-The datasheet is doc/datasheet.md. The model's studies stay outside CI: `make model-parameters` fits the pump at each corner with model_check, and `make trim-yield` and `make ripple` run the trim-yield study (10,000 parts a corner) and the 1 ms ripple records on the real-number model with those parameters (design note "Real-number model"). `make flow` runs the controller through the OpenROAD flow into build/flow, as the ctrl_flow bench does. `python3 doc/plots/datasheet.py` redraws the datasheet's curves from those runs (it needs matplotlib).
+The datasheet is doc/datasheet.md. The model's studies stay outside CI: `make model-parameters` fits the pump at each corner with model_check, `make model-drift` runs the comparator and divider mismatch samples at each corner for the offset and ratio drift, and `make trim-yield` (SIGMA_SCALE scales every mismatch sigma) and `make ripple` (REG200_RUNS names a signoff run whose reg200 figures it compares) run the trim-yield study (10,000 parts trimmed at tt and judged at each corner) and the 1 ms ripple records on the real-number model with those parameters (design note "Real-number model"). `make flow` runs the controller through the OpenROAD flow into build/flow, as the ctrl_flow bench does. `make bench-cost` runs each bench alone at one corner under `/usr/bin/time` and lists its CPU time. `python3 doc/plots/datasheet.py [PLOT ...]` redraws the datasheet's curves from those runs (it needs matplotlib).
 
 Three more runs stay outside CI, and their results are recorded in the design notes. `make crossings` runs the shortest bench of each block where the specification's ranges cross (design note "Crossed corners"). `make long-windows` compares the first regulated interval with ten or more at no load and at 20 uA, and `make trim-windows` compares the 200 uA valley of a short trim_mc run with that of ten bursts at each corner (design note "Closed-loop benches").
 
@@ -98,33 +72,76 @@ The leaf schematics are drawn and edited in xschem (`xschem --rcfile xschem/xsch
 
 ## Simulation cost
 
-Closed-loop runs cost about 150 to 210 s of CPU for each simulated microsecond with eight runs side by side (the whole macro as transistors, 2 ns step limit, gear integration, reltol 1e-3), and about twice that with nine runs on eight cores. Steady-state runs start at their operating point. The trim benches take the valley at 20 uA and at no load from the first burst after a short decay and stop 60 ns after it, so a point costs 0.1 to 1.5 us of simulation.
+The closed loop costs about 175 to 290 s of CPU a simulated microsecond (the whole macro as transistors, 2 ns step limit, gear integration, reltol 1e-3). CI machines may have two cores and one CI run has 120 minutes, so the budget is the summed CPU time of every bench run, at most about 12,000 s. The CI run of the simulation-cost work, `.ci/run` on a clean clone of 4e910fb with an empty HOME on eight cores ("the CI run of 4e910fb"), ended in SIGNOFF PASS for taiga_core and SIGNOFF OPEN for taiga_pump. Its bench runs lasted about 44,200 s in sum (each run is one thread, so about its CPU time), and it used 43,839 s of CPU in all with the build, the tests, DRC and LVS (`.ci/run` prints it from bash's `times`), and 6419 s of wall time on eight cores. The budget is missed after the three attempts recorded below and stands in signoff/pending (ci_time); the review's run of bd3bb63 used about 60,700 s on a machine of the same kind, and f358cae about 40,500 s.
 
-Time for each bench and corner in the CI run of f358cae (drawn core extracted), from the times of each run's files, each run on one core, eight at a time, with seven more simulations beside them for the first 22 minutes. "Attempts run again" counts the simulations that ngspice stopped on a time step too small and that ran again.
+CPU time on this machine is a loose measure: the same openloop run at tt took 463 s of CPU under `/usr/bin/time` at one hour and 126 s at another, with about the same number of simulations beside it. The figures below name their run; compare iteration counts or figures of the same run where it matters.
 
-| Bench | tt | ss_cold | ff_hot | Sum | Attempts run again |
+### Bench time of the CI run
+
+Sum of the run durations of each bench at each corner in the CI run of 4e910fb, from each run's first file to its newest log. Every run is one ngspice thread, eight at a time on eight cores, so a run's duration stands for its CPU time. "Stopped" counts the simulations that ngspice stopped on a time step too small and that ran again.
+
+| Bench | Controller | tt | ss_cold | ff_hot | Sum | bd3bb63 | Stopped |
+|---|---|---|---|---|---|---|---|
+| trim_mc | cells | 7483 s (10 runs) | 6967 s (10 runs) | 6975 s (10 runs) | 21425 s | 35097 s | 18 |
+| reg200 | cells | 1812 s (2 runs) | 2454 s (2 runs) | 1598 s (2 runs) | 5864 s | 7987 s | 0 |
+| startup | cells | 1247 s | 2691 s | 902 s | 4840 s | 2863 s | 2 |
+| vmax | RTL | 1053 s | 1149 s | 790 s | 2992 s | 2762 s | 0 |
+| reset | RTL | 768 s | 994 s | 634 s | 2397 s | 3483 s | 0 |
+| pretrim | RTL | 721 s (10 runs) | 470 s (10 runs) | 478 s (10 runs) | 1670 s | 3288 s | 3 |
+| noload | cells | 1561 s |  |  | 1561 s | 1579 s | 0 |
+| trim_tt | RTL | 1049 s |  |  | 1049 s | 2803 s | 0 |
+| model_check |  | 217 s | 194 s | 210 s | 620 s | 787 s | 0 |
+| divider_lag |  | 451 s (11 runs) | 40 s | 42 s | 533 s | 648 s | 0 |
+| trim_range | RTL | 122 s | 171 s | 121 s | 415 s | 741 s | 1 |
+| openloop |  | 120 s | 140 s | 126 s | 386 s | 541 s | 0 |
+| ctrl_tb |  | 205 s |  |  | 205 s | 271 s | 0 |
+| comparator |  | 132 s (11 runs) | 11 s | 11 s | 154 s | 267 s | 0 |
+| clkgen_timing |  | 22 s | 22 s | 22 s | 66 s | 102 s | 0 |
+| ctrl_flow |  | 50 s |  |  | 50 s | 66 s | 0 |
+| ctrl_reset |  | 1 s |  |  | 1 s | 1 s | 0 |
+| all of taiga_pump | | | | | 44228 s | 63286 s | 24 |
+
+### The three attempts
+
+1. **The stops** (design note "Closed-loop benches", "Time-step stops"). A closed-loop run stops when a Newton step across a switching standard-cell flip-flop diverges: the kit's PSP transistors run as OSDI devices, which ngspice evaluates with no voltage limiting, and ngspice retries every smaller step from the diverged (NaN) solution, down to 2.5e-21 s. vdd_wire is named only because it is the first free node of the matrix. The closed-loop fixture now integrates charges to 1 fC (chgtol 1e-15, benches/closed_loop.inc), which gives the cells' few-femtocoulomb nodes the same relative accuracy as the rest. Nine decks that stopped in the review run ran through their stop instants, and reg200 at ss_cold with BURST2 high, which gave no figure there, ran through on its first attempt. The smaller steps cost 33 to 47% more Newton iterations a run, about what the stops cost on the long runs (reg200 at tt: 1428 s of CPU with three stops in five simulations before, 1438 s with none after), so the trim points keep the default 10 fC on their first attempt and take 1 fC on a retry. The attempts at step limits of 1.7, 1.4 and 1.1 ns are gone: a stop sat at the same instant under every step limit. In the CI run of 4e910fb, 24 of the 376 closed-loop simulations stopped and ran again (1 in 16, against the 1 in 20 aimed at): 18 first attempts of trim_mc points and three of pretrim, which keep the default charge tolerance on their first attempt, one trim_range point, and startup at ss_cold twice, whose third attempt at reltol 5e-4 gave its figure and took 2691 s; every other figure came from its first or second attempt, and none needed a fourth (signoff/pending, simulator_time_step).
+2. **The controller's RTL in the closed loop** (design note "Burst controller", "RTL in the closed loop"). vmax, reset, trim_range, pretrim and trim_tt run the unchanged rtl/taiga_ctrl.sv in ngspice's d_cosim, compiled by Verilator (`make cosim`), with the kit's cells at its pins so that the analog blocks see the same drivers and gates; that leaves 24 transistors in place of 364. The same 0.45 us reg200 deck took 131 s with the cells (291 s a simulated microsecond) and 79 s with the RTL (175 s). reg200, noload, startup and trim_mc keep the cells: reg200 and noload because the RTL draws no supply current (the RTL reads the efficiency 0.42 points high at tt with BURST2 low, 0.61 with it high, 0.48 at ff_hot, the controller's own 6.4 and 9.4 uA), startup because its lowest flying node comes in the supply ramp, where the RTL differs by 6.2 mV, and trim_mc because a one-burst window moved one sample's error by 0.084 points. On the benches that switched, one corner each: reset 869 to 532 s, trim_range 204 to 137 s, pretrim 155 to 99 s for two samples, vmax 699 to 806 s (the RTL run stopped later in the run and ran again), each figure within 0.62 mV or 0.04 points of the cells' (single `signoff sim` runs at tt, design note).
+3. **trim_mc's own structure** (design note "Closed-loop benches", "Cost of trim_mc"). About two thirds of a sample is its four 0.4 us points at 200 uA and the rest the two no-load searches; stopped runs added a third to one sample. The no-load searches now start from the sample's own figures, run 0.5 us in place of 1.5 us and end a run at once when its burst comes within 50 ns: 338.8 s against 422.5 s for the four searches of two tt samples, with every err_low unchanged and err_high within 0.022 points of the review run in six samples. Taking the 200 uA extremes from the no-load valley and a droop measured once does not hold: the gap between the two valleys ran from 5.8 to 14.8 mV over two tt samples, against the 1.25 mV that the figure must keep. The 200 uA points stay, about 450 to 850 s a sample.
+
+Tolerances and step limit were checked against runs at reltol 1e-4. reg200 at tt with BURST2 low: reltol 1e-3 with chgtol 1e-15 took 647.6 s against 991.1 s and lies within 0.04 mV (valley), 0.2 mV (ripple) and 0.09 points (efficiency), with the same 11 bursts; reltol 2e-3 stopped at 261 ns, so no looser setting was kept, and a larger step limit can't help because the truncation error sets the steps (median 62 ps). openloop at tt: step limits of 100, 200 and 400 ps all took about 103 s, and the configured run lies within 0.5 mV of overdrive, 1.1 mV of the highest node, 3.5 mV of the forward bias and 0.006 points of reverse charge of its reltol 1e-4 reference (209 s); the step limit stays.
+
+### Figures before and after
+
+Each figure of the CI run of 4e910fb against the review's CI run of bd3bb63, with the tolerance that the change must keep: 1 mV on a valley, 2 mV on a ripple, 0.3 points of efficiency, 0.05 points of an error figure, 2% on a time. The figures of bd3bb63 are typed in from that run's record.
+
+| Bench and run | Figure | bd3bb63 | 4e910fb | Tolerance | Within |
 |---|---|---|---|---|---|
-| trim_mc | 8121 s (10 runs, 552 to 1169 s) | 6995 s (10 runs, 557 to 1061 s) | 5357 s (10 runs, 472 to 772 s) | 20473 s | 26 |
-| reg200 | 2447 s (3 runs, 436 to 1221 s) | 2250 s (3 runs, 526 to 980 s) | 1501 s (3 runs, 346 to 694 s) | 6198 s | 2 |
-| vmax | 795 s | 966 s | 724 s | 2485 s | 0 |
-| reset | 773 s | 998 s | 668 s | 2439 s | 1 |
-| startup | 753 s | 965 s | 476 s | 2194 s | 1 |
-| pretrim | 714 s (10 runs, 33 to 102 s) | 746 s (10 runs, 33 to 109 s) | 715 s (10 runs, 29 to 109 s) | 2175 s | 0 |
-| trim_tt | 1838 s | | | 1838 s | 0 |
-| noload | 1113 s | | | 1113 s | 1 |
-| trim_range | 168 s | 157 s | 154 s | 479 s | 0 |
-| divider_lag | 360 s (11 runs) | 37 s | 32 s | 429 s | 0 |
-| openloop | 136 s | 107 s | 165 s | 408 s | 0 |
-| comparator | 167 s (11 runs) | 16 s | 17 s | 200 s | 0 |
-| clkgen_timing | 29 s | 28 s | 29 s | 86 s | 0 |
+| reg200 tt | valley, ripple, efficiency, bursts | 2.48831 V, 34.340 mV, 52.5455%, 11 | 2.48837 V, 34.638 mV, 52.5369%, 11 | 1 mV, 2 mV, 0.3 points, equal | yes |
+| reg200 tt, BURST2 high | the same | 2.48842 V, 36.152 mV, 52.3872%, 17 | 2.48837 V, 35.809 mV, 52.5783%, 17 | the same | yes |
+| reg200 ss_cold | the same | 2.48272 V, 27.165 mV, 52.2501%, 12 | 2.48276 V, 27.180 mV, 52.3149%, 12 | the same | yes |
+| reg200 ss_cold, BURST2 high | the same | no figure (stopped) | 2.48275 V, 27.181 mV, 52.5517%, 19 | the same | no figure before |
+| reg200 ff_hot | the same | 2.48765 V, 50.613 mV, 48.6863%, 11 | 2.48753 V, 50.784 mV, 49.4070%, 11 | the same | no: efficiency +0.72 points |
+| reg200 ff_hot, BURST2 high | the same | 2.48827 V, 55.575 mV, 49.2349%, 12 | 2.48752 V, 55.886 mV, 49.2833%, 12 | the same | yes |
+| noload tt | supply power | 59.182 uW | 59.302 uW | 1% | yes |
+| startup tt, ss_cold, ff_hot | time to 2% | 1.7562, 2.7791, 1.3845 us | 1.7552, 2.7693, 1.3765 us | 2% | yes |
+| startup tt, ss_cold, ff_hot | lowest flying node | -6.2, -28.1, -25.9 mV | -10.2, -28.0, -5.6 mV | 5 mV | no at ff_hot (+20.3 mV) |
+| vmax tt, ss_cold, ff_hot | highest node | 3.23157, 3.10000, 3.27656 V | 3.23454, 3.09744, 3.27776 V | 5 mV | yes |
+| reset tt, ss_cold, ff_hot | charge returned | 0.0072, 0.0021, 0.0123 pC | 0, 0, 0.0001 pC | 0.1 pC | yes (the RTL returns no charge of its own) |
+| reset tt, ss_cold, ff_hot | back in regulation | 1.2071, 1.7585, 1.0080 us | 1.2065, 1.7582, 1.0074 us | 2% | yes |
+| trim_tt | VOUT after trim, bursts | 2.50166 V, 13 | 2.50228 V, 13 | 1 mV, equal | yes |
+| trim_range tt, ss_cold, ff_hot | up | 10.8626, 10.8666, 10.8587% | 10.8626, 10.8662, 10.9022% | 0.05 points | yes |
+| trim_range tt, ss_cold, ff_hot | down | 9.5005, 9.4648, 9.4963% | 9.5005, 9.5072, 9.4224% | 0.05 points | no at ff_hot (-0.074 points) |
+| pretrim, 30 samples | error before trim | -0.4520 to +0.4964% | within 0.043 points of each sample's | 0.05 points | yes |
+| trim_mc, 30 samples | err_high_pct | 0.1584 to 0.9736% | within 0.028 points of each sample's | 0.05 points | yes |
+| trim_mc, 30 samples | err_low_pct | -0.4112 to +0.5148% | within 0.0064 points of each sample's | 0.05 points | yes |
+| openloop, clkgen_timing, divider_lag, comparator, model_check (every run and sample), ctrl_tb, ctrl_reset, ctrl_flow | every figure | as listed in that run | equal | equal | yes |
 
-The drawn core's configuration ran beside it and was done in under 6 minutes (openloop and branches at three corners, DRC, LVS and its fault). The whole `.ci/run` took 5627 s (94 minutes) against the 45 minutes aimed at; that stands in signoff/pending (ci_time). The simulation time is about 40,500 s, so 45 minutes on eight cores would need it halved with no row, sample or corner dropped. reg200 ran nine times in that run, because the burst-count row asked for BURST2 low as well as the corners' own BURST2, which is also low; it is now two rows, as the ripple is, and reg200 runs six times.
+### One burst against ten at 200 uA
 
-Cost of the extracted core, measured before the whole run on reg200 at tt (1.7 us with BURST2 low, 2.2 us high) with the previous revision of cp_core's layout: 363 and 594 s with the three cells extracted, against 350 and 501 s with their schematics (without the estimated plate loads), so extraction adds roughly 4 to 19%. The two sets ran at different times with six to eleven simulations on the machine, so the figures are rough.
+trim_mc takes its 200 uA points from 0.4 us windows, one whole burst in most points. `make trim-windows` ran one such window and one of ten or more bursts at each corner on nominal devices (single runs, drawn cells extracted, the cell controller; design note "Closed-loop benches"): 2.48789 against 2.48793 V at tt and 1.2 V (-0.04 mV), 2.48286 against 2.48286 V at ss_cold and 1.08 V, and 2.48841 against 2.48653 V at ff_hot and 1.08 V (+1.88 mV, 0.075 points of error). Ten-burst windows at the 120 points of trim_mc would add about 60,000 s, so the row stands in signoff/pending (trim_mc_bursts).
 
 ### Where the time goes
 
-One closed-loop run was profiled (reg200's deck at tt, 0.3 us, drawn cells extracted, ngspice's `rusage all`, runs made by hand in a scratch folder): 85% of the analysis time is the evaluation of the devices (46.6 of 54.6 s), 7% the factorisation and 2% the solution. The macro has 867 transistors (364 in the controller's standard cells, 156 in cp_drv, 134 in the divider's tap tree, 114 in cp_core, 62 in clkgen, 37 in the comparator), 434 resistors and about 1,500 capacitors, and ngspice takes about 8,000 accepted time points a simulated microsecond (160 a clock cycle, 0.3 ns apart even between edges) with 28% more rejected. Three changes that keep every figure were measured on the same deck: the KLU solver in place of Sparse gave the same time (on four trim decks that stopped on a time step too small in the CI run of f358cae, it ran two through, among them the one that stopped in all eight attempts, and stopped the other two at the same instants as Sparse), the divider's 425 string units lumped into three resistors gave the same time, and the supply without its 1 nF pin capacitance took 10% fewer time points. The CI time is set by the transistors and the simulated time that the rows need, so 45 minutes stays out of reach (signoff/pending, ci_time). The start-up bench now stops once VOUT has held within 2% of its target, which saves about a microsecond of simulation at tt and ff_hot.
+One closed-loop run was profiled (reg200's deck at tt, 0.3 us, drawn cells extracted, ngspice's `rusage all`, runs made by hand in a scratch folder, before the changes of "The three attempts"): 85% of the analysis time is the evaluation of the devices (46.6 of 54.6 s), 7% the factorisation and 2% the solution. The macro has 867 transistors (364 in the controller's standard cells, 156 in cp_drv, 134 in the divider's tap tree, 114 in cp_core, 62 in clkgen, 37 in the comparator), 434 resistors and about 1,500 capacitors, and ngspice took about 8,000 accepted time points a simulated microsecond (160 a clock cycle, 0.3 ns apart even between edges) with 28% more rejected. With the RTL controller a deck has 527 transistors and runs at about 175 s of CPU a simulated microsecond against 291 s with the cells (the same 0.45 us reg200 deck). The fixture's 1 fC charge tolerance adds time points where small nodes switch: reg200 at tt to 490 ns took 8,408 time points and 27,122 Newton iterations with it, against 5,378 and 18,489 with the default. Three earlier changes that keep every figure were measured on the profiled deck and not kept: the KLU solver in place of Sparse gave the same time (and stopped two of four stopped trim decks at the same instants), the divider's 425 string units lumped into three resistors gave the same time, and the supply without its 1 nF pin capacitance took 10% fewer time points. What remains is set by the transistors and the simulated time that the rows need: trim_mc's 120 points at 200 uA, 48 us of the closed loop, hold the largest share. The start-up bench stops once VOUT has held within 2% of its target.
 
 ## Where things are
 

@@ -32,32 +32,34 @@ No node of the macro exceeds 3.3 V, and the hv devices carry every node above th
 
 ## Figures
 
-The views are: transistors with the three drawn cells extracted ("extracted"), the schematic of the same cells ("schematic"), the fitted equivalent model ("model") and the logic flow ("layout"). "CI f358cae" is `.ci/run` on a clean clone of commit f358cae, "single" is `signoff sim signoff/taiga_pump.toml BENCH --corner C` on the commit named. The README records every run and which rows are still open (signoff/pending).
+The views are: transistors with the three drawn cells extracted ("extracted"), the schematic of the same cells ("schematic"), the fitted equivalent model ("model") and the logic flow ("layout"). "CI 4e910fb" is `.ci/run` on a clean clone of commit 4e910fb, "single" is `signoff sim signoff/taiga_pump.toml BENCH --corner C` on the commit named. The README records every run and which rows are still open (signoff/pending).
+
+The controller runs as the synthesised standard cells (transistors) in reg200, noload, startup and trim_mc, so every efficiency and supply-power figure includes the controller's own current. vmax, reset, trim_range, pretrim and trim_tt run the controller's unchanged RTL inside ngspice (d_cosim) with kit cells at its pins; on reg200 at tt the two agree within 0.15 mV on the valley, 0.9 mV on the ripple and exactly on the burst counts, and the RTL reads the efficiency 0.4 to 0.6 points higher, which is the controller's own 6 to 9 uA (design note "Burst controller", "RTL in the closed loop").
 
 | Row | Limit | Figure | Corner | View | Run |
 |---|---|---|---|---|---|
-| VOUT at 200 uA, code 16 | 2.35 to 2.65 V | 2.483 to 2.488 V | all | extracted | CI f358cae |
-| VOUT at 200 uA after trim | 2.475 to 2.525 V | 2.503 V | tt | extracted | CI f358cae |
-| Error after trim over load, supply and temperature, 3 sigma | within 2% | -1.12 to +1.53% | 10 samples, all | schematic | CI 0cc6869 |
-| Error before trim, 3 sigma | within 6% | -1.47 to +1.17% | 10 samples, all | extracted | CI f358cae |
-| Trim range at 20 uA | at least +8% and -8% | +10.86% and -9.46% | all | extracted | CI f358cae |
-| Ripple at 200 uA, BURST2 low | at most 100 mV | 27.4 to 50.9 mV | all | extracted | CI f358cae |
-| Ripple at 200 uA, BURST2 high | at most 100 mV | 27.6 to 56.1 mV | all | extracted | CI f358cae |
-| Efficiency at 200 uA | at least 45% | 48.7% (ff_hot) to 52.5% (tt) | all | extracted | single, 8173958 |
-| Start-up from 0 V at 200 uA to 2% of target | at most 6 us | 1.76 us (tt), 2.78 us (ss_cold) | tt, ss_cold | extracted | single, f663113 |
-| No-load supply power | at most 150 uW | 59.2 uW | tt | extracted | single, 8173958 |
-| Output resistance, open loop | at most 3 kOhm | 2.14 kOhm | ss_cold | extracted | single, 8173958 |
-| Highest node, every node of the drawn cells, code 31 | at most 3.3 V | 3.277 V | ff_hot | extracted | CI f358cae |
-| Model against transistors, open-loop IOUT at 2.5 V | within 10% | 2.9 to 4.0% | all | model | single, 4d13c0b |
-| Controller bench around the model | 0 failures | 0 | tt | model | single, 687441a |
-| Controller reset test | 0 failures | 0 | tt | logic (Icarus) | CI f358cae |
-| Controller setup slack, slow and fast, 5% derate | at least 0 | 5.011 ns | slow 1.08 V 125 C | layout | single, 64b1c0f |
-| Controller hold slack | at least 0 | 0.102 ns | fast 1.32 V -40 C | layout | single, 64b1c0f |
-| Controller routing and timing violations | 0 | 0 | both | layout | single, 64b1c0f |
-| Efficiency, stretch | at least 55% at tt | 52.5%, missed | tt | extracted | single, 8173958 |
-| Error after trim, stretch | within 1% | -1.12 to +1.53%, missed | all | schematic | CI 0cc6869 |
+| VOUT at 200 uA, code 16 | 2.35 to 2.65 V | 2.483 to 2.488 V | all | extracted | CI 4e910fb |
+| VOUT at 200 uA after trim | 2.475 to 2.525 V | 2.502 V | tt | extracted | CI 4e910fb |
+| Error after trim over load, supply and temperature, 3 sigma | within 2% | -0.77 to +1.31% | 10 samples, all | extracted | CI 4e910fb |
+| Error before trim, 3 sigma | within 6% | -0.85 to +0.94% | 10 samples, all | extracted | CI 4e910fb |
+| Trim range at 20 uA | at least +8% and -8% | +10.86% and -9.42% | all | extracted | CI 4e910fb |
+| Ripple at 200 uA, BURST2 low | at most 100 mV | 27.2 to 50.8 mV | all | extracted | CI 4e910fb |
+| Ripple at 200 uA, BURST2 high | at most 100 mV | 27.2 to 55.9 mV | all | extracted | CI 4e910fb |
+| Efficiency at 200 uA | at least 45% | 49.4% (ff_hot) to 52.5% (tt) | all | extracted | CI 4e910fb |
+| Start-up from 0 V at 200 uA to 2% of target | at most 6 us | 1.38 us (ff_hot), 1.76 us (tt), 2.77 us (ss_cold) | all | extracted | CI 4e910fb |
+| No-load supply power | at most 150 uW | 59.3 uW | tt | extracted | CI 4e910fb |
+| Output resistance, open loop | at most 3 kOhm | 2.14 kOhm | ss_cold | extracted | CI 4e910fb |
+| Highest node, every node of the drawn cells, code 31 | at most 3.3 V | 3.278 V | ff_hot | extracted | CI 4e910fb |
+| Model against transistors, open-loop IOUT at 2.5 V | within 10% | 2.9 to 4.0% | all | model | CI 4e910fb |
+| Controller bench around the model | 0 failures | 0 | tt | model | CI 4e910fb |
+| Controller reset test | 0 failures | 0 | tt | logic (Icarus) | CI 4e910fb |
+| Controller setup slack, slow and fast, 5% derate | at least 0 | 5.011 ns | slow 1.08 V 125 C | layout | CI 4e910fb |
+| Controller hold slack | at least 0 | 0.102 ns | fast 1.32 V -40 C | layout | CI 4e910fb |
+| Controller routing and timing violations | 0 | 0 | both | layout | CI 4e910fb |
+| Efficiency, stretch | at least 55% at tt | 52.5%, missed | tt | extracted | CI 4e910fb |
+| Error after trim, stretch | within 1% | +1.31% at ss_cold, missed | all | extracted | CI 4e910fb |
 
-The start-up time runs from the release of RSTN. The stretch rows gate nothing. The error after trim was not measured with the drawn core: in CI f358cae one no-load point of trim_mc at ss_cold gave no value (time-step stops, design note "Closed-loop benches").
+The start-up time runs from the release of RSTN. The stretch rows gate nothing. The error after trim takes each 200 uA point from a window of one burst (signoff/pending, trim_mc_bursts); on nominal devices a ten-burst window read the valley up to 1.9 mV (0.075 points) lower, at ff_hot and 1.08 V (`make trim-windows`, design note "Closed-loop benches").
 
 ![Start-up at tt](plots/startup.png)
 
@@ -69,7 +71,9 @@ taiga/trim.py trims a part at 27 C, 1.2 V and 200 uA:
 2. Fit VOUT = k / ratio(code) + d on the design ratio table, ratio(code) = (169 - code)/425.
 3. Pick the code whose predicted VOUT lies nearest 2.5 V, and record the predicted residual error.
 
-A code step is 1/(168 - k) of VOUT, 0.60 to 0.72%. On the transistors trim_tt gave 2.5017 V after trim at tt (single, 8173958).
+A fit whose k lies more than 5% from the 0.9 V reference or whose d lies beyond 0.1 V is refused as a garbled measurement, and a part whose best code leaves VOUT more than half a step from 2.5 V fails trim.
+
+A code step is 1/(168 - k) of VOUT, 0.60 to 0.72%. On the transistors trim_tt gave 2.5023 V after trim at tt (CI 4e910fb, with the controller's RTL; 2.5017 V with the cells in the CI run of bd3bb63).
 
 ![Trim transfer](plots/trim_transfer.png)
 
@@ -93,7 +97,7 @@ The real-number SystemVerilog model (model/) runs the unchanged controller in Ve
 
 ![Trim yield](plots/trim_yield.png)
 
-`make ripple` writes 1 ms records at 200 uA. Ripple is 38.1 and 41.3 mV at tt, 21.9 mV at ss_cold and 39.0 and 65.0 mV at ff_hot (BURST2 low and high), with no cycle added by a stale decision.
+`make ripple` writes 1 ms records at 200 uA (pump fitted on d9ced77). Ripple is 38.1 and 41.3 mV at tt, 21.9 mV at ss_cold and 39.0 and 65.0 mV at ff_hot (BURST2 low and high), with no cycle added by a stale decision. Set beside reg200 in CI 4e910fb (34.6 and 35.8, 27.2 and 27.2, 50.8 and 55.9 mV), the model is within 10% only at tt with BURST2 low, so its records are a first estimate (signoff/pending, model_ripple).
 
 ![Ripple](plots/ripple.png)
 

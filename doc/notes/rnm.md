@@ -132,4 +132,13 @@ A first form of the study trimmed and judged every part on the same parameters, 
 | ss_cold (1.08 V) | 21.9 | 2 to 3 | 21.9 | 2 to 3 |
 | ff_hot (1.32 V) | 39.0 | 1 | 65.0 | 2 |
 
-No record holds a stale cycle. At ss_cold a half-cycle delivers less than a cycle of droop, so every burst takes at least two cycles and the two modes run alike. The six records take about 1.5 s. The transistors gave 50.9 mV (BURST2 low) and 56.1 mV (high) at ff_hot in the CI run of f358cae, over 1.4 to 1.9 us.
+No record holds a stale cycle. At ss_cold a half-cycle delivers less than a cycle of droop, so every burst takes at least two cycles and the two modes run alike. The six records take about 1.5 s. With `REG200_RUNS` naming a signoff run, `make ripple` sets each record beside reg200's ripple and lists those more than 10% apart. Against the CI run of 4e910fb (pump fitted on d9ced77): tt 38.05 against 34.64 mV (+9.9%), tt with BURST2 high 41.33 against 35.81 mV (+15.4%), ss_cold 21.88 against 27.18 mV in both modes (-19.5%), ff_hot 39.03 against 50.78 mV (-23.1%) and 64.98 against 55.89 mV with BURST2 high (+16.3%). Five of six lie beyond 10%, which stands in signoff/pending (model_ripple): the held-VOUT check in ctrl_tb holds the mean charge a cycle within 1%, so the difference most likely lies in how the charge is split within a cycle and over a burst, which the equivalent model does not fit (not yet tested).
+
+## Design failures met
+
+| Failure | Cause | Fix |
+|---|---|---|
+| After the held-VOUT job was added, the testbench reported its jobs under wrong line numbers. | Under Verilator 5.046 with `--timing`, the job reader's `forever` loop left by `break` lost the value of its line counter after the loop. | The reader loops `while (reading && $fgets(text, jobs) != 0)` on a flag of its own; the unit tests of the garbled-job messages pass. |
+| With the mismatch sigmas scaled by 0.001, 1 and 3 the trim-yield study gave 100% within 1% at every corner. | Each part was trimmed and judged on the same corner's parameters, and offset and ratio error enter the model as a gain that the trim removes. | Parts are trimmed at tt and judged at each corner with a drift drawn from the mismatch samples ("Trim-yield study"). |
+| `make model-drift` found no samples at ss_cold and ff_hot. | `signoff sim` with a list of corners ran the mismatch samples at tt only; it runs them at the corner that `--corner` names when that is the only one. | One `signoff sim` a corner, each into a folder of its own; the drift step reads every figure of every sample and stops on any that is missing. |
+| The studies kept a parameter file fitted before a netlist or fitting change. | build/model/parameters.json had only order-only prerequisites. | It depends on the layouts, netlists, bench, fitting code and configuration that the fit reads, and records its commit. |

@@ -72,13 +72,13 @@ The leaf schematics are drawn and edited in xschem (`xschem --rcfile xschem/xsch
 
 ## Simulation cost
 
-The closed loop costs about 175 to 290 s of CPU a simulated microsecond (the whole macro as transistors, 2 ns step limit, gear integration, reltol 1e-3). CI machines may have two cores and one CI run has 120 minutes, so the budget is the summed CPU time of every bench run, at most about 12,000 s. The CI run of the simulation-cost work, `.ci/run` on a clean clone of 4e910fb with an empty HOME on eight cores ("the CI run of 4e910fb"), ended in SIGNOFF PASS for taiga_core and SIGNOFF OPEN for taiga_pump. Its bench runs lasted about 44,200 s in sum (each run is one thread, so about its CPU time), and it used 43,839 s of CPU in all with the build, the tests, DRC and LVS (`.ci/run` prints it from bash's `times`), and 6419 s of wall time on eight cores. The budget is missed after the three attempts recorded below and stands in signoff/pending (ci_time); the review's run of bd3bb63 used about 60,700 s on a machine of the same kind, and f358cae about 40,500 s.
+The closed loop costs about 175 to 290 s of CPU a simulated microsecond (the whole macro as transistors, or with the controller as RTL, 2 ns step limit, gear integration, reltol 1e-3). CI machines may have two cores and one CI run has 120 minutes, so the budget is the summed CPU time of every bench run, at most about 12,000 s. The CI run of the simulation-cost work, `.ci/run` on a clean clone of 4e910fb with an empty HOME on eight cores ("the CI run of 4e910fb"), ended in SIGNOFF PASS for taiga_core and SIGNOFF OPEN for taiga_pump. Its bench runs lasted about 44,200 s in sum (each run is one thread, so about its CPU time), and it used 43,839 s of CPU in all with the build, the tests, DRC and LVS (`.ci/run` prints it from bash's `times`), and 6419 s of wall time on eight cores. The budget is missed after the three attempts recorded below and stands in signoff/pending (ci_time); the review's run of bd3bb63 used about 60,700 s on a machine of the same kind, and f358cae about 40,500 s.
 
 CPU time on this machine is a loose measure: the same openloop run at tt took 463 s of CPU under `/usr/bin/time` at one hour and 126 s at another, with about the same number of simulations beside it. The figures below name their run; compare iteration counts or figures of the same run where it matters.
 
 ### Bench time of the CI run
 
-Sum of the run durations of each bench at each corner in the CI run of 4e910fb, from each run's first file to its newest log. Every run is one ngspice thread, eight at a time on eight cores, so a run's duration stands for its CPU time. "Stopped" counts the simulations that ngspice stopped on a time step too small and that ran again.
+Sum of the run durations of each bench at each corner in the CI run of 4e910fb, from each run's first file to its newest log. Every run is one ngspice thread, eight at a time on eight cores, so a run's duration stands for its CPU time. "Stopped" counts the simulations that ngspice stopped on a time step too small and that ran again. The column bd3bb63 is the same sum in the review's run, on a machine of the same kind with three more simulations beside it; "Controller" says which controller a closed-loop bench runs.
 
 | Bench | Controller | tt | ss_cold | ff_hot | Sum | bd3bb63 | Stopped |
 |---|---|---|---|---|---|---|---|

@@ -119,11 +119,11 @@ Each figure of the CI run of 4e910fb against the review's CI run of bd3bb63, wit
 | reg200 tt, BURST2 high | the same | 2.48842 V, 36.152 mV, 52.3872%, 17 | 2.48837 V, 35.809 mV, 52.5783%, 17 | the same | yes |
 | reg200 ss_cold | the same | 2.48272 V, 27.165 mV, 52.2501%, 12 | 2.48276 V, 27.180 mV, 52.3149%, 12 | the same | yes |
 | reg200 ss_cold, BURST2 high | the same | no figure (stopped) | 2.48275 V, 27.181 mV, 52.5517%, 19 | the same | no figure before |
-| reg200 ff_hot | the same | 2.48765 V, 50.613 mV, 48.6863%, 11 | 2.48753 V, 50.784 mV, 49.4070%, 11 | the same | no: efficiency +0.72 points |
+| reg200 ff_hot | the same | 2.48765 V, 50.613 mV, 48.6863%, 11 | 2.48753 V, 50.784 mV, 49.4070%, 11 | the same | no: efficiency +0.72 points; a reltol 1e-4 run of the same deck reads 48.8774%, 0.53 points under this run |
 | reg200 ff_hot, BURST2 high | the same | 2.48827 V, 55.575 mV, 49.2349%, 12 | 2.48752 V, 55.886 mV, 49.2833%, 12 | the same | yes |
 | noload tt | supply power | 59.182 uW | 59.302 uW | 1% | yes |
 | startup tt, ss_cold, ff_hot | time to 2% | 1.7562, 2.7791, 1.3845 us | 1.7552, 2.7693, 1.3765 us | 2% | yes |
-| startup tt, ss_cold, ff_hot | lowest flying node | -6.2, -28.1, -25.9 mV | -10.2, -28.0, -5.6 mV | 5 mV | no at ff_hot (+20.3 mV) |
+| startup tt, ss_cold, ff_hot | lowest flying node | -6.2, -28.1, -25.9 mV | -10.2, -28.0, -5.6 mV | 5 mV | no at ff_hot (+20.3 mV); a reltol 1e-4 run of the same deck reads -6.1 mV, so the earlier figure was the one off |
 | vmax tt, ss_cold, ff_hot | highest node | 3.23157, 3.10000, 3.27656 V | 3.23454, 3.09744, 3.27776 V | 5 mV | yes |
 | reset tt, ss_cold, ff_hot | charge returned | 0.0072, 0.0021, 0.0123 pC | 0, 0, 0.0001 pC | 0.1 pC | yes (the RTL returns no charge of its own) |
 | reset tt, ss_cold, ff_hot | back in regulation | 1.2071, 1.7585, 1.0080 us | 1.2065, 1.7582, 1.0074 us | 2% | yes |
@@ -134,6 +134,8 @@ Each figure of the CI run of 4e910fb against the review's CI run of bd3bb63, wit
 | trim_mc, 30 samples | err_high_pct | 0.1584 to 0.9736% | within 0.028 points of each sample's | 0.05 points | yes |
 | trim_mc, 30 samples | err_low_pct | -0.4112 to +0.5148% | within 0.0064 points of each sample's | 0.05 points | yes |
 | openloop, clkgen_timing, divider_lag, comparator, model_check (every run and sample), ctrl_tb, ctrl_reset, ctrl_flow | every figure | as listed in that run | equal | equal | yes |
+
+The two references were run after the CI by hand on that run's decks of reg200 and startup at ff_hot, with reltol 1e-4 in the header and everything else unchanged (1398 s and 1518 s of CPU): reg200 gave 11 bursts, 2.48757 V, 50.598 mV and 48.8774%, and startup 1.377 us and -6.1 mV. The fixture's 1 fC charge tolerance thus brought the start-up node within 0.5 mV of its reference, but left the efficiency at ff_hot 0.53 points above its reference, outside the 0.3 points stated (signoff/pending, efficiency_tolerance); at tt it lies within 0.09 points. trim_range's -0.074 points at ff_hot come from a first valley whose burst came one cycle earlier with the RTL controller, the 1 mV step of every first-valley figure.
 
 ### One burst against ten at 200 uA
 

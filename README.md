@@ -135,7 +135,7 @@ Each figure of the CI run of 4e910fb against the review's CI run of bd3bb63, wit
 | trim_mc, 30 samples | err_low_pct | -0.4112 to +0.5148% | within 0.0064 points of each sample's | 0.05 points | yes |
 | openloop, clkgen_timing, divider_lag, comparator, model_check (every run and sample), ctrl_tb, ctrl_reset, ctrl_flow | every figure | as listed in that run | equal | equal | yes |
 
-The two references were run after the CI by hand on that run's decks of reg200 and startup at ff_hot, with reltol 1e-4 in the header and everything else unchanged (1398 s and 1518 s of CPU): reg200 gave 11 bursts, 2.48757 V, 50.598 mV and 48.8774%, and startup 1.377 us and -6.1 mV. The fixture's 1 fC charge tolerance thus brought the start-up node within 0.5 mV of its reference, but left the efficiency at ff_hot 0.53 points above its reference, outside the 0.3 points stated (signoff/pending, efficiency_tolerance); at tt it lies within 0.09 points. trim_range's -0.074 points at ff_hot come from a first valley whose burst came one cycle earlier with the RTL controller, the 1 mV step of every first-valley figure.
+The two references were run after the CI by hand on that run's decks of reg200 and startup at ff_hot, with reltol 1e-4 in the header and everything else unchanged (1398 s and 1518 s of CPU): reg200 gave 11 bursts, 2.48757 V, 50.598 mV and 48.8774%, and startup 1.377 us and -6.1 mV. The fixture's 1 fC charge tolerance thus brought the start-up node within 0.5 mV of its reference, but left the efficiency at ff_hot 0.53 points above its reference, outside the 0.3 points stated (signoff/pending, efficiency_tolerance); at tt it lies within 0.09 points. trim_range's -0.074 points at ff_hot most likely come from a first burst one cycle earlier with the RTL controller, as in pretrim's first sample at tt (design note "Burst controller"); that point was not run again with the cells.
 
 ### One burst against ten at 200 uA
 

@@ -377,8 +377,10 @@ magic::gencell sg13g2::cap_cmim XCDEC w 28.69 l 28.69 nx 9 ny 9 doports 0
 
 # Bottom plates to the lower VSS rail on metal5, top plates to VDD on
 # TopMetal1. The top plate strap keeps the TopMetal1 spacing to the plates,
-# so each column's tab is drawn up to it.
-rect metal5 0 $decap_top $width [ypos B $vss_in]
+# so each column's tab is drawn up to it. The metal5 rail starts at the
+# plates' edge, 0.3 um under the generator's tabs, since a 0.3 um notch
+# between wide plates and the rail breaks M5.f.
+rect metal5 0 [expr {$decap_top - 0.3}] $width [ypos B $vss_in]
 set strap_lo [expr {$decap_top + 0.6}]
 set strap_hi [expr {$strap_lo + 2.0}]
 rect metal6 0 $strap_lo $width $strap_hi

@@ -5,7 +5,7 @@ The pump core (cp_core), its clock buffers (cp_drv) and the clock generator (clk
 | Cell | Size (um) | Devices | Extracted wiring |
 |---|---|---|---|
 | cp_core | 551.0 x 271.5 | 94 after merging (56 pumping MIMs as 14 units) | 3698 fF |
-| cp_drv | 274.0 x 355.7 | 95 after merging (81 decoupling MIMs as one) | 1212 fF |
+| cp_drv | 274.0 x 355.7 | 95 after merging (81 decoupling MIMs as one) | 1215 fF |
 | clkgen | 54.6 x 15.0 | 68 | 139 fF |
 
 The cells are placed left to right in signal order: clkgen's outputs on its right edge face cp_drv's inputs on its left edge, and cp_drv's plate and gate outputs on its right edge face cp_core's inputs on its left edge. VOUT leaves cp_core on the right.
@@ -46,7 +46,7 @@ signoff/taiga_core.toml is the configuration of kind analog for the three cells:
 |---|---|---|---|
 | KLayout DRC, kit deck | no violation | no violation | no violation |
 | LVS | 68 devices, 9 ports match | 95 devices, 16 ports match | 94 devices, 13 ports match |
-| Extracted wiring | 139 fF | 1212 fF | 3698 fF |
+| Extracted wiring | 139 fF | 1215 fF | 3698 fF |
 
 The extracted open loop at ss_cold gives an output resistance of 2.14 kOhm (limit 3 kOhm, `signoff run signoff/taiga_core.toml` on the layouts of this revision, with the 36u selectors and the clock generator's C3), 0.56 V of overdrive on the stage-1 input switch, no reverse charge, and 0.21 V of forward well bias, against 2.03 kOhm, 0.52 V, 0 and 0.28 V on the schematic with 12u stage-1 selectors. The largest forward well bias at ff_hot is 0.27 V, on the stage-1 output wells, which is why MS1A1 and MS1B1 are 36u (see the pump note).
 

@@ -141,9 +141,22 @@ The two references were run after the CI by hand on that run's decks of reg200 a
 
 trim_mc takes its 200 uA points from 0.4 us windows, one whole burst in most points. `make trim-windows` ran one such window and one of ten or more bursts at each corner on nominal devices (single runs, drawn cells extracted, the cell controller; design note "Closed-loop benches"): 2.48789 against 2.48793 V at tt and 1.2 V (-0.04 mV), 2.48286 against 2.48286 V at ss_cold and 1.08 V, and 2.48841 against 2.48653 V at ff_hot and 1.08 V (+1.88 mV, 0.075 points of error). Ten-burst windows at the 120 points of trim_mc would add about 60,000 s, so the row stands in signoff/pending (trim_mc_bursts).
 
+### The linear solver
+
+Both configurations run ngspice with the KLU solver in place of Sparse (`klu` among the `[spice]` options). Each pair below is one bench at one corner through `signoff sim`, run once with Sparse and once with KLU on commit bd07a4f, drawn cells extracted, the two side by side with four to eight simulations on the eight cores; the times are the user CPU time of each `signoff sim` under `/usr/bin/time`.
+
+| Bench and corner | Sparse | KLU | Figures |
+|---|---|---|---|
+| trim_mc tt, two samples | 2148 s | 1792 s | every printed figure equal: err_high 0.8116 and 0.3316%, err_low 0.3356 and -0.3520%, code 17 in both samples |
+| reg200 ff_hot, BURST2 low and high | 1675 s | 1367 s | valley 2.48752 V in all four; ripple 50.777 and 55.889 mV against 50.757 and 55.908 mV; efficiency 49.4074 and 49.2840% against 49.4051 and 49.2842%; 11 and 12 bursts in both |
+| openloop ss_cold | 169 s | 157 s | every row equal but the highest node, 3.11051 against 3.11016 V |
+| comparator and divider_lag tt, ten mismatch samples each | 810 s | 714 s | every row equal |
+
+One first-valley deck of trim_range at tt (code 16, 0.3 us, the RTL controller), run by hand in a scratch folder, took 53.5 s with Sparse and 34.9 s with KLU and printed the same valley and burst time. The closed-loop run at 200 uA that stopped on a time step too small in trim_mc's first sample stopped under both solvers. The profile below, made before the three attempts, had found no gain from KLU on one reg200 deck; these later runs did, and the solver was changed on them.
+
 ### Where the time goes
 
-One closed-loop run was profiled (reg200's deck at tt, 0.3 us, drawn cells extracted, ngspice's `rusage all`, runs made by hand in a scratch folder, before the changes of "The three attempts"): 85% of the analysis time is the evaluation of the devices (46.6 of 54.6 s), 7% the factorisation and 2% the solution. The macro has 867 transistors (364 in the controller's standard cells, 156 in cp_drv, 134 in the divider's tap tree, 114 in cp_core, 62 in clkgen, 37 in the comparator), 434 resistors and about 1,500 capacitors, and ngspice took about 8,000 accepted time points a simulated microsecond (160 a clock cycle, 0.3 ns apart even between edges) with 28% more rejected. With the RTL controller a deck has 527 transistors and runs at about 175 s of CPU a simulated microsecond against 291 s with the cells (the same 0.45 us reg200 deck). The fixture's 1 fC charge tolerance adds time points where small nodes switch: reg200 at tt to 490 ns took 8,408 time points and 27,122 Newton iterations with it, against 5,378 and 18,489 with the default. Three earlier changes that keep every figure were measured on the profiled deck and not kept: the KLU solver in place of Sparse gave the same time (and stopped two of four stopped trim decks at the same instants), the divider's 425 string units lumped into three resistors gave the same time, and the supply without its 1 nF pin capacitance took 10% fewer time points. What remains is set by the transistors and the simulated time that the rows need: trim_mc's 120 points at 200 uA, 48 us of the closed loop, hold the largest share. The start-up bench stops once VOUT has held within 2% of its target.
+One closed-loop run was profiled (reg200's deck at tt, 0.3 us, drawn cells extracted, ngspice's `rusage all`, runs made by hand in a scratch folder, before the changes of "The three attempts"): 85% of the analysis time is the evaluation of the devices (46.6 of 54.6 s), 7% the factorisation and 2% the solution. The macro has 867 transistors (364 in the controller's standard cells, 156 in cp_drv, 134 in the divider's tap tree, 114 in cp_core, 62 in clkgen, 37 in the comparator), 434 resistors and about 1,500 capacitors, and ngspice took about 8,000 accepted time points a simulated microsecond (160 a clock cycle, 0.3 ns apart even between edges) with 28% more rejected. With the RTL controller a deck has 527 transistors and runs at about 175 s of CPU a simulated microsecond against 291 s with the cells (the same 0.45 us reg200 deck). The fixture's 1 fC charge tolerance adds time points where small nodes switch: reg200 at tt to 490 ns took 8,408 time points and 27,122 Newton iterations with it, against 5,378 and 18,489 with the default. Three earlier changes that keep every figure were measured on the profiled deck: the KLU solver in place of Sparse gave the same time there (and stopped two of four stopped trim decks at the same instants) and was kept later on the runs of "The linear solver", while the divider's 425 string units lumped into three resistors gave the same time, and the supply without its 1 nF pin capacitance took 10% fewer time points; those two were not kept. What remains is set by the transistors and the simulated time that the rows need: trim_mc's 120 points at 200 uA, 48 us of the closed loop, hold the largest share. The start-up bench stops once VOUT has held within 2% of its target.
 
 ## Where things are
 

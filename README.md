@@ -143,7 +143,7 @@ trim_mc takes its 200 uA points from 0.4 us windows, one whole burst in most poi
 
 ### The linear solver
 
-Both configurations run ngspice with the KLU solver in place of Sparse (`klu` among the `[spice]` options). Each pair below is one bench at one corner through `signoff sim`, run once with Sparse and once with KLU on commit bd07a4f, drawn cells extracted, the two side by side with four to eight simulations on the eight cores; the times are the user CPU time of each `signoff sim` under `/usr/bin/time`.
+Both configurations run ngspice with the KLU solver in place of Sparse (`klu` among the `[spice]` options). Each of the first four pairs below is one bench at one corner through `signoff sim`, run once with Sparse and once with KLU on commit bd07a4f, drawn cells extracted, the two side by side with four to eight simulations on the eight cores; their times are the user CPU time of each `signoff sim` under `/usr/bin/time`. The last pair sets trim_mc at ss_cold through `signoff sim` with Sparse on bd07a4f (its ten samples alone on the eight cores) against the same samples in the CI run of 8bea557, which has KLU; its times are the sums of the samples' run durations, eight simulations at a time in both.
 
 | Bench and corner | Sparse | KLU | Figures |
 |---|---|---|---|
@@ -151,8 +151,13 @@ Both configurations run ngspice with the KLU solver in place of Sparse (`klu` am
 | reg200 ff_hot, BURST2 low and high | 1675 s | 1367 s | valley 2.48752 V in all four; ripple 50.777 and 55.889 mV against 50.757 and 55.908 mV; efficiency 49.4074 and 49.2840% against 49.4051 and 49.2842%; 11 and 12 bursts in both |
 | openloop ss_cold | 169 s | 157 s | every row equal but the highest node, 3.11051 against 3.11016 V |
 | comparator and divider_lag tt, ten mismatch samples each | 810 s | 714 s | every row equal |
+| trim_mc ss_cold, ten samples | 9630 s | 8083 s | err_high within 0.0084 points in every sample; err_low within 0.0036 points in nine samples and 0.143 points lower in sample 9 (see below); 3 sigma 1.2981 and 0.8586% against 1.2974 and 0.9076% |
 
-One first-valley deck of trim_range at tt (code 16, 0.3 us, the RTL controller), run by hand in a scratch folder, took 53.5 s with Sparse and 34.9 s with KLU and printed the same valley and burst time. The closed-loop run at 200 uA that stopped on a time step too small in trim_mc's first sample stopped under both solvers. The profile below, made before the three attempts, had found no gain from KLU on one reg200 deck; these later runs did, and the solver was changed on them.
+One first-valley deck of trim_range at tt (code 16, 0.3 us, the RTL controller), run by hand in a scratch folder, took 53.5 s with Sparse and 34.9 s with KLU and printed the same valley and burst time. The two 200 uA points of trim_mc's first sample that ngspice stopped on a time step too small (code 24 at 1.2 V and 27 C, and 1.08 V at 85 C) stopped on their first attempt under both solvers and ran through on their second. The profile below, made before the three attempts, had found no gain from KLU on one reg200 deck; these later runs did, and the solver was changed on them.
+
+The Sparse run of trim_mc at ss_cold gave the same figures as the CI run of bd07a4f. In sample 9 the 200 uA point at 1.08 V and -40 C started its first burst after the settling time at 201 ns with KLU and at 161 ns with Sparse, so that its 0.4 us run held one whole burst in place of two, and its valley lay 3.6 mV lower (2.49225 against 2.49582 V): err_low -0.310 against -0.167%, 0.143 points apart against the 0.05 points stated for a change of simulation settings. Neither run stopped in that sample. The two runs part at the burst of 161 ns; most likely the comparator's decision in that cycle lay within the rounding of the two solvers, and a window of one or two bursts carries such a shift whole into the valley, the short window of trim_mc_bursts. The difference stands in signoff/pending (solver_trim_mc).
+
+The CI run with KLU, `.ci/run` on a clean clone of 8bea557 with an empty HOME on eight cores ("the CI run of 8bea557"), ended in SIGNOFF PASS for taiga_core and SIGNOFF OPEN for taiga_pump (46 of 47 items; trim_mc_bursts, which stands in signoff/pending) after 6661 s, with 46,120 s of CPU in all and 45,344 s of bench runs (trim_mc 22,997 s, reg200 5,672 s, startup 3,844 s, vmax 2,833 s, reset 2,535 s); 22 of its 375 closed-loop simulations stopped and ran again. The CI run of bd07a4f, with Sparse, on the same machine at another hour, took 7119 s and 49,920 s of CPU. The bench runs of the CI run of 8bea557 sum to more than those of the CI run of 4e910fb with Sparse (44,228 s), on the same benches: bench times on this machine drift by more than the solver saves, so the side-by-side pairs above are the measure of the solver.
 
 ### Where the time goes
 
